@@ -1,0 +1,28 @@
+* rf_buf
+.subckt rf_buf INP INN CKP CKN VDD VSS
+
+* input inverters
+XMIP1 midp INP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16
+XMIP2 midp INP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIN1 midn INN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16
+XMIN2 midn INN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* cross-coupled pair holds the two phases complementary and aligned
+XMXP1 midn midp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXP2 midn midp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXN1 midp midn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXN2 midp midn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bus drivers
+XMOP1 CKP midp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+XMOP2 CKP midp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+XMON1 CKN midn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+XMON2 CKN midn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+
+* estimated wiring
+* clock bus over fifteen cells at 40 um pitch, 600 um at 0.15 fF/um
+CBUSP CKP VSS 90f
+CBUSN CKN VSS 90f
+CMIDP midp VSS 2f
+CMIDN midn VSS 2f
+.ends rf_buf
