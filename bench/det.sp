@@ -2,11 +2,14 @@ ribcoil det: pad common-mode step, detector error and threshold
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * code step from na to na+nb cells at tstep; the trial's nb is chosen so that the
-* pad swing lands on the 0.62 V threshold at every supply
+* pad swing lands on the detector's threshold at every supply; at 1.62 V that asks
+* for more than fifteen units, which a block bench may do
 .param period={1/990e6} edge=70p cunit=2.9p
-.param na=2 nb={1.24*15/vdd - na}
+.param target=0.885
+.param na=2 nb={2*target*15/vdd - na}
 .param tstep=10n trelease=50n
 .csparam vsupply={vdd}
+.csparam target={target}
 
 Vdd vdd 0 {vdd}
 Vdet vdd vdddet 0
@@ -23,7 +26,7 @@ Rb swb sb 2
 Cb sb pad {nb*cunit}
 
 * parked cells
-Cpark pad 0 {(15-na-nb)*cunit}
+Cpark pad 0 {max(15-na-nb, 0.5)*cunit}
 Xpad pad vdd 0 rf_pad
 
 * host reference
@@ -67,7 +70,7 @@ while k < 3
     meas tran idet avg i(vdet) from=10n to=70n
     let res[0] = (divavg - vrefavg) * 1000
     let res[1] = (padrel - vsupply/2) * 1000
-    let res[2] = (ds[1] - 0.5 * (0.62 - xs[1])) * 1000
+    let res[2] = (ds[1] - 0.5 * (target - xs[1])) * 1000
     let res[3] = ((replend - tapend) - (holdend - divmin)) * 1000
     let res[4] = idet * vsupply * 1e6
     let res[5] = holdend

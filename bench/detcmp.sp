@@ -2,7 +2,8 @@ ribcoil detcmp: comparator headroom, decision at 1 mV overdrive and offset
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period={1/990e6} edge=70p cunit=2.9p
-.param na=2 nb={1.24*15/vdd - na}
+.param target=0.885
+.param na=2 nb={2*target*15/vdd - na}
 .param tstep=10n trelease=50n
 .csparam vsupply={vdd}
 
@@ -17,7 +18,7 @@ Ca sa pad {na*cunit}
 Vb swb 0 PULSE(0 {vdd} {tstep} {edge} {edge} {period/2-edge} {period})
 Rb swb sb 2
 Cb sb pad {nb*cunit}
-Cpark pad 0 {(15-na-nb)*cunit}
+Cpark pad 0 {max(15-na-nb, 0.5)*cunit}
 Xpad pad vdd 0 rf_pad
 
 Vref vrefhost 0 0.6
@@ -36,20 +37,31 @@ Vos inn repl 0
 Xcmp hold inn clk out vddcmp 0 cmp
 Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 
-* constant-current threshold of one input device, 100 nA x W/L
+* constant-current threshold of one preamp input device, 100 nA x W/L
 Ith vdd vth 1.6u
-XMth vth vth 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
+XMth vth vth 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 .control
 save v(hold) v(repl) v(inn) v(clk) v(out) v(xcmp.outn) v(xcmp.outp) v(vth) i(vcmp)
-let res = vector(13)
+let res = vector(15)
 
-* run without offset for the detector's own difference at the strobe
-* the difference is taken at the strobe edge, because hold carries a little carrier ripple
+* detector difference, the mean of the two carrier periods before the strobe.
+* it is measured twice because the preamp loads hold differently when unbalanced
 let vhalf = vsupply / 2
 tran 10p 82n 0 10p
-meas tran hold0 find v(hold) when v(clk)=$&vhalf rise=2
-meas tran repl0 find v(repl) when v(clk)=$&vhalf rise=2
+meas tran tclk0 when v(clk)=$&vhalf rise=2
+let res[13] = tclk0 - 2.0202n
+let res[14] = tclk0
+let tavg = res[13]
+meas tran hold0 avg v(hold) from=$&tavg to=$&tclk0
+meas tran repl0 avg v(repl) from=$&tavg to=$&tclk0
+let osv = hold0 - repl0
+alter vos dc = $&osv
+tran 10p 82n 0 10p
+let tavg = res[13]
+let tclk0 = res[14]
+meas tran hold0 avg v(hold) from=$&tavg to=$&tclk0
+meas tran repl0 avg v(repl) from=$&tavg to=$&tclk0
 meas tran vth0 find v(vth) at=70n
 let res[0] = hold0 - repl0
 let res[1] = hold0
@@ -85,7 +97,7 @@ let res[8] = tneg - res[12]
 * trip point of the comparator by bisection over +-16 mV of overdrive
 let res[10] = -16m
 let res[11] = 16m
-repeat 5
+repeat 8
   let osv = res[0] - (res[10] + res[11]) / 2
   alter vos dc = $&osv
   tran 10p 82n 0 10p

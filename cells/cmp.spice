@@ -1,10 +1,27 @@
 * cmp
 .subckt cmp INP INN CLK OUT VDD VSS
 
-* tail and input pair
+* preamp bias, its resistor tracks the loads
+XRB VDD nb VSS sky130_fd_pr__res_high_po_0p35 l=143
+XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* preamp, gain about 7, cascoded so the latch kick cannot reach hold and repl.
+* the output caps set its lag near that of a two-period mean of hold; retune them
+* together with the detector's hold filter
+XMT ptail nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMA1 cn INP ptail VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMA2 cp INN ptail VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMC1 an VDD cn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
+XMC2 ap VDD cp VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
+XRL1 VDD an VSS sky130_fd_pr__res_high_po_0p69 l=42
+XRL2 VDD ap VSS sky130_fd_pr__res_high_po_0p69 l=42
+XCA1 an VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCA2 ap VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+
+* tail and input pair, inverted by the preamp
 XM0 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=5.2 ps=10.3
-XM1 xn INP tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
-XM2 xp INN tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
+XM1 xn ap tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
+XM2 xp an tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
 
 * latch
 XM3 outn outp xn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -18,15 +35,21 @@ XM8 outp CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 p
 XM9 xn CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XM10 xp CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* sr latch, outn low sets q
-XM11 q outn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM12 q qb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM13 q outn sq VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM14 sq qb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM15 qb outp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM16 qb q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM17 qb outp sqb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM18 sqb q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* buffers, the sr latch state must not load outn and outp unequally
+XMB1 sn outn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMB2 sn outn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMB3 sp outp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMB4 sp outp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* sr latch of two nor gates, outn falling sets q
+XM11 qb sn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XM12 qb q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XM13 sqb sn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XM14 qb q sqb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XM15 q sp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XM16 q qb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XM17 sq sp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XM18 q qb sq VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * output
 XM19 OUT qb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.6 ps=2.6

@@ -10,10 +10,9 @@ XC1 PAD div sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XC2 div VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XRC div VREF VSS sky130_fd_pr__res_high_po_1p41 l=7
 
-* threshold tap. the pad's negative swing at the trip point is about
-* vref x rtop/(rtop + rbot) / 0.55, where 0.55 is the divider ratio c1/(c1 + c2)
-* raised by the coupling's tilt on the carrier and lowered by the follower's
-* peak response (0.612 V at tt with 235/420); retune with the tap alone
+* threshold tap, the only trim of the calibration target
+* the trip swing rises with rtop/(rtop + rbot) over the divider ratio c1/(c1 + c2) and is not
+* linear in it: 235/420 gave 0.61 V and 296/420 gives 0.89 V on the det bench at tt
 XRT1 VREF tap VSS sky130_fd_pr__res_high_po_0p69 l=296
 XRT2 tap VSS VSS sky130_fd_pr__res_high_po_0p69 l=124
 XCT tap VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -33,12 +32,12 @@ XMP hraw rstb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1
 XCH hraw VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * replica follower, 4.5x the pull-up to match the peak follower's conduction current
-XMRF VSS tap rraw rraw sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=8 ad=2.32 as=2.9 pd=20.6 ps=25.8
-XMRU rraw pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=18 nf=9 ad=2.9 as=2.9 pd=25.8 ps=25.8
+XMRF VSS tap REPL REPL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=8 ad=2.32 as=2.9 pd=20.6 ps=25.8
+XMRU REPL pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=18 nf=9 ad=2.9 as=2.9 pd=25.8 ps=25.8
 
-* output filters, take the carrier ripple off hold and give both inputs the same source
-XRH hraw HOLD VSS sky130_fd_pr__res_high_po_0p35 l=20
-XCHO HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRR rraw REPL VSS sky130_fd_pr__res_high_po_0p35 l=20
+* hold ripple filter, the comparator's preamp input is the second section's cap
+XRH1 hraw hmid VSS sky130_fd_pr__res_high_po_0p35 l=20
+XCHM hmid VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRH2 hmid HOLD VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCRO REPL VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends det
