@@ -70,7 +70,7 @@ vmid mid 0 {vdd/2}
 
 .control
 run
-linearize v(vdd) i(vvdd1) i(vvddbuf) v(ckp) v(ckn) v(x1.ngatep) v(x1.pgatep) v(x15.sp)
+linearize v(vdd) i(vvdd1) i(vvddbuf) v(ckp) v(ckn) v(x1.ngatep) v(x1.pgatep) v(x15.sp) v(x1.sp) v(x1.sn)
 let vsup = mean(v(vdd))
 let vpoff = vsup - 0.4
 let vhalf = vsup / 2
@@ -111,6 +111,13 @@ let vpark_peak_v = vecmax(abs(v(x15.sp)))
 let ngate_swing_v = vecmax(v(x1.ngatep)) - vecmin(v(x1.ngatep))
 let pgate_swing_v = vecmax(v(x1.pgatep)) - vecmin(v(x1.pgatep))
 
-print deadtime_rise_ps deadtime_fall_ps skew_ps pdrive_cell_mw pbuf_mw vpark_v vpark_peak_v ngate_swing_v pgate_swing_v
+* switch node differential fundamental over the four periods
+let phase = 2 * pi * time / 1.0101e-9
+let switch_diff = v(x1.sp) - v(x1.sn)
+let fund_re = 2 * mean(switch_diff * cos(phase))
+let fund_im = 2 * mean(switch_diff * sin(phase))
+let sw_fund_v = sqrt(fund_re * fund_re + fund_im * fund_im)
+
+print deadtime_rise_ps deadtime_fall_ps skew_ps pdrive_cell_mw pbuf_mw vpark_v vpark_peak_v ngate_swing_v pgate_swing_v sw_fund_v
 .endc
 .end

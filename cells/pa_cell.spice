@@ -2,40 +2,57 @@
 .subckt pa_cell CKP CKN EN OUTP OUTN VDD VDDPA VSS
 
 * enable gates, parked output high
-XMAP1 ndp CKP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAP2 ndp EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAP3 ndp CKP stackp VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAP4 stackp EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN1 ndn CKN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN2 ndn EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN3 ndn CKN stackn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN4 stackn EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable nfet doubled so the stack pulls down as fast as the clock pfet pulls up
+XMAP1 ndp CKP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMAP2 ndp EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAP3 ndp CKP stackp VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMAP4 stackp EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMAN1 ndn CKN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMAN2 ndn EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN3 ndn CKN stackn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMAN4 stackn EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
-* pre-drivers, p side
-* weak pull-up delays the pfet turn-on, weak pull-down delays the nfet turn-on
-XMBP1 prepp ndp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBP2 prepp ndp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBP3 prenp ndp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMBP4 prenp ndp VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* clock inverters
+* weak pull-up delays the rising switch-node edge to match the falling one
+XMAP5 ckbp ndp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAP6 ckbp ndp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMAN5 ckbn ndn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAN6 ckbn ndn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* pre-drivers, n side
-XMBN1 prepn ndn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBN2 prepn ndn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBN3 prenn ndn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMBN4 prenn ndn VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* break-before-make stage, p side
+* the turn-on edge of each switch gate starts at a weak device here, which sets the dead time,
+* and the two stages behind it restore a steep edge
+* weak nfet (0.65 um) delays the pfet turn-on, weak pfet (0.7 um) the nfet turn-on
+XMBP1 pdelp ckbp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMBP2 pdelp ckbp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMBP3 ndelp ckbp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMBP4 ndelp ckbp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* final stages, p side
-* pgate rises fast and falls slowly, ngate falls fast and rises slowly (break before make)
-XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
-XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=11.74 ps=11.74
-XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=3 ad=3.48 as=3.48 pd=14.32 ps=14.32
-XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* break-before-make stage, n side
+XMBN1 pdeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMBN2 pdeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMBN3 ndeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMBN4 ndeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* final stages, n side
-XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
-XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=11.74 ps=11.74
-XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=3 ad=3.48 as=3.48 pd=14.32 ps=14.32
-XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* pre-drivers, fan-out near 3
+XMBP5 prepp pdelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBP6 prepp pdelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP7 prenp ndelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMBP8 prenp ndelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMBN5 prepn pdeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBN6 prepn pdeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* final stages, fan-out near 3.5 into the switch gates
+XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * switches, sizes from ribcoil.sizing (nfet 54 um, pfet 126 um, 4.5 um fingers)
 XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=28 ad=36.54 as=36.54 pd=142.24 ps=142.24

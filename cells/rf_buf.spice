@@ -2,9 +2,9 @@
 .subckt rf_buf INP INN CKP CKN VDD VSS
 
 * input inverters
-XMIP1 midp INP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16
+XMIP1 midp INP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMIP2 midp INP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMIN1 midn INN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16
+XMIN1 midn INN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMIN2 midn INN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cross-coupled pair holds the two phases complementary and aligned
@@ -14,10 +14,15 @@ XMXN1 midp midn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 
 XMXN2 midp midn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bus drivers
-XMOP1 CKP midp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
-XMOP2 CKP midp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
-XMON1 CKN midn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
-XMON2 CKN midn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* each bus is driven from the opposite latch node through two stages, so CKP still follows INP
+XMMP1 drvp midn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMMP2 drvp midn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMN1 drvn midp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMMN2 drvn midp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOP1 CKP drvp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMOP2 CKP drvp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+XMON1 CKN drvn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMON2 CKN drvn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 
 * estimated wiring
 * clock bus over fifteen cells at 40 um pitch, 600 um at 0.15 fF/um
