@@ -5,7 +5,7 @@
 * chip-to-board resonance near 10 GHz that lossless wires leave ringing
 .subckt bondwire A B
 L1 A mid 1n
-R2 A mid 200
+R2 A mid 300
 R1 mid B 0.1
 .ends bondwire
 
@@ -29,15 +29,15 @@ X5 VSS 0 bondwire
 .ends supply_package
 
 * off-chip network and coil, differential between BOARDP and BOARDN
-* shunt capacitor 17.08 pF, q 500 at 990 MHz (esr 18.8 mohm)
-* series inductor 1.693 nH, q 120 (air core), brings the loop to +8.3 ohm
+* shunt capacitor 17.26 pF, q 500 at 990 MHz (esr 18.6 mohm)
+* series inductor 1.681 nH, q 120 (air core), brings the loop to +8.3 ohm
 * tank capacitor 2.68 pF, 60 ohm against the coil's 57.85 ohm, q 1000 (esr 60 mohm)
 * coil 9.3 nH and 1.8 ohm
 .subckt network BOARDP BOARDN
-C1 BOARDP shunt 17.08p
-R1 shunt BOARDN 18.8m
-L1 BOARDP series 1.693n
-R2 series TANKA 88m
+C1 BOARDP shunt 17.26p
+R1 shunt BOARDN 18.6m
+L1 BOARDP series 1.681n
+R2 series TANKA 87m
 C2 TANKA tankesr 2.68p
 R3 tankesr TANKB 60m
 L2 TANKB COILA 9.3n

@@ -45,20 +45,20 @@ XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.
 XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * final stages, fan-out near 3.5 into the switch gates
-XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=5.3 as=5.3 pd=39.2 ps=39.2
+XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=3 ad=2.7 as=2.7 pd=20.0 ps=20.0
+XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=4 ad=2.6 as=3.9 pd=19.3 ps=28.9
+XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.0 as=2.0 pd=7.6 ps=15.2
+XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=5.3 as=5.3 pd=39.2 ps=39.2
+XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=3 ad=2.7 as=2.7 pd=20.0 ps=20.0
+XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=4 ad=2.6 as=3.9 pd=19.3 ps=28.9
+XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.0 as=2.0 pd=7.6 ps=15.2
 
-* switches, sizes from ribcoil.sizing (nfet 54 um, pfet 126 um, 4.5 um fingers)
-XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=28 ad=36.54 as=36.54 pd=142.24 ps=142.24
-XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=54 nf=12 ad=15.66 as=15.66 pd=60.96 ps=60.96
-XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=28 ad=36.54 as=36.54 pd=142.24 ps=142.24
-XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=54 nf=12 ad=15.66 as=15.66 pd=60.96 ps=60.96
+* switches, sizes from ribcoil.sizing (nfet 63 um, pfet 144 um, 4.5 um fingers)
+XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=144 nf=32 ad=41.76 as=41.76 pd=162.56 ps=162.56
+XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=63 nf=14 ad=18.27 as=18.27 pd=71.12 ps=71.12
+XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=144 nf=32 ad=41.76 as=41.76 pd=162.56 ps=162.56
+XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=63 nf=14 ad=18.27 as=18.27 pd=71.12 ps=71.12
 
 * unit capacitors, top plate on the switch node
 XCP sp OUTP sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6
