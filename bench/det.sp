@@ -5,7 +5,7 @@ ribcoil det: pad common-mode step, detector error and threshold
 * pad swing lands on the detector's threshold at every supply; at 1.62 V that asks
 * for more than fifteen units, which a block bench may do
 .param period={1/990e6} edge=70p cunit=2.9p
-.param target=0.885
+.param target=0.745
 .param na=2 nb={2*target*15/vdd - na}
 .param tstep=10n trelease=50n
 .csparam vsupply={vdd}

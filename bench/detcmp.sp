@@ -2,7 +2,7 @@ ribcoil detcmp: comparator headroom, decision at 1 mV overdrive and offset
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period={1/990e6} edge=70p cunit=2.9p
-.param target=0.885
+.param target=0.745
 .param na=2 nb={2*target*15/vdd - na}
 .param tstep=10n trelease=50n
 .csparam vsupply={vdd}

@@ -12,9 +12,9 @@ XRC div VREF VSS sky130_fd_pr__res_high_po_1p41 l=7
 
 * threshold tap, the only trim of the calibration target
 * the trip swing rises with rtop/(rtop + rbot) over the divider ratio c1/(c1 + c2) and is not
-* linear in it: 235/420 gave 0.61 V and 296/420 gives 0.89 V on the det bench at tt
-XRT1 VREF tap VSS sky130_fd_pr__res_high_po_0p69 l=296
-XRT2 tap VSS VSS sky130_fd_pr__res_high_po_0p69 l=124
+* linear in it: 235/420 gave 0.61 V, 296/420 gave 0.89 V and 265/420 gives 0.75 V on the det bench at tt
+XRT1 VREF tap VSS sky130_fd_pr__res_high_po_0p69 l=265
+XRT2 tap VSS VSS sky130_fd_pr__res_high_po_0p69 l=155
 XCT tap VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * bias, about 6 uA at tt

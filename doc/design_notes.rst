@@ -23,3 +23,66 @@ Chip-to-board resonance near 10 GHz
 
 Full-code start from the running average
    pa_full holds every switch node and both pads at VDD/2 at the operating point, so no unit carries DC when the carrier starts. Holding the pads at the switch nodes' levels instead (0 V and VDD) drove the N pad over VDDPA at the first edge.
+
+Unit cell and carrier buffer
+----------------------------
+
+Unbalanced dead time
+   The first skewed final stages gave 74.5 ps of dead time at the rising edge and 19.7 ps at the falling edge at tt on the ``cell`` bench, because the pfet gate fell too slowly and the nfet gate rose too fast. The pfet gate's pull-down and pre-driver pull-up were strengthened and the nfet gate's pull-up weakened.
+
+Clock skew in rf_buf
+   The bus drivers fell faster than they rose and left 10 ps between CKP and CKN. A wider pull-up brought it to 1.2 ps at tt. Later, wider input inverters loaded the host's inv_4, whose slow rising edge carried 26 ps of skew into the bus, so the input stage was kept small and a middle stage was added.
+
+Switch gate short of the rail
+   The first full-code run gave 14.1 dBm at tt. The nfet gate driver's 2 um pull-up could not charge the switch gate within a half period, so the gate peaked at 1.31 V. The ``cell`` bench now prints the gate swing, and a project row holds it.
+
+Slow final edges and duty-cycle error
+   With the gate swing mended, pa_full gave 16.2 dBm at tt with a differential switch-node fundamental of 1.94 V against the ideal 2.29 V. The break-before-make delay came from weak final stages, so each gate edge took 100 to 130 ps, and the enable gate's output rose in 200 ps but fell in 100 ps, which kept the switch node high for 64% of the period. The delay now comes from a small separate stage, the final stages drive the switch gates at a fan-out near 3.5, and a clock inverter with a weak pull-up matches the two edges. That gave 16.92 dBm.
+
+Weak delay devices are sensitive
+   A change of 0.2 um in a weak delay device moved the dead time by about 70 ps at tt. One version with 8 and 13 ps at tt had -4.4 ps at ff_cold, so the delay devices were sized to keep positive dead time at ff_cold, which costs about 0.04 dB at tt.
+
+Internal node merged with a port
+   An internal node named ``ckp`` merged with the port ``CKP``, because SPICE names are not case sensitive, and every measure of the ``cell`` bench came back empty. Internal nodes were renamed.
+
+Coil row short by 0.08 dB
+   At 16.92 dBm the remaining loss lay in the on-state drop of the switches and in the network's 89.6% efficiency. Doubling the on-chip decoupling gained only 0.01 dB and was not kept. The switches were widened from 2.0 to 2.3 times W_opt (nfet 63 um, pfet 144 um a half-bridge), the network's real part was lowered from 39.6 to 38.9 ohm, and the bond-wire loss resistor was raised from 200 to 300 ohm. pa_full then gave 17.08 dBm at tt.
+
+Detector and comparator
+-----------------------
+
+VREF filter held the code step
+   A series 11 kohm and 3.7 pF (40 ns) on VREF soaked up the pad-step charge coming through the coupling resistor and still held it at release, a 12.5 mV residual on the ``det`` bench. The pin is now decoupled directly, which settles in about 5 ns, and the residual fell to 3.4 mV.
+
+No headroom at ss_cold with standard pfets
+   A pfet_01v8 follower needs 1.1 to 1.2 V of source-gate voltage at 10 uA at ss_cold, which left the pull-up no room. The followers and their mirror are pfet_01v8_lvt, and HOLD sits at 0.87 to 0.99 V.
+
+HOLD not settled at the strobe
+   With 0.7 pF on HOLD, 7 uA of pull-up and a small follower in moderate inversion, HOLD still moved 4 mV/ns at the strobe. The follower was widened, the hold capacitance reduced and the pull-up raised to 13 uA.
+
+SR latch hysteresis
+   The NAND SR latch sat directly on the StrongARM's outputs and loaded them unequally by its stored state, so each decision leaned towards the previous one. The early strobe during reset always stored high, which gave a -3.5 mV offset with no mismatch and a wrong decision at -1 mV. Inverter buffers and a NOR latch took the intrinsic offset under 0.05 mV.
+
+Kickback on HOLD and REPL
+   The latch kicked about 57 mV of common mode into HOLD and REPL, whose source impedances differ. A continuous-time preamplifier (gain about 7) now sits in front of the StrongARM, so HOLD moves less than 0.1 mV at the strobe, and it divides the latch's offset by its gain.
+
+Filter lag and carrier ripple
+   A large preamplifier output capacitance gave -3.8 mV of lag offset, and none left about 1 mV of ripple error that depended on the strobe's phase. With a single RC on HOLD, ss_hot still failed at -1.8 mV because the slow corner lags more. A two-section RC on HOLD and about 25 fF at the preamplifier outputs balance the two at every corner.
+
+Threshold retuned in the loop
+   With the first tap (235/420) the whole-circuit ``cal`` run at tt ended at code 9 and 11.8 dBm, because the pad wave in the circuit carries the coil current's ripple on top of the switched levels and reads about 15% larger than the block bench's square wave. The tap was set to 296/420, which put the calibrated code at 12 and 14.36 dBm. The det bench's stimulus was moved onto the new threshold.
+
+Tools
+-----
+
+Verilator read a comment as a pragma
+   A comment in the wrapper beginning with the tool's own name was parsed as a pragma and failed with BADVLTPRAGMA. The comment was reworded.
+
+vlnggen names the library after a .v source
+   With only .sv sources it writes a hidden ``.so``. The ``cosim`` target renames it. ngspice exits 0 even when Verilator fails, so the target clears its folder first and the rename is what stops a failed build.
+
+ngspice control scoping
+   Vectors made with ``let`` after a ``tran`` are lost at the next ``tran``, so the det benches keep their results in vectors created before the first run. A ``meas`` inside ``.control`` always prints its result, so intermediate measures are sent to ``/dev/null`` where a bench prints figures.
+
+Unknown check in Icarus
+   ``$isunknown`` on a concatenation returned 1 for fully known values in Icarus 13 and gave 2303 false unknowns in the reset bench. The bench tests ``^{...} === 1'bx`` instead, and waits 1 ps after each clock edge so that values between delta cycles are not counted.

@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - S1
      - EN raised before the carrier runs: no pad swing, every trial reads below threshold, and the search keeps code 15 (about 18.3 dBm at ff_cold) until EN is cycled.
      - medium
-     - EN must stay low until the supplies, VREF, CLK and the carrier are valid, and must be cycled after a carrier loss. The rule stands in the pin table of the datasheet.
+     - EN must stay low until the supplies, VREF, CLK and the carrier are valid, and must be cycled after a carrier loss. The rule stands in the pin table of the README, and EN low clears every register of the logic.
      - a no-carrier case in the logic bench, not built yet (pending)
    * - S2
      - The calibration error budget has no line for VREF, and VREF has no stated tolerance. A host reference 2% high adds 0.17 dB and takes the sum past 1.5 dB.

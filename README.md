@@ -1,0 +1,75 @@
+# ribcoil
+
+ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It drives the primary coil of an inductive power link to a medical implant from a wearable base station. Fifteen unit cells each switch a pair of MIM unit capacitors between the supply and ground, and the capacitors sum at one pad per side, so the coil current follows the number of enabled cells. At every enable a 4-bit successive-approximation loop senses the pad swing with a peak detector and a latched comparator and picks the cell count that puts 14 dBm into the coil, whatever the process, supply and temperature. Supply is 1.62 to 1.98 V and temperature -20 to 85 C.
+
+```
+ CKP/CKN (990 MHz) ──► rf_buf ──► pa_cell x15 ──► OUTP/OUTN ──► bond wires ──► matching network ──► coil
+                                     ▲  2 switches and 2 MIM     │ rf_pad                 tank C, L-section   9.3 nH, 1.8 ohm
+                                     │  units a cell            │
+ CLK (100 MHz), EN ──► ribcoil_cal ──┘ EN[14:0]   cmp ◄── det ◄─┘ capacitive divider, peak follower, replica on VREF
+                       SAR, sequencer ──► DET_RST, CMP_CLK, DONE, CODE[3:0]
+ VREF ───────────────────────────────────────────────────► det
+ VDDPA (switches), VDD (drivers, sense, logic), VSS through bond wires; decap on chip
+```
+
+## Results
+
+Figures from `signoff sim signoff/ribcoil.toml BENCH --corner CORNER`, run on the schematics with estimated wire loads on 2026-12-22 (commit of this README). No layout is drawn yet, so no figure comes from an extracted netlist, and the real-number model is not built. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+
+RESULTS_TABLE
+
+Rows that are not met, and every part of the specification not built yet, stand in `signoff/pending`.
+
+## Setting up and running
+
+The tools come with the machine: ngspice 45 with Verilator for `d_cosim`, Icarus Verilog, and `signoff`, the project's sign-off tool. The Python packages are listed in `requirements.txt`.
+
+```
+python3 -m pip install -r requirements.txt && make
+```
+
+builds the calibration logic's `d_cosim` library from source (`build/cosim/ribcoil_cal_cosim.so`).
+
+```
+make cal
+```
+
+runs the whole circuit from EN rising at tt, with the logic acting, and prints the calibrated coil power, the code and the time to DONE (about 10 minutes of CPU).
+
+```
+make check
+```
+
+runs the tests exactly as CI does: the unit tests, then `signoff run signoff/ribcoil.toml`, then prints `signoff/pending`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CKP, CKN | in | 990 MHz differential carrier, rail to rail |
+| CLK | in | 100 MHz calibration clock |
+| EN | in | high starts a calibration; low resets the logic and parks every cell |
+| VREF | in | calibration reference, 0.6 V from the host's bandgap buffer |
+| OUTP, OUTN | pad | switched-capacitor outputs to the matching network, two bond wires each |
+| DONE | out | high when calibration has finished |
+| CODE[3:0] | out | enabled cell count |
+| VDDPA | supply | switch supply, 1.62 to 1.98 V |
+| VDD | supply | drivers, sense blocks and logic, same voltage as VDDPA |
+| VSS | ground | |
+
+EN must stay low until the supplies, VREF, CLK and the carrier are valid, and must be taken low and high again after a loss of the carrier. Without carrier the pads do not swing, every trial reads below the threshold, and the search ends at code 15.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one leaf block a file: pa_cell, rf_buf, rf_pad, det, cmp, decap |
+| `ip/` | `ribcoil.spice`, the top level, which the benches include |
+| `rtl/` | `ribcoil_cal.sv`, its `d_cosim` wrapper and its reset testbench |
+| `bench/` | one ngspice deck a bench, and `board.spice` with the package, matching network, coil and host drivers |
+| `ribcoil/` | the sizing script and the harmonic and efficiency extractor |
+| `signoff/` | `ribcoil.toml`, the copied locked limits and corners, and `pending` |
+| `tests/` | unit tests, `cases/` (the `d_cosim` smoke deck), `faults/` (planted bugs) |
+| `doc/` | `design_review.rst` and `design_notes.rst` |
+
+`make smoke` runs the logic alone through `d_cosim` with kit cells on every pin, and `make reset-tb` runs its reset testbench in Icarus. Neither gates CI.
