@@ -2,29 +2,13 @@ ribcoil cal: calibration from EN rising, logic acting through d_cosim
 .include bench/board.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ip/ribcoil.spice
-
-* supplies, the chip's through bond wires
-Vpa supplypa 0 {vdd}
-Vdrv supplydrv 0 {vdd}
-Vhost hostvdd 0 {vdd}
-XSUP vddpa vdd vss supplypa supplydrv supply_package
-
-* host carrier, 990 MHz with 50 ps edges through kit inverters
-Vckp ckp_host 0 PULSE(0 {vdd} 0 50p 50p 455.05p 1.010101n)
-Vckn ckn_host 0 PULSE({vdd} 0 0 50p 50p 455.05p 1.010101n)
-XHOSTP ckn_host ckp hostvdd host_driver
-XHOSTN ckp_host ckn hostvdd host_driver
+.include bench/host.spice
 
 * host clock and enable, 100 MHz; en rises 2.5 ns before a clock edge
 Vclk clk_host 0 PULSE({vdd} 0 0 100p 100p 4.9n 10n)
 Ven en_host 0 PWL(0 {vdd} 7.5n {vdd} 7.6n 0)
 XHOSTCLK clk_host clk hostvdd host_driver
 XHOSTEN en_host en hostvdd host_driver
-
-* host reference
-Vref vref_host 0 0.6
-Rref vref_host vref 1k
-Cref vref 0 1p
 
 * calibration logic
 ain [logic_cmp en clk] [cmp_d en_d clk_d] bridge_in
@@ -43,16 +27,6 @@ XIP ckp ckn outp outn vref vddpa vdd vss
 + logic_therm0 logic_therm1 logic_therm2 logic_therm3 logic_therm4 logic_therm5 logic_therm6 logic_therm7 logic_therm8 logic_therm9 logic_therm10 logic_therm11 logic_therm12 logic_therm13 logic_therm14
 + logic_detrst logic_cmpclk logic_cmp logic_done logic_code0 logic_code1 logic_code2 logic_code3
 + done code0 code1 code2 code3 ribcoil
-
-* pin loads
-XLdone done 0 0 hostvdd hostvdd done_load sky130_fd_sc_hd__inv_1
-XLcode0 code0 0 0 hostvdd hostvdd code0_load sky130_fd_sc_hd__inv_1
-XLcode1 code1 0 0 hostvdd hostvdd code1_load sky130_fd_sc_hd__inv_1
-XLcode2 code2 0 0 hostvdd hostvdd code2_load sky130_fd_sc_hd__inv_1
-XLcode3 code3 0 0 hostvdd hostvdd code3_load sky130_fd_sc_hd__inv_1
-
-XPKG outp outn boardp boardn rf_package
-XNET boardp boardn network
 
 .save v(xnet.coila) v(boardn) v(outp) v(outn) v(done) v(en) v(hostvdd) v(code0) v(code1) v(code2) v(code3)
 .save v(xip.hold) v(xip.repl) v(xip.cmp_clk) v(xip.det_rst) v(xip.cmp_out)
