@@ -65,7 +65,8 @@ rn lnr mid 20
 vmid mid 0 {vdd/2}
 
 * settle 8 periods, measure over the next 4
-.option noinit
+* trapezoidal integration stalls near 3.5 ns at tt with the wide switches, so gear is used here
+.option noinit method=gear
 .tran 1p 12.12n 8.08n 2p
 
 .control

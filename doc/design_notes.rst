@@ -48,6 +48,9 @@ Internal node merged with a port
 Coil row short by 0.08 dB
    At 16.92 dBm the remaining loss lay in the on-state drop of the switches and in the network's 89.6% efficiency. Doubling the on-chip decoupling gained only 0.01 dB and was not kept. The switches were widened from 2.0 to 2.3 times W_opt (nfet 63 um, pfet 144 um a half-bridge), the network's real part was lowered from 39.6 to 38.9 ohm, and the bond-wire loss resistor was raised from 200 to 300 ohm. pa_full then gave 17.08 dBm at tt.
 
+Transient stall in the cell bench
+   After the switches were widened, the ``cell`` bench at tt stopped advancing near 3.5 ns and ran into its 30-minute time-out, while the other corners finished in under a minute. Trapezoidal integration was ringing at the inductive per-cell load. The bench now integrates with gear, which runs every corner in about a minute. The whole-circuit benches keep trapezoidal integration, because gear's numerical damping would take power out of the high-Q tank.
+
 Detector and comparator
 -----------------------
 
@@ -70,7 +73,7 @@ Filter lag and carrier ripple
    A large preamplifier output capacitance gave -3.8 mV of lag offset, and none left about 1 mV of ripple error that depended on the strobe's phase. With a single RC on HOLD, ss_hot still failed at -1.8 mV because the slow corner lags more. A two-section RC on HOLD and about 25 fF at the preamplifier outputs balance the two at every corner.
 
 Threshold retuned in the loop
-   With the first tap (235/420) the whole-circuit ``cal`` run at tt ended at code 9 and 11.8 dBm, because the pad wave in the circuit carries the coil current's ripple on top of the switched levels and reads about 15% larger than the block bench's square wave. The tap was set to 296/420, which put the calibrated code at 12 and 14.36 dBm. The det bench's stimulus was moved onto the new threshold.
+   With the first tap (235/420) the whole-circuit ``cal`` run at tt ended at code 9 and 11.8 dBm, because the pad wave in the circuit carries the coil current's ripple on top of the switched levels and reads about 15% larger than the block bench's square wave. The tap was set to 296/420, which put the calibrated code at 12 and 14.36 dBm. After the driver change raised the coil power for each code, the same tap gave 15.15 dBm at tt and code 15 (15.75 and 15.79 dBm) at ss_cold and ss_hot, above the 15.5 dBm limit. The pad swing at the trip point was about 0.9 V at every corner, and the coil power at that swing lay between 15.2 and 15.8 dBm, so the threshold was lowered by about 1.3 dB to 265/420. ``cal`` then gave 14.39 dBm at tt (code 11), 14.61 at ss_cold (13), 14.59 at ss_hot (13) and 13.68 at ff_cold (9). The det bench's stimulus was moved onto each new threshold.
 
 Tools
 -----

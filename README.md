@@ -14,9 +14,26 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
 
 ## Results
 
-Figures from `signoff sim signoff/ribcoil.toml BENCH --corner CORNER`, run on the schematics with estimated wire loads on 2026-12-22 (commit of this README). No layout is drawn yet, so no figure comes from an extracted netlist, and the real-number model is not built. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+Figures from `signoff sim signoff/ribcoil.toml BENCH --corner CORNER`, run on the schematics with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and the real-number model is not built. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Coil power at full code (dBm) | 17 at tt, 15 at every corner | 17.08 | 15.75 | 15.79 | 18.11 | pa_full, schematic |
+| Efficiency at full code (%) | 35 or more | 45.0 | 44.1 | 43.2 | 45.2 | pa_full, schematic |
+| Supply power at full code (mW) | 200 or less at tt | 113.3 | 85.1 | 87.8 | 143.1 | pa_full, schematic |
+| Lowest node (V) | -0.5 or more | -0.25 | -0.18 | -0.11 | -0.32 | pa_full, schematic |
+| Highest node above supply (V) | 0.5 or less | 0.22 | 0.14 | 0.10 | 0.40 | pa_full, schematic |
+| Tank capacitor peak (V) | 14 to 16 at tt | 14.30 | 12.26 | 12.33 | 16.10 | pa_full, schematic |
+| Third harmonic at the coil (dBc, stretch) | -30 or less at tt | -49.1 | -51.8 | -50.8 | -48.5 | pa_full, schematic |
+| Calibrated coil power (dBm) | 12.5 to 15.5 | 14.39 | 14.61 | 14.59 | 13.68 | cal, schematic, logic in d_cosim |
+| Calibrated code | | 11 | 13 | 13 | 9 | cal |
+| Enable to DONE (ns) | 400 or less | 312.7 | 312.7 | 312.7 | 312.7 | cal |
+| Network load error at 990 MHz (%) | 5 or less | 2.65 | 3.57 | 3.54 | 3.43 | network, AC |
+| R_p (ohm) | 52.4 to 52.6 | 52.52 | | | | sizing |
+| W_opt against numeric minimum (%) | 1 or less | 1e-6 | | | | sizing |
+| Switch pair resistance against a/W (%) | 1 or less | 0.004 | | | | sizing |
+
+The efficiency stretch row (45% at tt after extraction) reads 45.0% on the schematic. The full-code figures come from pa_full at the commit "Wider switches (2.3 W_opt), network centred near 39 ohm, lighter bond-wire loss", before the detector's threshold tap was last retuned. The calibration figures come from cal at the commit "Detector threshold retuned to 0.75 V on the block bench after the drive change". The shared bench fragment that came after moved lines between decks without changing them. CI runs every bench again at every corner. The sizing script chose switches of 2.3 times W_opt (945 um of nfet a side over the array, a pair resistance of 2.43 ohm).
 
 Rows that are not met, and every part of the specification not built yet, stand in `signoff/pending`.
 
