@@ -14,7 +14,7 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
 
 ## Results
 
-Figures from `signoff sim signoff/ribcoil.toml BENCH --corner CORNER`, run on the schematics with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and the real-number model is not built. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+Figures from the CI run (`signoff run signoff/ribcoil.toml` in a clean clone) of the commit "Cell bench on gear integration; README results and pins; design notes", on the schematics with estimated wire loads. That run ended SIGNOFF OPEN, with 21 of 29 rows met and the other eight on the pending list. No layout is drawn yet, so no figure comes from an extracted netlist, and the real-number model is not built. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Figures from `signoff sim signoff/ribcoil.toml BENCH --corner CORNER`, run on th
 | W_opt against numeric minimum (%) | 1 or less | 1e-6 | | | | sizing |
 | Switch pair resistance against a/W (%) | 1 or less | 0.004 | | | | sizing |
 
-The efficiency stretch row (45% at tt after extraction) reads 45.0% on the schematic. The full-code figures come from pa_full at the commit "Wider switches (2.3 W_opt), network centred near 39 ohm, lighter bond-wire loss", before the detector's threshold tap was last retuned. The calibration figures come from cal at the commit "Detector threshold retuned to 0.75 V on the block bench after the drive change". The shared bench fragment that came after moved lines between decks without changing them. CI runs every bench again at every corner. The sizing script chose switches of 2.3 times W_opt (945 um of nfet a side over the array, a pair resistance of 2.43 ohm).
+The efficiency stretch row (45% at tt after extraction) reads 45.0% on the schematic. The project's own rows on the short benches all held at every corner in the same run: dead time at least 4.3 ps (ff_cold), nfet gate swing at least 1.72 V, detector step residual within 5.2 mV, the comparator's decision right at +1 mV and -1 mV, and the detector threshold between 0.735 and 0.793 V on the block bench. The sizing script chose switches of 2.3 times W_opt (945 um of nfet a side over the array, a pair resistance of 2.43 ohm).
 
 Rows that are not met, and every part of the specification not built yet, stand in `signoff/pending`.
 
