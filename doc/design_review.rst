@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the ribcoil specification and the kit's model files. A second reading of the plan added the cases S1 to S3. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
+The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R2
      - At the MIM corners the array reactance shift adds at right angles to a low real part, giving 5.1 to 5.7% against the 5% load row at ff_cold.
      - high
-     - Real part near 39.8 ohm, array of 15 units of 2.85 pF (7.5 ohm differential), reactance centred between the cap corners, pad and ESD capacitance in the AC bench.
+     - Real part near 39 ohm, array of 15 units of 2.85 pF (7.5 ohm differential), reactance centred between the cap corners, pad and ESD capacitance in the AC bench. The worst corner reads 3.6%.
      - ``network`` at every corner, printing real and imaginary parts
    * - R3
      - Drive power was counted over one switch pair, while both half-bridges toggle every period. Efficiency at ss_hot could fall under 35%.
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With a 13 ohm array the settled pad reaches VDD + 0.5 V at ff_cold.
      - medium
      - Array reactance held near 7.5 ohm differential.
-     - ``pa_full`` vover_v and vmin_v at every corner
+     - ``pa_full`` vover_v and vmin_v at every corner (0.40 V and -0.32 V at ff_cold)
    * - R7
      - By the plan's own rate the cal run needs 16 to 19 minutes a corner, not 12.
      - low
