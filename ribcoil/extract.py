@@ -154,9 +154,13 @@ def on_chip(name):
         name.startswith("v(xip.") or name in ("v(outp)", "v(outn)"))
 
 
+def coil_current(vectors):
+    return (vector(vectors, "v(xnet.coila)") - vector(vectors, "v(boardn)")).real / COIL_OHM
+
+
 def full_code_figures(vectors, vdd, periods):
     time = vector(vectors, "time").real
-    coil = (vector(vectors, "v(xnet.coila)") - vector(vectors, "v(boardn)")).real / COIL_OHM
+    coil = coil_current(vectors)
     first = harmonic(time, coil, 1, periods)
     third = harmonic(time, coil, 3, periods)
     coil_watts = 0.5 * abs(first) ** 2 * COIL_OHM
@@ -201,8 +205,7 @@ def rising_edges(time, values, level):
 
 def calibration_figures(vectors, vdd, periods):
     time = vector(vectors, "time").real
-    coil = (vector(vectors, "v(xnet.coila)") - vector(vectors, "v(boardn)")).real / COIL_OHM
-    first = harmonic(time, coil, 1, periods)
+    first = harmonic(time, coil_current(vectors), 1, periods)
     figures = {"coil_dbm": dbm(0.5 * abs(first) ** 2 * COIL_OHM)}
 
     bits = [vector(vectors, f"v(code{bit})").real[-1] > vdd / 2 for bit in range(4)]
