@@ -1,29 +1,9 @@
 ribcoil detcmp: comparator headroom, decision at 1 mV overdrive and offset
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param period={1/990e6} edge=70p cunit=2.9p
-.param target=0.745
-.param na=2 nb={2*target*15/vdd - na}
-.param tstep=10n trelease=50n
-.csparam vsupply={vdd}
-
 Vdd vdd 0 {vdd}
 Vcmp vdd vddcmp 0
-
-* array and pad, as in the det testbench
-Va swa 0 PULSE({-vdd/2} {vdd/2} 0 {edge} {edge} {period/2-edge} {period})
-Vripple swa swar SIN(0 {0.03*vdd} 990e6 0 0 40)
-Ra swar sa 2
-Ca sa pad {na*cunit}
-Vb swb 0 PULSE(0 {vdd} {tstep} {edge} {edge} {period/2-edge} {period})
-Rb swb sb 2
-Cb sb pad {nb*cunit}
-Cpark pad 0 {max(15-na-nb, 0.5)*cunit}
-Xpad pad vdd 0 rf_pad
-
-Vref vrefhost 0 0.6
-Rref vrefhost vref 1k
-Cref vref 0 1p
+.include bench/padwave.spice
 
 * reset, and one early strobe during reset
 Vrst rstin 0 PULSE({vdd} 0 {trelease} 100p 100p 1u 2u)
