@@ -29,6 +29,8 @@ check: all test signoff
 smoke: cosim
 	mkdir -p $(BUILD)/smoke
 	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(BUILD)/smoke/.spiceinit
+# the deck names no path outside the project, so the kit's files come in here
+	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $(BUILD)/smoke/kit.spice
 	cd $(BUILD)/smoke && ngspice -b ../../tests/cases/cosim_smoke.sp
 
 reset-tb:

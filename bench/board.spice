@@ -1,12 +1,18 @@
 * board: package, off-chip network, coil and host drivers
 
-* one bond wire, 1 mm
-* the parallel resistor stands for skin and radiation loss, which damps the
-* chip-to-board resonance near 10 GHz that lossless wires leave ringing
+* one bond wire, 1 mm of 25 um gold
+* dc resistance rho*l/area with rho = 2.44e-8 ohm m gives 0.050 ohm. above a few hundred MHz the
+* current flows in one skin depth, sqrt(rho/(pi f mu0)) = 2.5 um at 990 MHz and 0.79 um at 10 GHz,
+* so R = rho*l/(pi d delta) = 0.124 ohm at 990 MHz and 0.395 ohm at 10 GHz (round-wire skin-effect
+* formula). two r||l sections follow that curve: 0.124 ohm at 990 MHz, 0.393 ohm at 10 GHz.
+* 1 nH for 1 mm is the usual wire-bond rule of thumb; the sections take 34 pH of it
 .subckt bondwire A B
-L1 A mid 1n
-R2 A mid 300
-R1 mid B 0.1
+L1 A n1 0.966n
+R1 n1 n2 0.05
+R2 n2 n3 0.08
+L2 n2 n3 25p
+R3 n3 B 0.34
+L3 n3 B 10p
 .ends bondwire
 
 * rf pad pair, two bond wires each, board pad capacitance

@@ -1,6 +1,5 @@
 ribcoil cal: calibration from EN rising, logic acting through d_cosim
 .include bench/board.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ip/ribcoil.spice
 .include bench/host.spice
 

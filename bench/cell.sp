@@ -1,6 +1,5 @@
 ribcoil pa_cell and rf_buf at 990 MHz, fifteen cells with one parked
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=1.0101n
 

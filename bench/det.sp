@@ -1,5 +1,4 @@
 ribcoil det: pad common-mode step, detector error and threshold
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {vdd}
 Vdet vdd vdddet 0

@@ -1,5 +1,4 @@
 ribcoil detcmp: comparator headroom, decision at 1 mV overdrive and offset
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {vdd}
 Vcmp vdd vddcmp 0

@@ -1,6 +1,5 @@
 ribcoil pa_full: full code, from the arrays' running average
 .include bench/board.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ip/ribcoil.spice
 .include bench/host.spice
 

@@ -1,7 +1,6 @@
 ribcoil_cal through d_cosim, kit cells on every pin
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include kit.spice
 
 .param vdd=1.8
 .temp 27
