@@ -35,30 +35,30 @@ XMBN3 ndeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0
 XMBN4 ndeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pre-drivers, fan-out near 3
-XMBP5 prepp pdelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMBP6 prepp pdelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBP7 prenp ndelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-XMBP8 prenp ndelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMBN5 prepn pdeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMBN6 prepn pdeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMBP5 prepp pdelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMBP6 prepp pdelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBP7 prenp ndelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMBP8 prenp ndelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBN5 prepn pdeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMBN6 prepn pdeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * final stages, fan-out near 3.5 into the switch gates
-XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=5.3 as=5.3 pd=39.2 ps=39.2
-XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=3 ad=2.7 as=2.7 pd=20.0 ps=20.0
-XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=4 ad=2.6 as=3.9 pd=19.3 ps=28.9
-XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.0 as=2.0 pd=7.6 ps=15.2
-XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=5.3 as=5.3 pd=39.2 ps=39.2
-XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=3 ad=2.7 as=2.7 pd=20.0 ps=20.0
-XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=4 ad=2.6 as=3.9 pd=19.3 ps=28.9
-XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.0 as=2.0 pd=7.6 ps=15.2
+XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=44 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=44 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* switches, sizes from ribcoil.sizing (nfet 63 um, pfet 144 um, 4.5 um fingers)
-XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=144 nf=32 ad=41.76 as=41.76 pd=162.56 ps=162.56
-XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=63 nf=14 ad=18.27 as=18.27 pd=71.12 ps=71.12
-XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=144 nf=32 ad=41.76 as=41.76 pd=162.56 ps=162.56
-XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=63 nf=14 ad=18.27 as=18.27 pd=71.12 ps=71.12
+* switches, sizes from ribcoil.sizing (nfet 90 um, pfet 198 um, 4.5 um fingers, 3.3 W_opt)
+XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=198 nf=44 ad=57.42 as=57.42 pd=223.52 ps=223.52
+XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=20 ad=26.1 as=26.1 pd=101.6 ps=101.6
+XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=198 nf=44 ad=57.42 as=57.42 pd=223.52 ps=223.52
+XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=20 ad=26.1 as=26.1 pd=101.6 ps=101.6
 
 * unit capacitors, top plate on the switch node
 XCP sp OUTP sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6

@@ -53,7 +53,10 @@ XPADN OUTN VDDPA VSS rf_pad
 * calibration sense
 XDETRST LOGIC_DETRST VSS VSS VDD VDD det_rst sky130_fd_sc_hd__buf_2
 XCMPCLK LOGIC_CMPCLK VSS VSS VDD VDD cmp_clk sky130_fd_sc_hd__buf_2
-XDET OUTP VREF det_rst hold repl VDD VSS det
+* vref pin resistor, a damper: the host's reference capacitor and the supply bond wires
+* ring near 20 GHz against the chip, and 15 ohm is near that loop's characteristic impedance
+XRVREF VREF vref_in sky130_fd_pr__res_generic_po w=3.2 l=1
+XDET OUTP vref_in det_rst hold repl VDD VSS det
 XCMP hold repl cmp_clk cmp_out VDD VSS cmp
 XCMPOUT cmp_out VSS VSS VDD VDD LOGIC_CMP sky130_fd_sc_hd__buf_1
 
