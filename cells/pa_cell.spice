@@ -54,7 +54,7 @@ XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.
 XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* switches, sizes from ribcoil.sizing (nfet 90 um, pfet 198 um, 4.5 um fingers, 3.3 W_opt)
+* switches, sizes from ribcoil.sizing (nfet 90 um, pfet 198 um, 4.5 um fingers, 3.2 W_opt)
 XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=198 nf=44 ad=57.42 as=57.42 pd=223.52 ps=223.52
 XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=20 ad=26.1 as=26.1 pd=101.6 ps=101.6
 XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=198 nf=44 ad=57.42 as=57.42 pd=223.52 ps=223.52
