@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim test signoff check cal smoke reset-tb clean
+.PHONY: all cosim test signoff check cal crossings smoke reset-tb clean
 
 all: cosim
 
@@ -19,8 +19,11 @@ cosim:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs even when one fails, and the target fails after
 signoff: all
-	signoff run signoff/ribcoil.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all test signoff
 	@echo "open items (signoff/pending):"
@@ -40,6 +43,13 @@ reset-tb:
 
 cal: all
 	signoff sim signoff/ribcoil.toml cal --corner tt
+
+# the specification's crossings, outside CI; every run is kept in build/crossings
+crossings: all
+	signoff sim bench/crossings.toml cell det detcmp network pa_full cal -j 4 \
+		--corner ff_hot_low,ss_hot_lowpass,ff_cold_highpass --out build/crossings/whole
+	signoff sim bench/crossings.toml cell -j 4 \
+		--corner sf_cold,fs_cold,sf_hot,fs_hot --out build/crossings/cell
 
 clean:
 	rm -rf $(BUILD)
