@@ -66,7 +66,7 @@ runs the tests exactly as CI does: the unit tests, then `signoff run signoff/rib
 | CKP, CKN | in | 990 MHz differential carrier, rail to rail |
 | CLK | in | 100 MHz calibration clock |
 | EN | in | high starts a calibration; low resets the logic and parks every cell |
-| VREF | in | calibration reference from the host's bandgap buffer, 0.600 V ±1% (0.594 to 0.606 V) at the pin; it enters through a 15 ohm poly resistor that damps the chip-to-board resonance |
+| VREF | in | calibration reference from the host's bandgap buffer, 0.600 V ±1% (0.594 to 0.606 V) at the pin. A 15 ohm poly resistor behind the pin damps the chip-to-board resonance. |
 | OUTP, OUTN | pad | switched-capacitor outputs to the matching network, two bond wires each |
 | DONE | out | high when calibration has finished |
 | CODE[3:0] | out | enabled cell count |
