@@ -12,8 +12,9 @@ Vckn ckn_host 0 PULSE({vdd} 0 0 50p 50p 455.05p 1.010101n)
 XHOSTP ckn_host ckp hostvdd host_driver
 XHOSTN ckp_host ckn hostvdd host_driver
 
-* host reference
-Vref vref_host 0 0.6
+* host reference, 0.6 V unless the run sets vref
+.param vref=0.6
+Vref vref_host 0 {vref}
 Rref vref_host vref 1k
 Cref vref 0 1p
 

@@ -10,6 +10,13 @@ import numpy as np
 CARRIER_HZ = 990e6
 COIL_OHM = 1.8
 
+# calibration trials
+TRIAL_PERIODS = 10
+SETTLE_SKIP_S = 3 / CARRIER_HZ
+FIT_STRIDE = 50
+DECISION_READ_S = 5e-9
+LATCH_READ_S = 1e-9
+
 
 class RawError(Exception):
     pass
@@ -109,20 +116,20 @@ def vector(vectors, name):
         raise RawError(f"vector {name} is not in the raw file") from error
 
 
-def uniform_window(time, values, periods, frequency=CARRIER_HZ, samples_per_period=200):
-    """Resample the last whole periods of a waveform onto a uniform grid."""
+def uniform_window(time, values, periods, frequency=CARRIER_HZ, samples_per_period=200, stop=None):
+    """Resample the whole periods that end at stop (default: the record's end) onto a uniform grid."""
     span = periods / frequency
-    stop = time[-1]
+    stop = time[-1] if stop is None else stop
     start = stop - span
-    if start < time[0] - 1e-15 or periods < 1:
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or periods < 1:
         raise RawError(f"window of {periods} periods is longer than the {time[-1] - time[0]:.3g} s saved")
     grid = start + np.arange(periods * samples_per_period) * span / (periods * samples_per_period)
     return grid, np.interp(grid, time, values)
 
 
-def harmonic(time, values, order, periods, frequency=CARRIER_HZ):
-    """Complex peak amplitude of one harmonic over whole periods at the end of the record."""
-    grid, samples = uniform_window(time, values, periods, frequency)
+def harmonic(time, values, order, periods, frequency=CARRIER_HZ, stop=None):
+    """Complex peak amplitude of one harmonic over whole periods ending at stop."""
+    grid, samples = uniform_window(time, values, periods, frequency, stop=stop)
     phase = np.exp(-2j * np.pi * order * frequency * (grid - grid[0]))
     return 2 * np.mean(samples * phase)
 
@@ -196,11 +203,186 @@ def full_code_figures(vectors, vdd, periods):
     }
 
 
-def rising_edges(time, values, level):
+def crossings(time, values, level, rising=True):
     above = values >= level
-    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
     fraction = (level - values[edges]) / (values[edges + 1] - values[edges])
     return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def rising_edges(time, values, level):
+    return crossings(time, values, level, rising=True)
+
+
+def logic_level(time, values, at, vdd):
+    """True or False where a logic node is clearly high or low, None in between."""
+    value = float(np.interp(at, time, values))
+    if value > 0.7 * vdd:
+        return True
+    if value < 0.3 * vdd:
+        return False
+    return None
+
+
+def envelope(time, values, start, stop, frequency=CARRIER_HZ, samples_per_period=200):
+    """Fundamental peak amplitude in a sliding two-period triangular window, at the windows' centres.
+
+    The triangle is a one-period moving average taken twice. A single period would let an
+    envelope that is still moving leak its image at twice the carrier into the amplitude.
+    """
+    step = 1 / (frequency * samples_per_period)
+    count = int(round((stop - start) / step))
+    if count < 2 * samples_per_period or start < time[0] or stop > time[-1] + 1e-15:
+        raise RawError(f"no two whole carrier periods between {start:.4g} s and {stop:.4g} s")
+    grid = start + np.arange(count + 1) * step
+    rotated = np.interp(grid, time, values) * np.exp(-2j * np.pi * frequency * grid)
+    for _ in range(2):
+        sums = np.concatenate([[0], np.cumsum(rotated)])
+        rotated = (sums[samples_per_period:] - sums[:-samples_per_period]) / samples_per_period
+    centres = grid[:len(rotated)] + (samples_per_period - 1) * step
+    return centres, 2 * np.abs(rotated)
+
+
+def _grid_costs(elapsed, values, tau, omegas):
+    decay = np.exp(-elapsed / tau)
+    angles = np.outer(omegas, elapsed)
+    basis = np.stack([np.ones_like(angles), decay * np.cos(angles), decay * np.sin(angles)], axis=2)
+    normal = np.einsum("wni,wnj->wij", basis, basis)
+    right = np.einsum("wni,n->wi", basis, values)
+    coefficients = np.einsum("wij,wj->wi", np.linalg.pinv(normal), right)
+    residual = values - np.einsum("wni,wi->wn", basis, coefficients)
+    return np.einsum("wn,wn->w", residual, residual)
+
+
+def fit_settling(time, values, highest_hz=250e6):
+    """Least-squares fit of final + exp(-t / tau) * (a cos(w t) + b sin(w t)); returns tau, w / 2 pi, final.
+
+    The loop's two coupled resonators make the envelope ring as it settles, so a plain
+    exponential does not fit it; w = 0 covers an envelope that settles without ringing.
+    """
+    elapsed = time - time[0]
+    span = elapsed[-1]
+    if len(elapsed) < 10 or span <= 0:
+        raise RawError("too few envelope points to fit the settling")
+    if np.ptp(values) < 1e-4 * np.max(np.abs(values)):
+        raise RawError("the envelope does not move, so it has no settling to fit")
+
+    def cost(log_tau, omega):
+        decay = np.exp(-elapsed / math.exp(log_tau))
+        basis = np.column_stack([np.ones_like(elapsed), decay * np.cos(omega * elapsed),
+                                 decay * np.sin(omega * elapsed)])
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        residual = values - basis @ coefficients
+        return float(residual @ residual), coefficients
+
+    # coarse grid, then a pattern search that halves its steps
+    log_taus = np.log(span * np.logspace(-3, 1, 81))
+    omegas = 2 * np.pi * np.linspace(0, highest_hz, 126)
+    grid = np.array([_grid_costs(elapsed, values, math.exp(log_tau), omegas) for log_tau in log_taus])
+    row, column = np.unravel_index(np.argmin(grid), grid.shape)
+    if row in (0, len(log_taus) - 1):
+        raise RawError(f"settling time constant lies outside {math.exp(log_taus[0]):.3g} to "
+                       f"{math.exp(log_taus[-1]):.3g} s")
+    log_tau, omega, best = log_taus[row], omegas[column], grid[row, column]
+    step_tau, step_omega = log_taus[1] - log_taus[0], omegas[1] - omegas[0]
+    while step_tau > 1e-6:
+        moved = False
+        for trial_tau, trial_omega in ((log_tau + step_tau, omega), (log_tau - step_tau, omega),
+                                       (log_tau, omega + step_omega), (log_tau, max(omega - step_omega, 0.0))):
+            trial_cost = cost(trial_tau, trial_omega)[0]
+            if trial_cost < best:
+                best, log_tau, omega, moved = trial_cost, trial_tau, trial_omega, True
+        if not moved:
+            step_tau /= 2
+            step_omega /= 2
+    final = cost(log_tau, omega)[1][0]
+    return math.exp(log_tau), omega / (2 * np.pi), float(final)
+
+
+def search_trials(vectors, vdd):
+    """Coil power, decision and envelope settling of each trial of the search, MSB first."""
+    time = vector(vectors, "time").real
+    coil = coil_current(vectors)
+    strobe_clock = vector(vectors, "v(xip.cmp_clk)").real
+    reset = vector(vectors, "v(xip.det_rst)").real
+    latch = vector(vectors, "v(xip.cmp_out)").real
+    code_pins = [vector(vectors, f"v(code{bit})").real for bit in range(4)]
+
+    strobes = rising_edges(time, strobe_clock, vdd / 2)
+    if len(strobes) != 4:
+        raise RawError(f"{len(strobes)} comparator strobes found, 4 expected")
+    strobe_ends = crossings(time, strobe_clock, vdd / 2, rising=False)
+    releases = crossings(time, reset, vdd / 2, rising=False)
+
+    trials = []
+    for index, strobe in enumerate(strobes):
+        number = index + 1
+        bit = 3 - index
+        pin = code_pins[bit]
+
+        # settle phase runs from the trial bit's rising edge to the detector's release
+        applied = rising_edges(time, pin, vdd / 2)
+        applied = applied[applied < strobe]
+        if not len(applied) or logic_level(time, pin, strobe, vdd) is not True:
+            raise RawError(f"code bit {bit} is not set for trial {number}")
+        change = applied[-1]
+        released = releases[(releases > change) & (releases < strobe)]
+        if not len(released):
+            raise RawError(f"detector is not released between code change and strobe {number}")
+        release = released[-1]
+        ends = strobe_ends[strobe_ends > strobe]
+        if not len(ends) or ends[0] + DECISION_READ_S > time[-1]:
+            raise RawError(f"strobe {number} has no decision in the record")
+
+        # decision
+        # the code pin is read half a clock after the decision edge, and the latch just before it
+        by_code = logic_level(time, pin, ends[0] + DECISION_READ_S, vdd)
+        by_latch = logic_level(time, latch, ends[0] - LATCH_READ_S, vdd)
+        if by_code is None and by_latch is None:
+            raise RawError(f"trial {number} has neither a clear code bit nor a clear comparator output")
+        if by_code is not None and by_latch is not None and by_code != by_latch:
+            raise RawError(f"trial {number}: code bit {bit} and the comparator output disagree")
+        kept = by_code if by_code is not None else by_latch
+
+        # power in the acquisition window
+        if strobe - TRIAL_PERIODS / CARRIER_HZ < release:
+            raise RawError(f"acquisition of trial {number} is shorter than {TRIAL_PERIODS} periods")
+        amplitude = abs(harmonic(time, coil, 1, TRIAL_PERIODS, stop=strobe))
+
+        # settling
+        # the error compares the envelope at release with the power read before the strobe,
+        # because the peak detector holds whatever excess the envelope still has at release
+        centres, amplitudes = envelope(time, coil, change, release)
+        fitted = centres >= change + SETTLE_SKIP_S
+        tau, ringing, _ = fit_settling(centres[fitted][::FIT_STRIDE], amplitudes[fitted][::FIT_STRIDE])
+        trials.append({
+            "dbm": dbm(0.5 * amplitude ** 2 * COIL_OHM),
+            "kept": kept,
+            "tau_ns": tau * 1e9,
+            "ringing_mhz": ringing * 1e-6,
+            "settle_err_db": 20 * math.log10(amplitudes[-1] / amplitude),
+        })
+    return trials
+
+
+def trip_bracket(trials):
+    """Highest kept and lowest refused trial power, and their mean where both exist."""
+    kept = [trial["dbm"] for trial in trials if trial["kept"]]
+    refused = [trial["dbm"] for trial in trials if not trial["kept"]]
+    figures = {}
+    if kept:
+        figures["trip_low_dbm"] = max(kept)
+    if refused:
+        figures["trip_high_dbm"] = min(refused)
+    if kept and refused:
+        figures["trip_dbm"] = (figures["trip_low_dbm"] + figures["trip_high_dbm"]) / 2
+        if figures["trip_low_dbm"] > figures["trip_high_dbm"]:
+            print("extract: a kept trial has more coil power than a refused one", file=sys.stderr)
+    elif kept:
+        print("extract: every trial was kept, so the trip point has no upper bound", file=sys.stderr)
+    else:
+        print("extract: every trial was refused, so the trip point has no lower bound", file=sys.stderr)
+    return figures
 
 
 def calibration_figures(vectors, vdd, periods):
@@ -227,6 +409,18 @@ def calibration_figures(vectors, vdd, periods):
         figures[f"strobe{index}_padcm_v"] = float(np.mean((outp[span] + outn[span]) / 2))
         figures[f"strobe{index}_swing_v"] = mean - float(np.min(outp[span]))
         figures[f"strobe{index}_hold_repl_mv"] = 1e3 * float(np.interp(strobe, time, hold - repl))
+
+    # trials as coil power
+    trials = search_trials(vectors, vdd)
+    for number, trial in enumerate(trials, start=1):
+        figures[f"trial{number}_dbm"] = trial["dbm"]
+        figures[f"trial{number}_kept"] = int(trial["kept"])
+        figures[f"trial{number}_tau_ns"] = trial["tau_ns"]
+        figures[f"trial{number}_ringing_mhz"] = trial["ringing_mhz"]
+        figures[f"trial{number}_settle_err_db"] = trial["settle_err_db"]
+    figures.update(trip_bracket(trials))
+    figures["settle_tau_ns"] = max(trial["tau_ns"] for trial in trials)
+    figures["settle_err_db"] = max((trial["settle_err_db"] for trial in trials), key=abs)
     return figures
 
 

@@ -134,33 +134,122 @@ def test_worst_corner_rejects_empty_and_unknown_sense():
         extract.worst_corner({"tt": 1.0}, "low")
 
 
-def calibration_wave(code=11, strobes=4):
-    time = np.linspace(0, 470e-9, 300001)
+FULL_SCALE_A = 0.245
+LEAK_A = 1e-3
+CHANGE_S = [30e-9, 100e-9, 170e-9, 240e-9]
+APPLY_S = 310e-9
+EDGE_S = 100e-12
+RINGING_HZ = (44e6, 0.0, 44e6, 0.0)
+
+
+def coil_amplitude(code):
+    return LEAK_A + FULL_SCALE_A * code / 15
+
+
+def logic_wave(time, edges, start=0.0):
+    """Levels of 0 and 1.8 V changing with 100 ps ramps at the given (time, level) edges."""
+    wave = np.full_like(time, start)
+    for moment, level in edges:
+        before = np.interp(moment, time, wave)
+        ramp = np.clip((time - moment) / EDGE_S, 0, 1)
+        wave = np.where(time >= moment, before + (level - before) * ramp, wave)
+    return wave
+
+
+def search_plan(code):
+    """Trial codes and decisions of a 4-bit search ending at code."""
+    trials = []
+    kept_code = 0
+    for bit in (3, 2, 1, 0):
+        trial = kept_code | 1 << bit
+        kept = bool(code >> bit & 1)
+        trials.append((trial, kept))
+        if kept:
+            kept_code = trial
+    return trials
+
+
+def envelope_wave(time, code, taus, ringing=RINGING_HZ):
+    """Coil amplitude that settles after each code change, ringing as a damped cosine or not."""
+    segments = [(start + EDGE_S / 2, coil_amplitude(trial), tau, beat)
+                for start, (trial, _), tau, beat in zip(CHANGE_S, search_plan(code), taus, ringing)]
+    segments.append((APPLY_S + EDGE_S / 2, coil_amplitude(code), 5e-9, 0.0))
+    amplitude = np.zeros_like(time)
+    level = 0.0
+    for index, (start, target, tau, beat) in enumerate(segments):
+        stop = segments[index + 1][0] if index + 1 < len(segments) else np.inf
+        inside = (time >= start) & (time <= stop)
+        elapsed = time[inside] - start
+        amplitude[inside] = target + (level - target) * np.exp(-elapsed / tau) * np.cos(2 * np.pi * beat * elapsed)
+        if np.isfinite(stop):
+            elapsed = stop - start
+            level = target + (level - target) * math.exp(-elapsed / tau) * math.cos(2 * math.pi * beat * elapsed)
+    return amplitude
+
+
+def calibration_wave(code=11, strobes=4, taus=(7e-9, 9.5e-9, 6e-9, 8e-9), ringing=RINGING_HZ):
+    # uneven steps, as ngspice takes them
+    rng = np.random.default_rng(11)
+    steps = rng.uniform(1.5e-12, 3.5e-12, 200000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= 470e-9]
     phase = 2 * np.pi * F0 * time
     wave = {
         "time": time,
         "v(boardn)": 0.0 * time,
-        "v(xnet.coila)": 0.17 * extract.COIL_OHM * np.sin(phase),
+        "v(xnet.coila)": envelope_wave(time, code, taus, ringing) * extract.COIL_OHM * np.sin(phase + 0.4),
         "v(outp)": 0.9 + 0.6 * np.sin(phase),
         "v(outn)": 0.9 - 0.6 * np.sin(phase),
         "v(xip.hold)": 1.2 + 0.0 * time,
         "v(xip.repl)": 1.19 + 0.0 * time,
     }
-    clock = np.zeros_like(time)
-    for index in range(strobes):
-        start = 80e-9 + 70e-9 * index
-        clock[(time >= start) & (time < start + 10e-9)] = 1.8
-    wave["v(xip.cmp_clk)"] = clock
+
+    strobe_edges, reset_edges, latch_edges = [], [], []
+    bit_edges = {bit: [] for bit in range(4)}
+    for index, (change, (trial, kept)) in enumerate(zip(CHANGE_S, search_plan(code))):
+        bit = 3 - index
+        bit_edges[bit].append((change, 1.8))
+        if not kept:
+            bit_edges[bit].append((change + 70e-9, 0.0))
+        reset_edges += [(change + 40e-9, 0.0), (change + 70e-9, 1.8)]
+        latch_edges.append((change + 60.5e-9, 1.8 if kept else 0.0))
+        if index < strobes:
+            strobe_edges += [(change + 60e-9, 1.8), (change + 70e-9, 0.0)]
+    wave["v(xip.cmp_clk)"] = logic_wave(time, strobe_edges)
+    wave["v(xip.det_rst)"] = logic_wave(time, reset_edges, start=1.8)
+    wave["v(xip.cmp_out)"] = logic_wave(time, latch_edges)
     for bit in range(4):
-        wave[f"v(code{bit})"] = (1.8 if code >> bit & 1 else 0.0) + 0.0 * time
+        wave[f"v(code{bit})"] = logic_wave(time, bit_edges[bit])
     return wave
+
+
+def expected_trials(code, taus, ringing=RINGING_HZ):
+    """Trial power and settling error from the synthetic envelope itself."""
+    period = 1 / F0
+    fine = np.linspace(0, 470e-9, 2_000_001)
+    amplitude = envelope_wave(fine, code, taus, ringing)
+    trials = []
+    for change, (trial, kept) in zip(CHANGE_S, search_plan(code)):
+        release = change + 40e-9 + EDGE_S / 2
+        strobe = change + 60e-9 + EDGE_S / 2
+        window = (fine >= strobe - 10 * period) & (fine < strobe)
+        last = (fine >= release - 2 * period) & (fine < release)
+        triangle = 1 - np.abs(fine[last] - (release - period)) / period
+        power = np.mean(amplitude[window])
+        trials.append({
+            "dbm": 10 * math.log10(0.5 * power ** 2 * extract.COIL_OHM / 1e-3),
+            "kept": kept,
+            "settle_err_db": 20 * math.log10(np.sum(amplitude[last] * triangle) / np.sum(triangle) / power),
+        })
+    return trials
 
 
 def test_calibration_reads_code_power_and_strobes(tmp_path):
     write_raw(tmp_path / "cal.raw", calibration_wave())
     figures = extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
     assert figures["code"] == 11
-    assert figures["coil_dbm"] == pytest.approx(10 * math.log10(0.5 * 0.17 ** 2 * 1.8 / 1e-3), abs=0.01)
+    assert figures["coil_dbm"] == pytest.approx(
+        10 * math.log10(0.5 * coil_amplitude(11) ** 2 * extract.COIL_OHM / 1e-3), abs=0.01)
     assert figures["strobe4_swing_v"] == pytest.approx(0.6, abs=0.01)
     assert figures["strobe1_padcm_v"] == pytest.approx(0.9, abs=1e-3)
     assert figures["strobe2_hold_repl_mv"] == pytest.approx(10.0, abs=0.01)
@@ -170,3 +259,157 @@ def test_calibration_with_missing_strobe_fails(tmp_path):
     write_raw(tmp_path / "cal.raw", calibration_wave(strobes=3))
     with pytest.raises(extract.RawError, match="strobes"):
         extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+
+
+def test_trials_read_as_coil_power_with_their_decisions(tmp_path):
+    taus = (7e-9, 9.5e-9, 6e-9, 8e-9)
+    write_raw(tmp_path / "cal.raw", calibration_wave(11, taus=taus))
+    figures = extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+    expected = expected_trials(11, taus)
+
+    assert [figures[f"trial{n}_kept"] for n in range(1, 5)] == [1, 0, 1, 1]
+    for number, trial in enumerate(expected, start=1):
+        assert figures[f"trial{number}_dbm"] == pytest.approx(trial["dbm"], abs=0.005)
+
+    # kept at codes 8, 10 and 11, refused at 12
+    assert figures["trip_low_dbm"] == pytest.approx(expected[3]["dbm"], abs=0.005)
+    assert figures["trip_high_dbm"] == pytest.approx(expected[1]["dbm"], abs=0.005)
+    assert figures["trip_dbm"] == pytest.approx((expected[3]["dbm"] + expected[1]["dbm"]) / 2, abs=0.005)
+    assert figures["trip_high_dbm"] - figures["trip_low_dbm"] == pytest.approx(
+        20 * math.log10(coil_amplitude(12) / coil_amplitude(11)), abs=0.01)
+
+
+@pytest.mark.parametrize("code, side, message", [(15, "trip_low_dbm", "every trial was kept"),
+                                                 (0, "trip_high_dbm", "every trial was refused")])
+def test_one_sided_trip_point_prints_only_its_side(tmp_path, capsys, code, side, message):
+    write_raw(tmp_path / "cal.raw", calibration_wave(code))
+    figures = extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+    expected = expected_trials(code, (7e-9, 9.5e-9, 6e-9, 8e-9))
+    trips = {name: value for name, value in figures.items() if name.startswith("trip_")}
+    pick = max if code == 15 else min
+    assert trips == {side: pytest.approx(pick(trial["dbm"] for trial in expected), abs=0.005)}
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_trip_bracket_picks_highest_kept_and_lowest_refused(order):
+    kept = [{"dbm": 13.2, "kept": True}, {"dbm": 14.1, "kept": True}, {"dbm": 11.0, "kept": True}]
+    refused = [{"dbm": 16.0, "kept": False}, {"dbm": 14.8, "kept": False}, {"dbm": 15.3, "kept": False}]
+    trials = [kept[i] for i in order] + [refused[i] for i in order]
+    figures = extract.trip_bracket(trials)
+    assert figures == {"trip_low_dbm": 14.1, "trip_high_dbm": 14.8, "trip_dbm": pytest.approx(14.45)}
+
+
+@pytest.mark.parametrize("taus, ringing, worst_trial", [
+    ((7e-9, 9.5e-9, 6e-9, 8e-9), (44e6, 0.0, 44e6, 0.0), 2),
+    ((8e-9, 6e-9, 9.5e-9, 7e-9), (0.0, 44e6, 0.0, 44e6), 1),
+])
+def test_settling_time_constant_and_error_at_release(tmp_path, taus, ringing, worst_trial):
+    write_raw(tmp_path / "cal.raw", calibration_wave(11, taus=taus, ringing=ringing))
+    figures = extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+    expected = expected_trials(11, taus, ringing)
+
+    for number, tau in enumerate(taus, start=1):
+        assert figures[f"trial{number}_tau_ns"] == pytest.approx(tau * 1e9, rel=0.01)
+        assert figures[f"trial{number}_settle_err_db"] == pytest.approx(
+            expected[number - 1]["settle_err_db"], rel=0.03, abs=3e-4)
+    assert figures["settle_tau_ns"] == pytest.approx(9.5, rel=0.01)
+    worst = expected[worst_trial - 1]["settle_err_db"]
+    assert worst == max((trial["settle_err_db"] for trial in expected), key=abs)
+    assert figures["settle_err_db"] == pytest.approx(worst, rel=0.05)
+    for number, beat in enumerate(ringing, start=1):
+        assert figures[f"trial{number}_ringing_mhz"] == pytest.approx(beat * 1e-6, abs=0.5)
+
+
+def test_downward_trial_reads_high_at_release(tmp_path):
+    # search to code 4: 8 refused, 4 kept, 6 refused, 5 refused; trial 2 falls from 8 to 4
+    taus = (5e-9, 11e-9, 5e-9, 5e-9)
+    write_raw(tmp_path / "cal.raw", calibration_wave(4, taus=taus))
+    figures = extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+    expected = expected_trials(4, taus)
+    assert [figures[f"trial{n}_kept"] for n in range(1, 5)] == [0, 1, 0, 0]
+    assert expected[1]["settle_err_db"] > 0.1
+    assert figures["settle_err_db"] == pytest.approx(expected[1]["settle_err_db"], rel=0.05)
+    assert figures["settle_tau_ns"] == pytest.approx(11, rel=0.02)
+
+
+def test_decision_from_the_comparator_where_the_code_pin_is_unclear(tmp_path):
+    wave = calibration_wave(11)
+    # trial 2 refuses bit 2; hold that pin half-way after its decision
+    after = wave["time"] > CHANGE_S[1] + 70e-9
+    wave["v(code2)"] = np.where(after, 0.9, wave["v(code2)"])
+    write_raw(tmp_path / "cal.raw", wave)
+    trials = extract.search_trials(extract.read_raw(tmp_path / "cal.raw"), 1.8)
+    assert [trial["kept"] for trial in trials] == [True, False, True, True]
+
+
+def test_unclear_or_disagreeing_decision_fails(tmp_path):
+    wave = calibration_wave(11)
+    after = wave["time"] > CHANGE_S[1] + 60e-9
+    wave["v(xip.cmp_out)"] = np.where(after & (wave["time"] < CHANGE_S[2] + 60e-9), 1.8, wave["v(xip.cmp_out)"])
+    write_raw(tmp_path / "disagree.raw", wave)
+    with pytest.raises(extract.RawError, match="disagree"):
+        extract.search_trials(extract.read_raw(tmp_path / "disagree.raw"), 1.8)
+
+    wave = calibration_wave(11)
+    middle = (wave["time"] > CHANGE_S[1] + 60e-9) & (wave["time"] < CHANGE_S[2] + 60e-9)
+    wave["v(xip.cmp_out)"] = np.where(middle, 0.9, wave["v(xip.cmp_out)"])
+    wave["v(code2)"] = np.where(wave["time"] > CHANGE_S[1] + 70e-9, 0.9, wave["v(code2)"])
+    write_raw(tmp_path / "unclear.raw", wave)
+    with pytest.raises(extract.RawError, match="neither"):
+        extract.search_trials(extract.read_raw(tmp_path / "unclear.raw"), 1.8)
+
+
+@pytest.mark.parametrize("name", ["v(xip.det_rst)", "v(xip.cmp_out)", "v(code1)"])
+def test_search_without_a_vector_fails(tmp_path, name):
+    wave = calibration_wave(11)
+    del wave[name]
+    write_raw(tmp_path / "cal.raw", wave)
+    with pytest.raises(extract.RawError, match=name.replace("(", "\\(").replace(")", "\\)")):
+        extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+
+
+def test_truncated_calibration_raw_fails(tmp_path):
+    path = tmp_path / "cal.raw"
+    write_raw(path, calibration_wave(11))
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(extract.RawError, match="truncated"):
+        extract.read_raw(path)
+
+
+def test_record_ending_before_the_last_decision_fails(tmp_path):
+    wave = calibration_wave(11)
+    keep = wave["time"] <= CHANGE_S[3] + 68e-9
+    write_raw(tmp_path / "cal.raw", {name: values[keep] for name, values in wave.items()})
+    with pytest.raises(extract.RawError, match="decision"):
+        extract.search_trials(extract.read_raw(tmp_path / "cal.raw"), 1.8)
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+@pytest.mark.parametrize("beat", [0.0, 44e6])
+def test_fit_settling_recovers_a_known_time_constant(direction, beat):
+    time = np.linspace(0, 38e-9, 150)
+    values = 0.2 + direction * 0.05 * np.exp(-time / 9e-9) * np.cos(2 * np.pi * beat * time + 0.3)
+    tau, ringing, final = extract.fit_settling(time + 5e-9, values)
+    assert tau == pytest.approx(9e-9, rel=1e-3)
+    assert ringing == pytest.approx(beat, abs=0.1e6)
+    assert final == pytest.approx(0.2, rel=1e-4)
+
+
+def test_fit_settling_without_settling_fails():
+    time = np.linspace(0, 38e-9, 500)
+    with pytest.raises(extract.RawError):
+        extract.fit_settling(time, 0.2 + 0.0 * time)
+    with pytest.raises(extract.RawError):
+        extract.fit_settling(time[:5], 0.2 + 0.01 * np.exp(-time[:5] / 9e-9))
+
+
+def test_envelope_of_a_steady_carrier():
+    time = np.linspace(0, 20e-9, 40001)
+    values = 0.17 * np.sin(2 * np.pi * F0 * time + 1.0) + 0.02 * np.sin(6 * np.pi * F0 * time)
+    centres, amplitudes = extract.envelope(time, values, 2e-9, 12e-9)
+    assert np.allclose(amplitudes, 0.17, rtol=1e-3)
+    assert centres[0] == pytest.approx(2e-9 + 1 / F0, rel=1e-2)
+    with pytest.raises(extract.RawError):
+        extract.envelope(time, values, 2e-9, 3.5e-9)
