@@ -64,9 +64,10 @@ rn lnr mid 20
 vmid mid 0 {vdd/2}
 
 * settle 8 periods, measure over the next 4
-* trapezoidal integration stalls near 3.5 ns at tt with the wide switches, so gear is used here
+* trapezoidal integration stalls near 3.5 ns at tt with the wide switches, so gear is used here.
+* gear with a 2 ps step stalled at the sf, 1.98 V, -20 C crossing (node xbuf.drvn) and runs at 1 ps
 .option noinit method=gear
-.tran 1p 12.12n 8.08n 2p
+.tran 1p 12.12n 8.08n 1p
 
 .control
 run

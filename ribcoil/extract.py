@@ -307,6 +307,7 @@ def search_trials(vectors, vdd):
     reset = vector(vectors, "v(xip.det_rst)").real
     latch = vector(vectors, "v(xip.cmp_out)").real
     code_pins = [vector(vectors, f"v(code{bit})").real for bit in range(4)]
+    difference = (vector(vectors, "v(xip.hold)") - vector(vectors, "v(xip.repl)")).real
 
     strobes = rising_edges(time, strobe_clock, vdd / 2)
     if len(strobes) != 4:
@@ -358,6 +359,7 @@ def search_trials(vectors, vdd):
         trials.append({
             "dbm": dbm(0.5 * amplitude ** 2 * COIL_OHM),
             "kept": kept,
+            "hold_repl_mv": 1e3 * float(np.interp(strobe, time, difference)),
             "tau_ns": tau * 1e9,
             "ringing_mhz": ringing * 1e-6,
             "settle_err_db": 20 * math.log10(amplitudes[-1] / amplitude),
@@ -366,18 +368,30 @@ def search_trials(vectors, vdd):
 
 
 def trip_bracket(trials):
-    """Highest kept and lowest refused trial power, and their mean where both exist."""
-    kept = [trial["dbm"] for trial in trials if trial["kept"]]
-    refused = [trial["dbm"] for trial in trials if not trial["kept"]]
+    """Highest kept and lowest refused trial power, and the trip point between them.
+
+    The trip point is where HOLD - REPL at the strobe, taken as linear in dB between the
+    two bracketing trials, crosses zero.
+    """
+    kept = [trial for trial in trials if trial["kept"]]
+    refused = [trial for trial in trials if not trial["kept"]]
     figures = {}
     if kept:
-        figures["trip_low_dbm"] = max(kept)
+        low = max(kept, key=lambda trial: trial["dbm"])
+        figures["trip_low_dbm"] = low["dbm"]
     if refused:
-        figures["trip_high_dbm"] = min(refused)
+        high = min(refused, key=lambda trial: trial["dbm"])
+        figures["trip_high_dbm"] = high["dbm"]
     if kept and refused:
-        figures["trip_dbm"] = (figures["trip_low_dbm"] + figures["trip_high_dbm"]) / 2
-        if figures["trip_low_dbm"] > figures["trip_high_dbm"]:
+        if low["dbm"] > high["dbm"]:
             print("extract: a kept trial has more coil power than a refused one", file=sys.stderr)
+        above, below = low.get("hold_repl_mv"), high.get("hold_repl_mv")
+        if above is not None and below is not None and above > below:
+            share = above / (above - below)
+            figures["trip_dbm"] = low["dbm"] + share * (high["dbm"] - low["dbm"])
+        else:
+            print("extract: HOLD - REPL does not fall from the kept to the refused trial, "
+                  "so the trip point is not interpolated", file=sys.stderr)
     elif kept:
         print("extract: every trial was kept, so the trip point has no upper bound", file=sys.stderr)
     else:

@@ -187,7 +187,20 @@ def envelope_wave(time, code, taus, ringing=RINGING_HZ):
     return amplitude
 
 
-def calibration_wave(code=11, strobes=4, taus=(7e-9, 9.5e-9, 6e-9, 8e-9), ringing=RINGING_HZ):
+def trial_dbm(code):
+    return 10 * math.log10(0.5 * coil_amplitude(code) ** 2 * extract.COIL_OHM / 1e-3)
+
+
+def detector_difference(time, code, trip):
+    """HOLD - REPL falling by 10 mV a dB of trial power, through zero at the trip power."""
+    difference = np.full_like(time, 0.01)
+    for change, (trial, _) in zip(CHANGE_S, search_plan(code)):
+        inside = (time >= change) & (time < change + 70e-9)
+        difference[inside] = 0.01 * (trip - trial_dbm(trial))
+    return difference
+
+
+def calibration_wave(code=11, strobes=4, taus=(7e-9, 9.5e-9, 6e-9, 8e-9), ringing=RINGING_HZ, trip=None):
     # uneven steps, as ngspice takes them
     rng = np.random.default_rng(11)
     steps = rng.uniform(1.5e-12, 3.5e-12, 200000)
@@ -203,6 +216,8 @@ def calibration_wave(code=11, strobes=4, taus=(7e-9, 9.5e-9, 6e-9, 8e-9), ringin
         "v(xip.hold)": 1.2 + 0.0 * time,
         "v(xip.repl)": 1.19 + 0.0 * time,
     }
+    if trip is not None:
+        wave["v(xip.hold)"] = 1.19 + detector_difference(time, code, trip)
 
     strobe_edges, reset_edges, latch_edges = [], [], []
     bit_edges = {bit: [] for bit in range(4)}
@@ -274,9 +289,20 @@ def test_trials_read_as_coil_power_with_their_decisions(tmp_path):
     # kept at codes 8, 10 and 11, refused at 12
     assert figures["trip_low_dbm"] == pytest.approx(expected[3]["dbm"], abs=0.005)
     assert figures["trip_high_dbm"] == pytest.approx(expected[1]["dbm"], abs=0.005)
-    assert figures["trip_dbm"] == pytest.approx((expected[3]["dbm"] + expected[1]["dbm"]) / 2, abs=0.005)
+    # HOLD - REPL is flat in this wave, so no trip point is interpolated
+    assert "trip_dbm" not in figures
     assert figures["trip_high_dbm"] - figures["trip_low_dbm"] == pytest.approx(
         20 * math.log10(coil_amplitude(12) / coil_amplitude(11)), abs=0.01)
+
+
+def test_trip_point_interpolates_detector_difference_in_db(tmp_path):
+    # a trip 30% of the way from code 11 to code 12 in dB; a swapped sign or a halved
+    # difference would land it outside 0.01 dB
+    trip = trial_dbm(11) + 0.3 * (trial_dbm(12) - trial_dbm(11))
+    write_raw(tmp_path / "cal.raw", calibration_wave(11, trip=trip))
+    figures = extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+    assert figures["trip_dbm"] == pytest.approx(trip, abs=0.01)
+    assert figures["trip_low_dbm"] < figures["trip_dbm"] < figures["trip_high_dbm"]
 
 
 @pytest.mark.parametrize("code, side, message", [(15, "trip_low_dbm", "every trial was kept"),
@@ -297,7 +323,28 @@ def test_trip_bracket_picks_highest_kept_and_lowest_refused(order):
     refused = [{"dbm": 16.0, "kept": False}, {"dbm": 14.8, "kept": False}, {"dbm": 15.3, "kept": False}]
     trials = [kept[i] for i in order] + [refused[i] for i in order]
     figures = extract.trip_bracket(trials)
-    assert figures == {"trip_low_dbm": 14.1, "trip_high_dbm": 14.8, "trip_dbm": pytest.approx(14.45)}
+    assert figures == {"trip_low_dbm": 14.1, "trip_high_dbm": 14.8}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_trip_point_uses_the_bracketing_trials(order):
+    kept = [{"dbm": 13.2, "kept": True, "hold_repl_mv": 9.0},
+            {"dbm": 14.1, "kept": True, "hold_repl_mv": 3.0},
+            {"dbm": 11.0, "kept": True, "hold_repl_mv": 30.0}]
+    refused = [{"dbm": 16.0, "kept": False, "hold_repl_mv": -19.0},
+               {"dbm": 14.8, "kept": False, "hold_repl_mv": -4.0},
+               {"dbm": 15.3, "kept": False, "hold_repl_mv": -12.0}]
+    trials = [kept[i] for i in order] + [refused[i] for i in order]
+    figures = extract.trip_bracket(trials)
+    assert figures["trip_dbm"] == pytest.approx(14.1 + 0.7 * 3 / 7)
+
+
+def test_trip_point_not_interpolated_when_difference_rises(capsys):
+    trials = [{"dbm": 14.1, "kept": True, "hold_repl_mv": -2.0},
+              {"dbm": 14.8, "kept": False, "hold_repl_mv": 1.0}]
+    figures = extract.trip_bracket(trials)
+    assert "trip_dbm" not in figures
+    assert "not interpolated" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("taus, ringing, worst_trial", [
