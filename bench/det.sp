@@ -14,7 +14,7 @@ Xcmp hold repl clk out vdd 0 cmp
 Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 
 .control
-save v(pad) v(xdet.div) v(xdet.tap) v(hold) v(repl) v(vref) v(xdet.hraw) v(xdet.rraw) i(vdet)
+save v(pad) v(xdet.div) v(xdet.tap) v(hold) v(repl) v(vref) i(vdet)
 let xs = vector(3)
 let ds = vector(3)
 let scale = vector(3)

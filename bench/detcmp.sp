@@ -17,8 +17,8 @@ Xcmp hold inn clk out vddcmp 0 cmp
 Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 
 * constant-current threshold of one preamp input device, 100 nA x W/L
-Ith vdd vth 1.6u
-XMth vth vth 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+Ith vdd vth 3.2u
+XMth vth vth 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 .control
 save v(hold) v(repl) v(inn) v(clk) v(out) v(xcmp.outn) v(xcmp.outp) v(vth) i(vcmp)

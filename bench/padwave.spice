@@ -24,7 +24,8 @@ Cb sb pad {nb*cunit}
 Cpark pad 0 {max(15-na-nb, 0.5)*cunit}
 Xpad pad vdd 0 rf_pad
 
-* host reference
-Vref vrefhost 0 0.6
+* host reference, 0.600 V +-1% at the pin
+.param vref=0.6
+Vref vrefhost 0 {vref}
 Rref vrefhost vref 1k
 Cref vref 0 1p

@@ -5,27 +5,27 @@
 XRB VDD nb VSS sky130_fd_pr__res_high_po_0p35 l=143
 XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* preamp, gain about 7, cascoded so the latch kick cannot reach hold and repl.
+* preamp, gain about 6, cascoded so the latch kick cannot reach hold and repl.
 * the output caps set its lag near that of a two-period mean of hold; retune them
-* together with the detector's hold filter
+* together with the detector's hold filter. input pair 32 um2 a side for matching
 XMT ptail nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XMA1 cn INP ptail VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XMA2 cp INN ptail VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMA1 cn INP ptail VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMA2 cp INN ptail VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMC1 an VDD cn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
 XMC2 ap VDD cp VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
 XRL1 VDD an VSS sky130_fd_pr__res_high_po_0p69 l=42
 XRL2 VDD ap VSS sky130_fd_pr__res_high_po_0p69 l=42
-XCA1 an VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCA2 ap VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCA1 an VSS sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+XCA2 ap VSS sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 
 * tail and input pair, inverted by the preamp
 XM0 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=5.2 ps=10.3
 XM1 xn ap tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
 XM2 xp an tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=10.3 ps=15.5
 
-* latch
-XM3 outn outp xn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XM4 outp outn xp VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* latch, nfets at L=0.3 for matching because the preamp divides their offset only by its gain
+XM3 outn outp xn VSS sky130_fd_pr__nfet_01v8 L=0.3 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 outp outn xp VSS sky130_fd_pr__nfet_01v8 L=0.3 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5 outn outp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XM6 outp outn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
