@@ -32,8 +32,11 @@ XIP ckp ckn outp outn vref vddpa vdd vss
 * trapezoidal integration on purpose, because gear's numerical damping takes power out
 * of the high-Q tank. A 10 ps maximum step holds code and coil power within 0.02 dB of
 * a 5 ps run at tt.
-.option method=trap
-.tran 2p 470n 0 10p
+.option method=trap klu
+
+* the final code is applied near 310 ns and the coil settles with a time constant under 8 ns,
+* so the last 20 periods before 390 ns carry its settled power
+.tran 2p 390n 0 10p
 .control
 run
 write cal.raw

@@ -21,6 +21,8 @@ XIP ckp ckn outp outn vref vddpa vdd vss
 .ic v(xip.xcell14.sp)={vdd/2} v(xip.xcell14.sn)={vdd/2}
 
 * the last 40 periods are kept; the slowest loop mode is near 12 ns
+* klu is about a fifth faster here and gives the same figures to 0.001 dB
+.option klu
 .tran 2p 150n 105n 5p
 .control
 run
