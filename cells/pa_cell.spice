@@ -61,19 +61,13 @@ XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=144 nf=32 ad=41.76 
 XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=63 nf=14 ad=18.27 as=18.27 pd=71.12 ps=71.12
 
 * unit capacitors, top plate on the switch node
-XCP sp OUTP sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6
-XCN sn OUTN sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6
-
-* estimated wiring
-* bottom plate 1414 um2 at 0.035 fF/um2 plus 10 fF of summing bus
-CBP OUTP VSS 60f
-CBN OUTN VSS 60f
-* switch node strap to the top plate
-CSP sp VSS 10f
-CSN sn VSS 10f
-* gate lines across the switch fingers
-CGPP pgatep VSS 5f
-CGNP ngatep VSS 3f
-CGPN pgaten VSS 5f
-CGNN ngaten VSS 3f
+* each unit is four parallel 18.8 um squares, because the kit's generator stops at 30 um
+XCP1 sp OUTP sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCP2 sp OUTP sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCP3 sp OUTP sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCP4 sp OUTP sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCN1 sn OUTN sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCN2 sn OUTN sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCN3 sn OUTN sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCN4 sn OUTN sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 .ends pa_cell

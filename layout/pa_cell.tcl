@@ -1,0 +1,464 @@
+# sizes of the p half as in cells/pa_cell.spice: W (um, all fingers), fingers, L (um)
+# the n half is the same cell mirrored
+set sizes {
+    XMAP1   5     2   0.15
+    XMAP2   1     1   0.15
+    XMAP3   2.5   1   0.15
+    XMAP4   5     2   0.15
+    XMAP5   2     1   0.15
+    XMAP6   2.5   1   0.15
+    XMBP1   2.5   1   0.15
+    XMBP2   0.65  1   0.15
+    XMBP3   0.7   1   0.15
+    XMBP4   1.5   1   0.15
+    XMBP5   8     2   0.15
+    XMBP6   4     1   0.15
+    XMBP7   5     2   0.15
+    XMBP8   2.5   1   0.15
+    XMCP1   32    8   0.15
+    XMCP2   14    3   0.15
+    XMCP3   18    4   0.15
+    XMCP4   7     2   0.15
+    XMSP1   144   32  0.15
+    XMSP2   63    14  0.15
+}
+set unit_side 18.8
+
+# driver columns from the axis outwards: name, input, output, n device, p device
+set columns {
+    en    EN    ndp    XMAP4  XMAP2
+    ck    CK    ndp    XMAP3  XMAP1
+    inv   ndp   ckb    XMAP6  XMAP5
+    bbma  ckb   pdel   XMBP2  XMBP1
+    bbmb  ckb   ndel   XMBP4  XMBP3
+    prea  pdel  prep   XMBP6  XMBP5
+    preb  ndel  pren   XMBP8  XMBP7
+    finb  pren  ngate  XMCP4  XMCP3
+    fina  prep  pgate  XMCP2  XMCP1
+}
+
+# channel tracks, as offsets above the p row
+set track(ndp) 1.3
+set track(pdel) 1.3
+set track(pren) 1.3
+set track(ckb) 2.1
+set track(prep) 2.1
+set track(ndel) 2.9
+
+foreach {name w nf l} $sizes {
+    set W($name) $w
+    set NF($name) $nf
+    set L($name) $l
+}
+
+# start from an empty folder, so that no cell of an earlier run is loaded
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+snap internal
+
+proc u {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# place a generated cell with its own origin at x y, return its bounding box
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[u $x] - ($x2 - $x1) / 2}] [expr {[u $y] - ($y2 - $y1) / 2}]
+    set bbox {}
+    foreach v [box values] {
+        lappend bbox [expr {$v / 200.0}]
+    }
+    select clear
+    return $bbox
+}
+
+proc pitch {l} {
+    return [expr {$l + 0.33}]
+}
+
+# m1 to m3 at one point
+proc via12 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.23}] [expr {$x + 0.16}] [expr {$y + 0.23}]
+}
+
+proc via23 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# A transistor from the kit's generator, ringed by its own tap. x is its first odd
+# stripe, edge the diffusion edge on the channel side, side that side (top or
+# bottom). Even stripes are strapped in metal2 over the rail half, odd stripes over
+# the channel half, and the gates are joined on the channel side. Returns the
+# geometry the wiring needs.
+proc mos {name type x edge side {both 0}} {
+    global W NF L
+    set nf $NF($name)
+    set l $L($name)
+    set wf [expr {double($W($name)) / $nf}]
+    set p [pitch $l]
+    set xc [expr {$x + ($nf / 2.0 - 1) * $p}]
+    if {$side eq "bottom"} {
+        set yb $edge
+        set yt [expr {$edge + $wf}]
+        set tie viagt
+    } else {
+        set yt $edge
+        set yb [expr {$edge - $wf}]
+        set tie viagb
+    }
+    if {$both} {
+        set tie viagb
+    }
+    set ym [expr {($yb + $yt) / 2.0}]
+
+    set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set params w [format %.3f $wf]
+    dict set params l $l
+    dict set params nf $nf
+    dict set params $tie 100
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$params
+    lassign [place $name $xc $ym] bx1 by1 bx2 by2
+
+    # pad offsets from the diffusion edge, metal1 and poly
+    if {$type eq "nfet"} {
+        set m1pad {0.16 0.39}
+        set polypad {0.11 0.44}
+    } else {
+        set m1pad {0.205 0.435}
+        set polypad {0.11 0.485}
+    }
+    set x0 [expr {$xc - $nf * $p / 2.0}]
+    set xn [expr {$xc + $nf * $p / 2.0}]
+    set f0 [expr {$x0 + $p / 2.0}]
+    set fn [expr {$xn - $p / 2.0}]
+
+    # stripe straps
+    if {$nf == 1} {
+        foreach sx [list $x0 $xn] {
+            rect metal1 [expr {$sx - 0.13}] $yb [expr {$sx + 0.13}] $yt
+            rect via1 [expr {$sx - 0.13}] [expr {$yb + 0.03}] [expr {$sx + 0.13}] [expr {$yt - 0.03}]
+            rect metal2 [expr {$sx - 0.13}] $yb [expr {$sx + 0.13}] $yt
+        }
+        set even [list [expr {$x0 - 0.13}] $yb [expr {$x0 + 0.13}] $yt]
+        set odd [list [expr {$xn - 0.13}] $yb [expr {$xn + 0.13}] $yt]
+    } else {
+        if {$side eq "bottom"} {
+            set evenspan [list [expr {$ym + 0.15}] $yt]
+            set oddspan [list $yb [expr {$ym - 0.15}]]
+        } else {
+            set evenspan [list $yb [expr {$ym - 0.15}]]
+            set oddspan [list [expr {$ym + 0.15}] $yt]
+        }
+        foreach {first span} [list 0 $evenspan 1 $oddspan] {
+            lassign $span y1 y2
+            for {set i $first} {$i <= $nf} {incr i 2} {
+                set sx [expr {$x0 + $i * $p}]
+                rect metal1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+                rect via1 [expr {$sx - 0.13}] [expr {$y1 + 0.03}] [expr {$sx + 0.13}] [expr {$y2 - 0.03}]
+            }
+            set last [expr {$nf - (($nf - $first) % 2)}]
+            set box [list [expr {$x0 + $first * $p - 0.15}] $y1 [expr {$x0 + $last * $p + 0.15}] $y2]
+            rect metal2 {*}$box
+            if {$first == 0} {set even $box} else {set odd $box}
+        }
+    }
+
+    # gate bars on the channel side (both sides for the switches)
+    set sides [expr {$both ? {top bottom} : [list $side]}]
+    set bars {}
+    foreach s $sides {
+        if {$s eq "bottom"} {
+            set m1 [list [expr {$yb - [lindex $m1pad 1]}] [expr {$yb - [lindex $m1pad 0]}]]
+            set po [list [expr {$yb - [lindex $polypad 1]}] [expr {$yb - [lindex $polypad 0]}]]
+        } else {
+            set m1 [list [expr {$yt + [lindex $m1pad 0]}] [expr {$yt + [lindex $m1pad 1]}]]
+            set po [list [expr {$yt + [lindex $polypad 0]}] [expr {$yt + [lindex $polypad 1]}]]
+        }
+        if {$nf > 1 && !$both} {
+            rect poly [expr {$f0 - 0.165}] [lindex $po 0] [expr {$fn + 0.165}] [lindex $po 1]
+        }
+        lappend bars $m1
+    }
+
+    # the rail-side pads are joined too, being too small alone
+    if {!$both} {
+        if {$side eq "bottom"} {
+            set y1 [expr {$yt + [lindex $m1pad 0]}]
+            set y2 [expr {$yt + [lindex $m1pad 1]}]
+        } else {
+            set y1 [expr {$yb - [lindex $m1pad 1]}]
+            set y2 [expr {$yb - [lindex $m1pad 0]}]
+        }
+        rect metal1 [expr {$f0 - 0.2}] $y1 [expr {$fn + 0.2}] $y2
+    }
+
+    # tap ring centre lines, from the well edge
+    set ring [list [expr {$by1 + 0.265}] [expr {$by2 - 0.265}] [expr {($bx2 - $bx1) / 2.0 - 0.29}]]
+    return [dict create xc $xc yb $yb yt $yt ym $ym x0 $x0 xn $xn f0 $f0 fn $fn \
+        even $even odd $odd bars $bars ring $ring nf $nf p $p]
+}
+
+# gate bars joined by a spine on the outer side, source strap into its rail, drain
+# strap up through metal3 to the metal4 switch node
+proc switch_wiring {sw rail plate_bot} {
+    set spine [expr {[dict get $sw xn] + 1.2}]
+    lassign [dict get $sw bars] topbar botbar
+    set x1 [expr {[dict get $sw f0] - 0.145}]
+    rect metal1 $x1 [lindex $topbar 0] [expr {$spine + 0.2}] [lindex $topbar 1]
+    rect metal1 $x1 [lindex $botbar 0] [expr {$spine + 0.2}] [lindex $botbar 1]
+    rect metal1 [expr {$spine - 0.2}] [lindex $botbar 0] [expr {$spine + 0.2}] [lindex $topbar 1]
+    via12 $spine [dict get $sw ym]
+    via23 $spine [dict get $sw ym]
+
+    link [dict get $sw even] [expr {[lindex $rail 0] + 0.3}]
+    tie $sw bottom [expr {[lindex $rail 0] + 0.3}]
+
+    lassign [dict get $sw odd] x1 y1 x2 y2
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal4 $x1 $y1 $x2 [expr {$plate_bot + 0.5}]
+    return $spine
+}
+
+# metal1 from a device's rail-side tap ring into a rail
+proc tie {dev side rail_y} {
+    set xc [dict get $dev xc]
+    lassign [dict get $dev ring] low high half
+    set y [expr {$side eq "top" ? $high : $low}]
+    rect metal1 [expr {$xc - $half}] $y [expr {$xc + $half}] $rail_y
+}
+
+# metal2 from a strap to y, in strips under 3 um so that the rails stay narrow metal
+proc link {strap y {x {}}} {
+    lassign $strap x1 y1 x2 y2
+    if {$x ne {}} {
+        set x1 [expr {$x - 0.2}]
+        set x2 [expr {$x + 0.2}]
+    }
+    set n [expr {int(ceil(($x2 - $x1 + 0.5) / 2.5))}]
+    set w [expr {($x2 - $x1 - ($n - 1) * 0.5) / $n}]
+    for {set i 0} {$i < $n} {incr i} {
+        set left [expr {$x1 + $i * ($w + 0.5)}]
+        rect metal2 $left [expr {($y1 + $y2) / 2.0}] [expr {$left + $w}] $y
+    }
+}
+
+# ---------------------------------------------------------------- heights
+set wp 0
+set wn 0
+foreach {col in out ndev pdev} $columns {
+    set wn [expr {max($wn, double($W($ndev)) / $NF($ndev))}]
+    set wp [expr {max($wp, double($W($pdev)) / $NF($pdev))}]
+}
+set wsw_p [expr {double($W(XMSP1)) / $NF(XMSP1)}]
+set wsw_n [expr {double($W(XMSP2)) / $NF(XMSP2)}]
+
+set vdd_rail {0 1.6}
+set ptop [expr {1.6 + 1.0 + $wp}]
+set nbot [expr {$ptop + 4.0}]
+set vss_rail [list [expr {$nbot + $wn + 1.0}] [expr {$nbot + $wn + 3.0}]]
+set nsw_bot [expr {[lindex $vss_rail 1] + 1.0}]
+set vddpa_rail [list [expr {$nsw_bot + $wsw_n + 1.0}] [expr {$nsw_bot + $wsw_n + 2.6}]]
+set psw_bot [expr {[lindex $vddpa_rail 1] + 1.2}]
+set cap_bot [expr {$psw_bot + $wsw_p + 1.5}]
+set cap_h [expr {2 * $unit_side + 1.6}]
+set top_edge [expr {$cap_bot + $cap_h}]
+
+# ---------------------------------------------------------------- half cell
+load pa_half
+edit
+
+set cap_w [expr {2 * $unit_side + 4.52}]
+set xu [expr {0.5 + $cap_w / 2.0}]
+set half_w [expr {$xu + $cap_w / 2.0 + 0.3}]
+set yc [expr {$cap_bot + $cap_h / 2.0}]
+set plate_bot [expr {$yc - $unit_side - 0.405}]
+
+# switches, centred under the unit, gate spine on the outer side
+set pitch_sw [pitch $L(XMSP1)]
+set psw [mos XMSP1 pfet [expr {$xu - ($NF(XMSP1) / 2.0 - 1) * $pitch_sw}] [expr {$psw_bot + $wsw_p}] top 1]
+set pitch_sw [pitch $L(XMSP2)]
+set nsw [mos XMSP2 nfet [expr {$xu - ($NF(XMSP2) / 2.0 - 1) * $pitch_sw}] [expr {$nsw_bot + $wsw_n}] top 1]
+
+set psw_spine [switch_wiring $psw $vddpa_rail $plate_bot]
+set nsw_spine [switch_wiring $nsw $vss_rail $plate_bot]
+
+# drivers: n row under the VSS rail, p row over the VDD rail, channel between
+set x 1.9
+set stub_y [expr {$ptop + 3.3}]
+set jog(pgate) [expr {[lindex $vss_rail 0] + 0.6}]
+set jog(ngate) [expr {[lindex $vss_rail 0] + 1.4}]
+set spine(pgate) $psw_spine
+set spine(ngate) $nsw_spine
+set swmid(pgate) [dict get $psw ym]
+set swmid(ngate) [dict get $nsw ym]
+set vss_in [expr {[lindex $vss_rail 0] + 0.3}]
+set vdd_in [expr {[lindex $vdd_rail 1] - 0.3}]
+set pright 0
+foreach {col in out ndev pdev} $columns {
+    set n [mos $ndev nfet $x $nbot bottom]
+    set p [mos $pdev pfet $x $ptop top]
+    set xg [expr {$x - 0.52}]
+    if {$col eq "en"} {set xfirst $x}
+    set pright [expr {max($pright, [dict get $p xn] + 0.9)}]
+
+    # gate spine
+    set nbar [lindex [dict get $n bars] 0]
+    set pbar [lindex [dict get $p bars] 0]
+    rect metal1 [expr {$xg - 0.16}] [lindex $nbar 0] [expr {[dict get $n fn] + 0.145}] [lindex $nbar 1]
+    rect metal1 [expr {$xg - 0.16}] [lindex $pbar 0] [expr {[dict get $p fn] + 0.145}] [lindex $pbar 1]
+    rect metal1 [expr {$xg - 0.16}] [lindex $pbar 0] [expr {$xg + 0.16}] [lindex $nbar 1]
+    if {[info exists track($in)]} {
+        set y [expr {$ptop + $track($in)}]
+        lappend taps($in) $xg
+    } else {
+        # inputs from the bottom edge
+        set y [expr {$ptop + 0.55}]
+        rect metal3 [expr {$xg - 0.2}] 0 [expr {$xg + 0.2}] $y
+        set pin($in) $xg
+    }
+    via12 $xg $y
+    via23 $xg $y
+
+    # rails
+    tie $n top $vss_in
+    tie $p bottom $vdd_in
+    link [dict get $p even] $vdd_in
+    if {$col eq "ck"} {
+        link [dict get $n even] [expr {$stub_y - 0.15}]
+        set stub_end [expr {[dict get $n x0] + 0.13}]
+    } else {
+        link [dict get $n even] $vss_in
+    }
+
+    # output
+    if {$col eq "en"} {
+        link [dict get $n odd] $stub_y $x
+        link [dict get $p odd] [expr {$ptop + $track($out) + 0.2}] $x
+        set stub_start [expr {$x - 0.2}]
+    } else {
+        lassign [dict get $p odd] x1 y1 x2 y2
+        set ylow [expr {($y1 + $y2) / 2.0}]
+        lassign [dict get $n odd] x1 y1 x2 y2
+        rect metal2 [expr {$x - 0.2}] $ylow [expr {$x + 0.2}] [expr {($y1 + $y2) / 2.0}]
+    }
+    if {[info exists track($out)]} {
+        via23 $x [expr {$ptop + $track($out)}]
+        lappend taps($out) $x
+    } else {
+        # final stage: up to its switch's gate spine
+        set y1 [expr {[dict get $n yb] + 0.1}]
+        set y2 [expr {[dict get $n ym] - 0.17}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y1 - 0.1}] [expr {$x + 0.2}] [expr {$y2 + 0.1}]
+        rect via2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+        rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.05}] [expr {$x + 0.2}] [expr {$jog($out) + 0.2}]
+        rect metal3 [expr {$x - 0.2}] [expr {$jog($out) - 0.2}] [expr {$spine($out) + 0.2}] [expr {$jog($out) + 0.2}]
+        rect metal3 [expr {$spine($out) - 0.2}] [expr {$jog($out) - 0.2}] [expr {$spine($out) + 0.2}] $swmid($out)
+    }
+
+    set nfmax [expr {max([dict get $n nf], [dict get $p nf])}]
+    set x [expr {$x + ($nfmax - 1) * [dict get $n p] + 2.39}]
+}
+
+# stack node of the enable gate, under the n row
+rect metal2 $stub_start [expr {$stub_y - 0.15}] $stub_end [expr {$stub_y + 0.15}]
+
+# channel tracks
+foreach net [array names taps] {
+    set xs [lsort -real $taps($net)]
+    set y [expr {$ptop + $track($net)}]
+    rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+}
+
+# rails, which the mirror image and the neighbours in the array continue
+foreach rail [list $vdd_rail $vss_rail $vddpa_rail] {
+    lassign $rail y1 y2
+    rect metal1 0 $y1 $half_w $y2
+    rect metal2 0 $y1 $half_w $y2
+    rect via1 0.2 [expr {$y1 + 0.2}] [expr {$half_w - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# one well under the p row
+rect nwell 0 [expr {$ptop - $wp - 1.1}] $pright [expr {$ptop + 1.1}]
+save pa_half
+
+# ---------------------------------------------------------------- top cell
+load pa_cell
+edit
+box values 0 0 0 0
+getcell pa_half h child 0 0 parent 0 0
+getcell pa_half child 0 0 parent 0 0
+
+# unit capacitors, each four squares with their bottom-plate contacts on the outer
+# sides, so that the top plates join across the middle
+set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set params w $unit_side
+dict set params l $unit_side
+set dx [expr {$unit_side / 2.0 + 1.33}]
+set dy [expr {$unit_side / 2.0 + 0.6}]
+set index 1
+foreach side {-1 1} {
+    foreach column {-1 1} {
+        foreach row {-1 1} {
+            set name C$index
+            incr index
+            box values 0 0 0 0
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+            if {$side * $column < 0} {
+                select cell $name
+                sideways
+                select clear
+            }
+            place $name [expr {$side * ($xu + $column * $dx)}] [expr {$yc + $row * $dy}]
+        }
+    }
+    set x [expr {$side * $xu}]
+    rect metal3 [expr {$x - $cap_w / 2.0}] $cap_bot [expr {$x + $cap_w / 2.0}] $top_edge
+    set plate [expr {$unit_side + 0.405}]
+    rect metal4 [expr {$x - $plate}] [expr {$yc - $plate}] [expr {$x + $plate}] [expr {$yc + $plate}]
+}
+
+# enable shared by both halves
+rect metal3 [expr {-$pin(EN) - 0.2}] 0 [expr {$pin(EN) + 0.2}] 0.4
+
+# ports, in the schematic's order
+set ports [list \
+    CKP   metal3 [expr {-$pin(CK)}] 0.2 \
+    CKN   metal3 $pin(CK) 0.2 \
+    EN    metal3 0 0.2 \
+    OUTP  metal3 [expr {-$xu}] [expr {$top_edge - 0.3}] \
+    OUTN  metal3 $xu [expr {$top_edge - 0.3}] \
+    VDD   metal2 0 [expr {[lindex $vdd_rail 0] + 0.8}] \
+    VDDPA metal2 0 [expr {[lindex $vddpa_rail 0] + 0.8}] \
+    VSS   metal2 0 [expr {[lindex $vss_rail 0] + 1.0}]]
+set index 1
+foreach {name layer x y} $ports {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+# switch nodes, for probes
+foreach {name x} [list sp [expr {-$xu}] sn $xu] {
+    set y [expr {$plate_bot - 0.5}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $name c metal4
+}
+
+select top cell
+puts [format "pa_cell %.2f x %.2f um" [expr {2 * $half_w}] $top_edge]
+writeall force
+quit -noprompt
