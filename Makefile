@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim test signoff check cal crossings smoke reset-tb clean
+.PHONY: all cosim layout picture test signoff check cal crossings smoke reset-tb clean
 
-all: cosim
+all: cosim layout
 
 cosim:
 	rm -rf $(BUILD)/cosim
@@ -15,6 +15,16 @@ cosim:
 # so the library comes out as .so and is renamed here. ngspice exits 0 even when
 # Verilator fails, and then this mv is what stops the build.
 	mv $(BUILD)/cosim/.so $(BUILD)/cosim/ribcoil_cal_cosim.so
+
+# the script empties build/layout first and writes the extracted netlist last, so a
+# missing netlist means that it stopped
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/pa_cell.tcl < /dev/null
+	test -f $(BUILD)/layout/pa_cell.spice
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

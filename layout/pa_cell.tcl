@@ -11,39 +11,40 @@ set sizes {
     XMBP2   0.65  1   0.15
     XMBP3   0.7   1   0.15
     XMBP4   1.5   1   0.15
-    XMBP5   8     2   0.15
-    XMBP6   4     1   0.15
-    XMBP7   5     2   0.15
-    XMBP8   2.5   1   0.15
-    XMCP1   32    8   0.15
-    XMCP2   14    3   0.15
-    XMCP3   18    4   0.15
-    XMCP4   7     2   0.15
-    XMSP1   144   32  0.15
-    XMSP2   63    14  0.15
+    XMBP5   10    2   0.15
+    XMBP6   5     1   0.15
+    XMBP7   6     2   0.15
+    XMBP8   3     1   0.15
+    XMCP1   44    11  0.15
+    XMCP2   20    4   0.15
+    XMCP3   24    6   0.15
+    XMCP4   10    2   0.15
+    XMSP1   198   44  0.15
+    XMSP2   90    20  0.15
 }
 set unit_side 18.8
 
 # driver columns from the axis outwards: name, input, output, n device, p device
+# each weak delay stage sits next to the stage it drives, so that its node stays short
 set columns {
     en    EN    ndp    XMAP4  XMAP2
     ck    CK    ndp    XMAP3  XMAP1
     inv   ndp   ckb    XMAP6  XMAP5
     bbma  ckb   pdel   XMBP2  XMBP1
-    bbmb  ckb   ndel   XMBP4  XMBP3
     prea  pdel  prep   XMBP6  XMBP5
+    bbmb  ckb   ndel   XMBP4  XMBP3
     preb  ndel  pren   XMBP8  XMBP7
     finb  pren  ngate  XMCP4  XMCP3
     fina  prep  pgate  XMCP2  XMCP1
 }
 
-# channel tracks, as offsets above the p row
-set track(ndp) 1.3
-set track(pdel) 1.3
-set track(pren) 1.3
-set track(ckb) 2.1
-set track(prep) 2.1
-set track(ndel) 2.9
+# channel tracks, as heights above the p row
+set track(ndp) 1.2
+set track(pdel) 1.2
+set track(ndel) 1.2
+set track(ckb) 1.9
+set track(pren) 1.9
+set track(prep) 2.6
 
 foreach {name w nf l} $sizes {
     set W($name) $w
@@ -80,11 +81,12 @@ proc place {name x y} {
     return $bbox
 }
 
+# finger pitch of the kit's generator
 proc pitch {l} {
     return [expr {$l + 0.33}]
 }
 
-# m1 to m3 at one point
+# via stacks
 proc via12 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.23}] [expr {$x + 0.16}] [expr {$y + 0.23}]
@@ -95,11 +97,9 @@ proc via23 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# A transistor from the kit's generator, ringed by its own tap. x is its first odd
-# stripe, edge the diffusion edge on the channel side, side that side (top or
-# bottom). Even stripes are strapped in metal2 over the rail half, odd stripes over
-# the channel half, and the gates are joined on the channel side. Returns the
-# geometry the wiring needs.
+# one transistor from the kit's generator in its own tap ring, x at its first odd stripe
+# and edge at the diffusion edge on the channel side; even stripes are strapped over the
+# rail half and odd ones over the channel half
 proc mos {name type x edge side {both 0}} {
     global W NF L
     set nf $NF($name)
@@ -185,6 +185,7 @@ proc mos {name type x edge side {both 0}} {
             set m1 [list [expr {$yt + [lindex $m1pad 0]}] [expr {$yt + [lindex $m1pad 1]}]]
             set po [list [expr {$yt + [lindex $polypad 0]}] [expr {$yt + [lindex $polypad 1]}]]
         }
+        # the fingers contacted on the other side join through poly
         if {$nf > 1 && !$both} {
             rect poly [expr {$f0 - 0.165}] [lindex $po 0] [expr {$fn + 0.165}] [lindex $po 1]
         }
@@ -240,7 +241,8 @@ proc tie {dev side rail_y} {
     rect metal1 [expr {$xc - $half}] $y [expr {$xc + $half}] $rail_y
 }
 
-# metal2 from a strap to y, in strips under 3 um so that the rails stay narrow metal
+# metal2 from a strap to y, in strips under 3 um, because a wider join would make the rail
+# wide metal with its larger spacing
 proc link {strap y {x {}}} {
     lassign $strap x1 y1 x2 y2
     if {$x ne {}} {
@@ -255,7 +257,7 @@ proc link {strap y {x {}}} {
     }
 }
 
-# ---------------------------------------------------------------- heights
+# heights
 set wp 0
 set wn 0
 foreach {col in out ndev pdev} $columns {
@@ -267,7 +269,7 @@ set wsw_n [expr {double($W(XMSP2)) / $NF(XMSP2)}]
 
 set vdd_rail {0 1.6}
 set ptop [expr {1.6 + 1.0 + $wp}]
-set nbot [expr {$ptop + 4.0}]
+set nbot [expr {$ptop + 3.4}]
 set vss_rail [list [expr {$nbot + $wn + 1.0}] [expr {$nbot + $wn + 3.0}]]
 set nsw_bot [expr {[lindex $vss_rail 1] + 1.0}]
 set vddpa_rail [list [expr {$nsw_bot + $wsw_n + 1.0}] [expr {$nsw_bot + $wsw_n + 2.6}]]
@@ -276,7 +278,7 @@ set cap_bot [expr {$psw_bot + $wsw_p + 1.5}]
 set cap_h [expr {2 * $unit_side + 1.6}]
 set top_edge [expr {$cap_bot + $cap_h}]
 
-# ---------------------------------------------------------------- half cell
+# half cell
 load pa_half
 edit
 
@@ -297,7 +299,7 @@ set nsw_spine [switch_wiring $nsw $vss_rail $plate_bot]
 
 # drivers: n row under the VSS rail, p row over the VDD rail, channel between
 set x 1.9
-set stub_y [expr {$ptop + 3.3}]
+set stub_y [expr {$ptop + 3.0}]
 set jog(pgate) [expr {[lindex $vss_rail 0] + 0.6}]
 set jog(ngate) [expr {[lindex $vss_rail 0] + 1.4}]
 set spine(pgate) $psw_spine
@@ -311,7 +313,6 @@ foreach {col in out ndev pdev} $columns {
     set n [mos $ndev nfet $x $nbot bottom]
     set p [mos $pdev pfet $x $ptop top]
     set xg [expr {$x - 0.52}]
-    if {$col eq "en"} {set xfirst $x}
     set pright [expr {max($pright, [dict get $p xn] + 0.9)}]
 
     # gate spine
@@ -325,7 +326,7 @@ foreach {col in out ndev pdev} $columns {
         lappend taps($in) $xg
     } else {
         # inputs from the bottom edge
-        set y [expr {$ptop + 0.55}]
+        set y [expr {$ptop + 0.5}]
         rect metal3 [expr {$xg - 0.2}] 0 [expr {$xg + 0.2}] $y
         set pin($in) $xg
     }
@@ -369,7 +370,7 @@ foreach {col in out ndev pdev} $columns {
     }
 
     set nfmax [expr {max([dict get $n nf], [dict get $p nf])}]
-    set x [expr {$x + ($nfmax - 1) * [dict get $n p] + 2.39}]
+    set x [expr {$x + ($nfmax - 1) * [dict get $n p] + 2.19}]
 }
 
 # stack node of the enable gate, under the n row
@@ -394,7 +395,7 @@ foreach rail [list $vdd_rail $vss_rail $vddpa_rail] {
 rect nwell 0 [expr {$ptop - $wp - 1.1}] $pright [expr {$ptop + 1.1}]
 save pa_half
 
-# ---------------------------------------------------------------- top cell
+# top cell
 load pa_cell
 edit
 box values 0 0 0 0
@@ -451,14 +452,77 @@ foreach {name layer x y} $ports {
     incr index
 }
 
-# switch nodes, for probes
-foreach {name x} [list sp [expr {-$xu}] sn $xu] {
-    set y [expr {$plate_bot - 0.5}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    label $name c metal4
+# switch nodes and switch gates, for probes
+set y [expr {$plate_bot - 0.5}]
+set probes [list \
+    sp     metal4 [expr {-$xu}] $y \
+    sn     metal4 $xu $y \
+    pgatep metal3 [expr {-$psw_spine}] [dict get $psw ym] \
+    pgaten metal3 $psw_spine [dict get $psw ym] \
+    ngatep metal3 [expr {-$nsw_spine}] [dict get $nsw ym] \
+    ngaten metal3 $nsw_spine [dict get $nsw ym]]
+foreach {name layer x y} $probes {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $name c $layer
 }
 
 select top cell
 puts [format "pa_cell %.2f x %.2f um" [expr {2 * $half_w}] $top_edge]
 writeall force
+
+# a GDS copy for the picture
+gds write pa_cell.gds
+
+# own extraction, with the fingers of each transistor merged into one device as the
+# schematic writes it, because the whole-circuit benches run several times longer with
+# every finger a device of its own
+flatten pa_cell_flat
+load pa_cell_flat
+extract all
+ext2spice cthresh 0
+ext2spice -o pa_cell_flat.spice
+
+set devices [dict create]
+set others {}
+set in [open pa_cell_flat.spice]
+while {[gets $in line] >= 0} {
+    if {[regexp {^X\S* (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8) (.*)$} $line -> d g s b model rest]} {
+        set finger [dict create]
+        foreach item $rest {
+            lassign [split $item =] key value
+            dict set finger $key $value
+        }
+        # one orientation, so that the fingers on either side of a shared stripe merge
+        if {[string compare $s $d] < 0} {
+            lassign [list $s $d] d s
+            set finger [dict merge $finger [dict create ad [dict get $finger as] as [dict get $finger ad] \
+                pd [dict get $finger ps] ps [dict get $finger pd]]]
+        }
+        dict lappend devices [list $d $g $s $b $model [dict get $finger w] [dict get $finger l]] $finger
+    } elseif {[regexp {^[XC]} $line]} {
+        lappend others [regsub { \*\*FLOATING} $line {}]
+    }
+}
+close $in
+
+set out [open pa_cell.spice w]
+puts $out "* pa_cell, extracted by Magic, fingers merged"
+puts $out ".subckt pa_cell CKP CKN EN OUTP OUTN VDD VDDPA VSS"
+set index 0
+dict for {key fingers} $devices {
+    lassign $key d g s b model w l
+    foreach item {ad as pd ps} {
+        set sum($item) 0
+        foreach finger $fingers {
+            set sum($item) [expr {$sum($item) + [dict get $finger $item]}]
+        }
+    }
+    set nf [llength $fingers]
+    puts $out [format "XM%d %s %s %s %s %s ad=%.5g pd=%.5g as=%.5g ps=%.5g w=%.5g l=%s nf=%d" \
+        $index $d $g $s $b $model $sum(ad) $sum(pd) $sum(as) $sum(ps) [expr {$w * $nf}] $l $nf]
+    incr index
+}
+puts $out [join $others "\n"]
+puts $out ".ends pa_cell"
+close $out
 quit -noprompt
