@@ -27,9 +27,9 @@ set unit_side 18.8
 # driver columns from the axis outwards: name, input, output, n device, p device
 # each weak delay stage sits next to the stage it drives, so that its node stays short
 set columns {
-    en    EN    ndp    XMAP4  XMAP2
-    ck    CK    ndp    XMAP3  XMAP1
-    inv   ndp   ckb    XMAP6  XMAP5
+    en    EN    nd     XMAP4  XMAP2
+    ck    CK    nd     XMAP3  XMAP1
+    inv   nd    ckb    XMAP6  XMAP5
     bbma  ckb   pdel   XMBP2  XMBP1
     prea  pdel  prep   XMBP6  XMBP5
     bbmb  ckb   ndel   XMBP4  XMBP3
@@ -39,7 +39,7 @@ set columns {
 }
 
 # channel tracks, as heights above the p row
-set track(ndp) 1.2
+set track(nd) 1.2
 set track(pdel) 1.2
 set track(ndel) 1.2
 set track(ckb) 1.9
@@ -377,10 +377,12 @@ foreach {col in out ndev pdev} $columns {
 rect metal2 $stub_start [expr {$stub_y - 0.15}] $stub_end [expr {$stub_y + 0.15}]
 
 # channel tracks
+set names [list stack metal2 [expr {($stub_start + $stub_end) / 2.0}] $stub_y]
 foreach net [array names taps] {
     set xs [lsort -real $taps($net)]
     set y [expr {$ptop + $track($net)}]
     rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+    lappend names $net metal3 [lindex $xs 0] $y
 }
 
 # rails, which the mirror image and the neighbours in the array continue
@@ -452,18 +454,17 @@ foreach {name layer x y} $ports {
     incr index
 }
 
-# switch nodes and switch gates, for probes
-set y [expr {$plate_bot - 0.5}]
-set probes [list \
-    sp     metal4 [expr {-$xu}] $y \
-    sn     metal4 $xu $y \
-    pgatep metal3 [expr {-$psw_spine}] [dict get $psw ym] \
-    pgaten metal3 $psw_spine [dict get $psw ym] \
-    ngatep metal3 [expr {-$nsw_spine}] [dict get $nsw ym] \
-    ngaten metal3 $nsw_spine [dict get $nsw ym]]
-foreach {name layer x y} $probes {
-    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    label $name c $layer
+# inner nets named as in the schematic, with p on the left and n on the right, so that
+# the own extraction keeps the names that the benches probe
+lappend names s metal4 $xu [expr {$plate_bot - 0.5}]
+lappend names pgate metal3 $psw_spine [dict get $psw ym]
+lappend names ngate metal3 $nsw_spine [dict get $nsw ym]
+foreach {net layer x y} $names {
+    foreach {side suffix} {-1 p 1 n} {
+        set xs [expr {$side * $x}]
+        rect $layer [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+        label $net$suffix c $layer
+    }
 }
 
 select top cell
