@@ -35,30 +35,30 @@ XMBN3 ndeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0
 XMBN4 ndeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pre-drivers, fan-out near 3
-XMBP5 prepp pdelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMBP6 prepp pdelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMBP7 prenp ndelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMBP8 prenp ndelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBN5 prepn pdeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMBN6 prepn pdeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBP5 prepp pdelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+XMBP6 prepp pdelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMBP7 prenp ndelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.5 nf=2 ad=0.797 as=1.595 pd=6.08 ps=12.16
+XMBP8 prenp ndelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMBN5 prepn pdeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+XMBN6 prepn pdeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.5 nf=2 ad=0.797 as=1.595 pd=6.08 ps=12.16
+XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * final stages, fan-out near 3.5 into the switch gates
-XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=44 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=44 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=22 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14
+XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=22 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14
+XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 
-* switches, sizes from ribcoil.sizing (nfet 90 um, pfet 198 um, 4.5 um fingers, 3.2 W_opt)
-XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=198 nf=44 ad=57.42 as=57.42 pd=223.52 ps=223.52
-XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=20 ad=26.1 as=26.1 pd=101.6 ps=101.6
-XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=198 nf=44 ad=57.42 as=57.42 pd=223.52 ps=223.52
-XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=20 ad=26.1 as=26.1 pd=101.6 ps=101.6
+* switches, sizes from ribcoil.sizing (nfet 81 um, pfet 180 um, 4.5 um fingers, 2.9 W_opt)
+XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=180 nf=40 ad=52.2 as=52.2 pd=203.2 ps=203.2
+XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=81 nf=18 ad=23.49 as=23.49 pd=91.44 ps=91.44
+XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=180 nf=40 ad=52.2 as=52.2 pd=203.2 ps=203.2
+XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=81 nf=18 ad=23.49 as=23.49 pd=91.44 ps=91.44
 
 * unit capacitors, top plate on the switch node
 * each unit is four parallel 18.8 um squares, because the kit's generator stops at 30 um

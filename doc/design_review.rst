@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
+The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. R8 to R12 come from a reading of the plan against the first circuit's netlists and benches, and R13 to R16 from a reading of the work that draws the unit cell. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,10 +55,50 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
    * - S2
      - The calibration error budget has no line for VREF, and VREF has no stated tolerance. A host reference 2% high adds 0.17 dB and takes the sum past 1.5 dB.
      - medium
-     - Still open. VREF needs a nominal value and tolerance at the pin, a line in the error budget, and cal runs at both limits.
-     - pending
+     - VREF is 0.600 V ±1% at the pin, with a 0.09 dB line in the budget. The host source of the benches is a parameter.
+     - ``det_threshold_vref`` (the block-bench threshold at 0.594 and 0.606 V at every corner), and ``cal`` at tt at both limits, run once outside CI and recorded in the design notes
    * - S3
      - The only configuration is of kind models, so a drawn unit cell with a DRC or LVS fault would pass CI.
      - medium
-     - A configuration of kind analog for pa_cell, with its layout, schematic and a short extracted bench, comes with the drawn cell.
-     - pending until the cell is drawn
+     - ``signoff/pa_cell.toml`` of kind analog judges the drawn cell: DRC, LVS, its extraction and the ``unit`` bench of the cell alone.
+     - the CI log of ``pa_cell.toml``, with the planted layout fault (a missing via3 under the switch-node strap) caught by LVS
+   * - R8
+     - The budget's threshold line held only the detector's block-bench spread. The array's quadrature drop at the pad and the divider's coupling droop move the detected peak by about ±0.19 and ±0.17 dB over the corners while coil power hardly moves, which takes the sum to 1.67 to 1.84 dB.
+     - medium
+     - The threshold's corner spread is read in the loop. ``cal`` reads every trial's coil power and decision, and the trip point where HOLD - REPL crosses zero between the bracketing trials. It is held to 0.5 dB end to end over the corners and crossings.
+     - ``cal.trip_dbm`` at every corner in CI and at the crossings outside it
+   * - R9
+     - The model's full-code transients, its 30 samples and a model fault that reruns at every corner add about 120 CPU minutes to a 23-minute run.
+     - medium
+     - The model is to be split into a cheap ``model`` bench and ``model_agree``, and its circuit fault aimed at ``model``. The model is not built yet.
+     - the CI wall time, and the table of CPU minutes in the design notes
+   * - R10
+     - 40 ns of settling leaves 3.6% of a step at a 12 ns loop mode, up to 0.06 dB on a downward trial, which no budget line held.
+     - low
+     - A 0.05 dB line. ``cal`` fits a damped cosine to the coil envelope of each settle phase and prints its time constant and the envelope's error at release. The settle phase grows to 50 ns only if the time constant passes 8.7 ns.
+     - ``cal.settle_tau_ns`` and ``cal.settle_err_db`` at every corner and crossing
+   * - R11
+     - The bond wire's 300 ohm shunt had been raised from 200 ohm while the coil row was being closed. It damped the chip-to-board mode that a real package rings in, so a bench model had become a tuning parameter.
+     - medium
+     - Each bond wire is 1 mm of 25 um gold with skin-effect loss, 0.124 ohm at 990 MHz and 0.393 ohm at 10 GHz. The resonance that then rang past the node row at ff_cold is damped on chip by a 15 ohm resistor behind the VREF pin.
+     - ``pa_full`` vmin_v and vover_v at every corner and crossing with the physical wires
+   * - R12
+     - The typical coil row was met by 0.08 dB on the schematic, and extraction adds switch-node and gate capacitance.
+     - medium
+     - Switches widened to 3.24 W_opt with their pre-drivers and final stages, for 17.26 dBm at tt on the schematic before the cell was drawn.
+     - ``pa_full`` at tt on the schematic before drawing and on the extracted cell in CI
+   * - R13
+     - Once ``ribcoil.toml`` names the drawn cell, a build that does not draw it fails every bench, and a check that runs only ``ribcoil.toml`` never runs DRC, LVS or the layout fault.
+     - high
+     - The default ``make`` draws and extracts the layout, ``make check`` runs every configuration in ``signoff/``, and the layout fault rebuilds the layout from its patched script.
+     - the CI log showing ``pa_cell.toml``'s DRC, LVS, row and fault
+   * - R15
+     - cal takes 18 to 21 minutes a corner, and the extracted cell in fifteen places could push CI past 30 minutes and cal past its time-out.
+     - medium
+     - cal's step was compared against a 5 ps run (0.013 dB and the same code at tt with 10 ps), the whole-circuit benches use the KLU solver, cal ends at 390 ns, and the extraction merges each transistor's fingers into one device.
+     - the table of CPU minutes in the design notes, and the CI wall time
+   * - R16
+     - The break-before-make dead time is a race between a weak nfet and a weak pfet, and sf and fs skew it.
+     - medium
+     - The cell bench is run at sf and fs at both supply and temperature ends.
+     - ``cell`` dead time at the sf and fs crossings, recorded in the design notes
