@@ -474,9 +474,10 @@ writeall force
 # a GDS copy for the picture
 gds write pa_cell.gds
 
-# own extraction, with the fingers of each transistor merged into one device as the
-# schematic writes it, because the whole-circuit benches run several times longer with
-# every finger a device of its own
+# own extraction, the identical fingers of each transistor written once with a multiplier,
+# because the whole-circuit benches run several times longer with every finger a device
+# of its own. mult carries the whole device's area into the kit's mismatch term, which m
+# alone would leave at one finger's.
 flatten pa_cell_flat
 load pa_cell_flat
 extract all
@@ -507,7 +508,7 @@ while {[gets $in line] >= 0} {
 close $in
 
 set out [open pa_cell.spice w]
-puts $out "* pa_cell, extracted by Magic, fingers merged"
+puts $out "* pa_cell, extracted by Magic, parallel fingers written once"
 puts $out ".subckt pa_cell CKP CKN EN OUTP OUTN VDD VDDPA VSS"
 set index 0
 dict for {key fingers} $devices {
@@ -518,9 +519,10 @@ dict for {key fingers} $devices {
             set sum($item) [expr {$sum($item) + [dict get $finger $item]}]
         }
     }
-    set nf [llength $fingers]
-    puts $out [format "XM%d %s %s %s %s %s ad=%.5g pd=%.5g as=%.5g ps=%.5g w=%.5g l=%s nf=%d" \
-        $index $d $g $s $b $model $sum(ad) $sum(pd) $sum(as) $sum(ps) [expr {$w * $nf}] $l $nf]
+    set n [llength $fingers]
+    puts $out [format "XM%d %s %s %s %s %s ad=%.5g pd=%.5g as=%.5g ps=%.5g w=%s l=%s m=%d mult=%d" \
+        $index $d $g $s $b $model [expr {$sum(ad) / $n}] [expr {$sum(pd) / $n}] \
+        [expr {$sum(as) / $n}] [expr {$sum(ps) / $n}] $w $l $n $n]
     incr index
 }
 puts $out [join $others "\n"]
