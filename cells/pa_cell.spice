@@ -35,30 +35,30 @@ XMBN3 ndeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0
 XMBN4 ndeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pre-drivers, fan-out near 3
-XMBP5 prepp pdelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-XMBP6 prepp pdelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMBP7 prenp ndelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.5 nf=2 ad=0.797 as=1.595 pd=6.08 ps=12.16
-XMBP8 prenp ndelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMBN5 prepn pdeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-XMBN6 prepn pdeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.5 nf=2 ad=0.797 as=1.595 pd=6.08 ps=12.16
-XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMBP5 prepp pdelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBP6 prepp pdelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP7 prenp ndelp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMBP8 prenp ndelp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMBN5 prepn pdeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBN6 prepn pdeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBN7 prenn ndeln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMBN8 prenn ndeln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * final stages, fan-out near 3.5 into the switch gates
-XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=22 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14
-XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=22 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14
-XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+XMCP1 pgatep prepp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+XMCP2 pgatep prepp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMCP3 ngatep prenp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMCP4 ngatep prenp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMCN1 pgaten prepn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+XMCN2 pgaten prepn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMCN3 ngaten prenn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMCN4 ngaten prenn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* switches, sizes from ribcoil.sizing (nfet 81 um, pfet 180 um, 4.5 um fingers, 2.9 W_opt)
-XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=180 nf=40 ad=52.2 as=52.2 pd=203.2 ps=203.2
-XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=81 nf=18 ad=23.49 as=23.49 pd=91.44 ps=91.44
-XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=180 nf=40 ad=52.2 as=52.2 pd=203.2 ps=203.2
-XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=81 nf=18 ad=23.49 as=23.49 pd=91.44 ps=91.44
+* switches, sizes from ribcoil.sizing (nfet 72 um, pfet 162 um, 4.5 um fingers, 2.6 W_opt)
+XMSP1 sp pgatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=162 nf=36 ad=46.98 as=46.98 pd=182.88 ps=182.88
+XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=20.88 as=20.88 pd=81.28 ps=81.28
+XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=162 nf=36 ad=46.98 as=46.98 pd=182.88 ps=182.88
+XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=20.88 as=20.88 pd=81.28 ps=81.28
 
 * unit capacitors, top plate on the switch node
 * each unit is four parallel 18.8 um squares, because the kit's generator stops at 30 um

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix taken. Figures name the bench and corner that printed them, and all come from schematics with estimated wire loads.
+Each entry is a failure met while designing, with its cause and the fix taken, followed by the records that the corners, crossings and mismatch asked for. Figures name the bench and corner that printed them (``signoff sim``, one run folder each) and say whether they come from the schematic or the extracted cell. Entries written before the cell was drawn come from schematics with estimated wire loads.
 
 Network
 -------
@@ -19,7 +19,13 @@ Junction diode models stalled the transient
    With the kit's pw2nd and pd2nw junction diodes as pad ESD, pa_full stopped with "timestep too small" at the first carrier edge, at the pad or at a supply bond wire. The diodes' own series resistance is near zero, and the ESD variants with their 1.1 ohm ran further but later diverged to about -1e5 V at 26 ns. The ESD clamps are now a grounded-gate NMOS and a PMOS with its gate on VDDPA, whose drain junctions are BSIM4 junctions and converge.
 
 Chip-to-board resonance near 10 GHz
-   With lossless bond wires, the chip's rails rang together against the board near 10 GHz, VSS by +-0.25 V and VDDPA by +-0.3 V at tt, excited by every switch edge. Each bond wire now has 200 ohm across its inductance for skin and radiation loss, which damps the mode. The rails then stay within about 40 mV of their DC levels.
+   With lossless bond wires, the chip's rails rang together against the board near 10 GHz, VSS by +-0.25 V and VDDPA by +-0.3 V at tt, excited by every switch edge. Each bond wire was given 200 ohm (later 300 ohm) across its inductance, which damped the mode. That resistor was a bench model used as a tuning parameter, and it was replaced by the physical wire below.
+
+Bond wires as a physical model
+   Each bond wire is now 1 mm of 25 um gold: 0.050 ohm at DC and two R-L sections that follow the skin effect, 0.124 ohm at 990 MHz and 0.393 ohm at 10 GHz, as the skin depth gives them (2.5 um and 0.79 um). ``network`` at tt puts 0.34% of the input power into the four RF wires. ``pa_full`` at tt (schematic) rose from 17.08 to 17.13 dBm with the lighter loss at 990 MHz.
+
+Chip-to-board resonance at 20 GHz
+   With the physical wires and switches widened to 3.2 W_opt, ``pa_full`` at ff_cold (schematic) gave 0.525 V above the supply on OUTN against the 0.5 V row. Both rails rang together at about 22 GHz by ±0.17 V, and the pad peaks carried it. An AC sweep of the whole circuit, with a current driven between the chip's VSS and board ground, found a 290 ohm resonance at 20.2 GHz. It moved to 9.9 GHz when the host's 1 pF VREF capacitor was removed, so the loop is that capacitor in series with the detector's on-chip VREF decoupling, closed through the supply bond wires. The loop's characteristic impedance is near 15 ohm, and a 15 ohm poly resistor behind the VREF pin brought the peak down to 45 ohm at 8.8 GHz. ``pa_full`` at ff_cold then gave +0.44 V and -0.36 V. The resistor carries only the detector's microamperes at DC.
 
 Full-code start from the running average
    pa_full holds every switch node and both pads at VDD/2 at the operating point, so no unit carries DC when the carrier starts. Holding the pads at the switch nodes' levels instead (0 V and VDD) drove the N pad over VDDPA at the first edge.
@@ -51,6 +57,24 @@ Coil row short by 0.08 dB
 Transient stall in the cell bench
    After the switches were widened, the ``cell`` bench at tt stopped advancing near 3.5 ns and ran into its 30-minute time-out, while the other corners finished in under a minute. Trapezoidal integration was ringing at the inductive per-cell load. The bench now integrates with gear, which runs every corner in about a minute. The whole-circuit benches keep trapezoidal integration, because gear's numerical damping would take power out of the high-Q tank.
 
+Coil margin raised before drawing
+   After the bond-wire change the typical coil row was met by 0.13 dB (``pa_full`` tt, schematic, 17.13 dBm). Widening the switches and their final and pre-driver stages by 1.25 gave 17.23 dBm and by 1.4 gave 17.27 dBm, with the drive power rising from 47.5 to 57.9 and 63.8 mW, so the gain per milliwatt of drive falls off quickly. Switches of 20 nfet and 44 pfet fingers of 4.5 um a half-bridge (3.2 W_opt) gave 17.26 dBm, 41.4% and 128.5 mW at tt and 40.0% at ss_hot on the schematic, and were drawn.
+
+Extraction cost drive power and slow-corner swing
+   On the extracted cell the 3.2 W_opt switches gave 17.21 dBm and 37.8% at tt, with 74.6 mW of drive against 63.1 mW on the schematic, and 34.2% at the ss, 1.62 V, 85 C crossing with low passives, under the 35% row. The gate lines over the switch fingers carry 38 fF (pfet) and 21 fF (nfet) a half-bridge, and the dead time at the slow corners roughly doubles, so the slow corners lose 0.5 dB of coil power where tt loses 0.05 dB. The width was the compromise between the two rows. At 2.9 W_opt (18 and 40 fingers) ``pa_full`` on the extraction gave 17.18 dBm and 39.3% at tt but 34.99% at ss_cold. At 2.6 W_opt (16 and 36 fingers, final stages scaled with them, pre-drivers as in the first circuit) it gives 17.13 dBm and 40.7% at tt, 15.20 dBm and 36.3% at ss_cold and 15.43 dBm and 36.4% at ss_hot. That is the drawn size. The coil margin at tt is 0.13 dB on the extraction, not the 0.3 dB that was aimed for, because a wider switch spends the efficiency margin at the slow corners.
+
+Cell bench stall at the sf crossing
+   At sf, 1.98 V and -20 C, the ``cell`` bench (schematic) stopped at 0.5 ns with "timestep too small" at rf_buf's bus-driver node, with gear integration and a 2 ps maximum step. A 1 ps maximum step runs every corner and crossing, and the bench now takes it.
+
+Layout
+------
+
+Every finger a device of its own
+   Magic extracts each finger as a transistor, which puts about 220 devices in a cell against the schematic's 60, and ``pa_full`` at tt on that netlist had not finished after 20 minutes against 5 on the schematic. The layout script writes its own extraction, in which identical fingers of a transistor stand once with ``m`` and ``mult`` (so the kit's mismatch term sees the whole area), and signoff is pointed at it with ``extracted``. LVS still compares Magic's own extraction with the schematic. A first version that merged the fingers into one device with ``nf`` ran as fast but did not converge in one bench at ff_cold.
+
+Inner nets without names
+   The own extraction first came out with Magic's generated names for inner nets, so the benches that probe ``xcell0.sp`` and the gate nodes found nothing. Every inner net is now labelled with the schematic's name.
+
 Detector and comparator
 -----------------------
 
@@ -75,6 +99,36 @@ Filter lag and carrier ripple
 Threshold retuned in the loop
    With the first tap (235/420) the whole-circuit ``cal`` run at tt ended at code 9 and 11.8 dBm, because the pad wave in the circuit carries the coil current's ripple on top of the switched levels and reads about 15% larger than the block bench's square wave. The tap was set to 296/420, which put the calibrated code at 12 and 14.36 dBm. After the driver change raised the coil power for each code, the same tap gave 15.15 dBm at tt and code 15 (15.75 and 15.79 dBm) at ss_cold and ss_hot, above the 15.5 dBm limit. The pad swing at the trip point was about 0.9 V at every corner, and the coil power at that swing lay between 15.2 and 15.8 dBm, so the threshold was lowered by about 1.3 dB to 265/420. ``cal`` then gave 14.39 dBm at tt (code 11), 14.61 at ss_cold (13), 14.59 at ss_hot (13) and 13.68 at ff_cold (9). The det bench's stimulus was moved onto each new threshold.
 
+Threshold 0.4 V high with a larger follower
+   The first resize of the followers for matching (W=64, L=1.5, hold capacitor still 0.2 pF) put the ``det`` threshold at 1.15 to 1.17 V. The larger gate capacitance coupled the carrier onto the hold node, and HOLD followed the ripple's mean. A larger hold capacitor, a smaller C2 and a tap retune mended it.
+
+Hold capacitor against corner spread
+   At 1.8 pF on HOLD the threshold spread over 53 to 63 mV between the corners, and at 0.8 pF over 20 to 25 mV, because the ripple term drifts against the clamp level over the corners.
+
+Divider loaded by the follower gate
+   With C2 at 17 um square the coupling time constant rose to 3.1 ns at tt and the divider ratio fell. C2 of 14 um and a 5-square coupling resistor brought it to 1.7 to 2.8 ns over the corners.
+
+Preamplifier pair and the decision rows
+   The wider preamplifier pair slowed the hold filter and gave -1.4 to -3.4 mV of offset without mismatch at ss_hot, which failed ``cmp_decision_neg``. Shorter filter resistors and smaller output capacitors mended ss_hot, but then ff_cold sat at +0.8 to +1.06 mV, with ±0.45 mV of carrier-ripple error that depended on the strobe's phase. A third hold-filter section brought every corner within ±0.56 mV.
+
+Offset left by the latch
+   Resizing the detector alone left a worst sample of -7.77 mV (σ 2.35 mV) on ``offset`` at ss_cold. A fit of each sample's offset against its devices' threshold shifts showed the 0.15 um latch nfets (1.3 mV σ) and the preamplifier pair (1.05 mV) as large as the followers. Latch nfets of 0.3 um and a 32 um preamplifier pair gave σ 1.70 mV and a worst sample of -5.16 mV.
+
+Calibration bench
+-----------------
+
+Settling fit on a ringing envelope
+   A plain exponential fit to the coil envelope after a code change read 1.3 to 2.2 ns, because the envelope overshoots by up to 1.6 dB and rings near 44 MHz, the beat of the coil loop and the L-section. ``cal`` fits a damped cosine with its frequency free and reads 4.8 to 7.9 ns.
+
+Envelope window leaked the carrier's second harmonic
+   A one-period envelope window let the image at twice the carrier into the amplitude while the envelope moved, which gave 5% error in the time constant on synthetic data. The envelope is a one-period average taken twice.
+
+A coarser step did not save time
+   ngspice's own error control already takes steps of about 5 ps at the switching edges, so raising cal's maximum step from 5 to 10 ps saved 2% of its CPU time (908 s to 891 s at tt, schematic). The 10 ps run gave the same code (11) and 0.013 dB less coil power. The whole-circuit benches then moved to the KLU solver, which was a fifth faster on ``pa_full`` at tt with the same figures to 0.001 dB, and cal ends at 390 ns instead of 470 ns.
+
+Trip point outside its bracket
+   The trip point is where HOLD - REPL at the strobe crosses zero, interpolated in dB between the highest kept and the lowest refused trial. At ss_cold on the schematic the kept trial read -1.6 mV, so the comparator's own offset kept it and the zero crossing fell 0.07 dB below the kept trial's power. The figure is the detector's trip, not the comparator's.
+
 Tools
 -----
 
@@ -89,3 +143,15 @@ ngspice control scoping
 
 Unknown check in Icarus
    ``$isunknown`` on a concatenation returned 1 for fully known values in Icarus 13 and gave 2303 false unknowns in the reset bench. The bench tests ``^{...} === 1'bx`` instead, and waits 1 ps after each clock edge so that values between delta cycles are not counted.
+
+Records
+-------
+
+Loss split at tt
+   From ``pa_full`` at tt on the extracted cell (2.6 W_opt) and ``network`` at tt. The coil takes 51.7 mW of 127.0 mW. The switch nodes deliver 57.4 mW into the arrays and the network, of which the board network's inductor, tank and shunt capacitor take 4.7 mW (8.1%), the four RF bond wires 0.2 mW (0.3%) and the pads and arrays on chip 0.8 mW (1.4%). VDDPA supplies 64.4 mW, so the switches lose 7.1 mW, about 3.2 mW of it in conduction (54 mA peak through 2.14 ohm) and the rest in switch-node charging and harmonic current. VDD supplies 62.6 mW to the drivers, rf_buf, the enable buffers and the sense blocks, against 27 mW for the switch gates alone in the sizing script.
+
+Mismatch
+   ``offset`` at ss_cold with 30 fixed-seed samples (schematic) gave a worst combined detector and comparator offset of -5.16 mV at HOLD - REPL (range -5.16 to +2.42 mV, σ 1.70 mV) against the 7 mV line, down from -14.73 mV with the first circuit's devices. The bench subtracts the trip that it prints at ss_cold without mismatch (-0.195 mV), which must be recorded again after any change to det, cmp or the bench's stimulus.
+
+Maximum step of cal
+   ``cal`` at tt on the schematic (3.2 W_opt switches, first detector) with a 5 ps maximum step gave code 11, 14.4405 dBm and 312.70 ns, and with 10 ps code 11, 14.4276 dBm and 312.70 ns, 0.013 dB apart. cal runs at 10 ps.

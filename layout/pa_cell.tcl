@@ -11,16 +11,16 @@ set sizes {
     XMBP2   0.65  1   0.15
     XMBP3   0.7   1   0.15
     XMBP4   1.5   1   0.15
-    XMBP5   9     2   0.15
-    XMBP6   4.5   1   0.15
-    XMBP7   5.5   2   0.15
-    XMBP8   2.8   1   0.15
-    XMCP1   40    10  0.15
-    XMCP2   18    4   0.15
-    XMCP3   22    5   0.15
-    XMCP4   9     2   0.15
-    XMSP1   180   40  0.15
-    XMSP2   81    18  0.15
+    XMBP5   8     2   0.15
+    XMBP6   4     1   0.15
+    XMBP7   5     2   0.15
+    XMBP8   2.5   1   0.15
+    XMCP1   36    9   0.15
+    XMCP2   16    4   0.15
+    XMCP3   20    5   0.15
+    XMCP4   8     2   0.15
+    XMSP1   162   36  0.15
+    XMSP2   72    16  0.15
 }
 set unit_side 18.8
 

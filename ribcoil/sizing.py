@@ -26,8 +26,8 @@ R_LOAD = 40.0
 CELLS = 15
 LENGTH_UM = 0.15
 FINGER_UM = 4.5
-NFET_FINGERS = 18
-PFET_FINGERS = 40
+NFET_FINGERS = 16
+PFET_FINGERS = 36
 
 # reference half-bridge for a and b, half of one cell's half-bridge
 REF_NFET_FINGERS = NFET_FINGERS // 2
