@@ -7,13 +7,20 @@ vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vdd}
 vhost vhost 0 {vdd}
 
-* carrier from kit inverters behind the host's 50 ohm
+* carrier from the host's 50 ohm through a kit inverter and the cell's share of the
+* carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and of the 90 fF bus
 vhostp hostp 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 vhostn hostn 0 pulse({vdd} 0 0 50p 50p {period/2-50p} {period})
 rhostp hostp hostpr 50
 rhostn hostn hostnr 50
-xckp hostnr 0 0 vhost vhost ckp sky130_fd_sc_hd__inv_2
-xckn hostpr 0 0 vhost vhost ckn sky130_fd_sc_hd__inv_2
+xdrvp hostpr 0 0 vhost vhost drvp sky130_fd_sc_hd__inv_2
+xdrvn hostnr 0 0 vhost vhost drvn sky130_fd_sc_hd__inv_2
+xbusp1 ckp drvp vhost vhost sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
+xbusp2 ckp drvp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
+xbusn1 ckn drvn vhost vhost sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
+xbusn2 ckn drvn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
+cbusp ckp 0 6f
+cbusn ckn 0 6f
 
 * enable from a kit buffer
 xen vhost 0 0 vhost vhost en sky130_fd_sc_hd__buf_2
