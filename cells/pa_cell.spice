@@ -22,16 +22,18 @@ XMAN6 ckbn ndn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.7
 * break-before-make stage, p side
 * the turn-on edge of each switch gate starts at a weak device here, which sets the dead time,
 * and the two stages behind it restore a steep edge
-* weak nfet (0.65 um) delays the pfet turn-on, weak pfet (0.7 um) the nfet turn-on
+* weak nfet (0.8 um) delays the pfet turn-on, weak pfet (0.85 um) the nfet turn-on.
+* 0.65 and 0.7 um were right on the schematic, but the drawn cell loads these nodes more
+* and the dead time nearly doubled at the slow corners
 XMBP1 pdelp ckbp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMBP2 pdelp ckbp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMBP3 ndelp ckbp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMBP2 pdelp ckbp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMBP3 ndelp ckbp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 XMBP4 ndelp ckbp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * break-before-make stage, n side
 XMBN1 pdeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMBN2 pdeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMBN3 ndeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMBN2 pdeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMBN3 ndeln ckbn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 XMBN4 ndeln ckbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pre-drivers, fan-out near 3

@@ -69,11 +69,35 @@ Cell bench stall at the sf crossing
 Layout
 ------
 
-Every finger a device of its own
-   Magic extracts each finger as a transistor, which puts about 220 devices in a cell against the schematic's 60, and ``pa_full`` at tt on that netlist had not finished after 20 minutes against 5 on the schematic. The layout script writes its own extraction, in which identical fingers of a transistor stand once with ``m`` and ``mult`` (so the kit's mismatch term sees the whole area), and signoff is pointed at it with ``extracted``. LVS still compares Magic's own extraction with the schematic. A first version that merged the fingers into one device with ``nf`` ran as fast but did not converge in one bench at ff_cold.
+Stale cells in the build folder
+   Magic loaded ``.mag`` files left by an earlier run in ``build/layout``, so the script empties that folder first.
 
-Inner nets without names
-   The own extraction first came out with Magic's generated names for inner nets, so the benches that probe ``xcell0.sp`` and the gate nodes found nothing. Every inner net is now labelled with the schematic's name.
+False capm.11 errors between the halves
+   Magic reported them where the two mirrored halves met, so the unit capacitors are placed in the top cell.
+
+Switch straps swapped
+   The source strap landed on the drain half of the switch and shorted VDDPA, VSS and the switch nodes. LVS found it, and the switches are drawn with their channel side up.
+
+Wide-metal spacing
+   A wide source join made the rail wide metal (met2.3a/b). Rail links are strips under 3 um, with a 0.3 um split in the strap.
+
+Single-finger devices off centre
+   The kit's generator shifts a device when one gate contact side is turned off, so both contacts are kept and the rail-side pad is widened for minimum area.
+
+Poly bar short of the fingers
+   On the pfets the poly bar stopped 0.025 um short of the uncontacted fingers (poly.2). It now starts 0.11 um from the diffusion.
+
+Every finger a device of its own
+   Magic extracts every finger as a transistor, 218 a cell against the schematic's 48, and ``pa_full`` at tt on that netlist took 45.5 CPU minutes (run directly) and timed out at 20 minutes under signoff. The layout script writes its own extraction, in which the identical fingers of a transistor stand once with ``m`` and ``mult`` (``mult`` carries the whole area into the kit's mismatch term), and both configurations point at it with ``extracted``. It holds the same 792.8 fF of wiring as Magic's, and the ``unit`` bench reads it within 0.004 points of Magic's own netlist. Every inner net is labelled with its schematic name so that the benches' probes still find it. A first version that wrote each transistor as one wide device with ``nf`` stopped the ``cell`` bench at ff_cold with "timestep too small".
+
+Metal4 over the MIM counted as capacitance
+   The extraction adds 135 fF from each switch node to its pad side across the unit, 4.7% of the unit, so every extracted bench sees units near 3.02 pF. The ``network`` bench keeps the kit's MIM alone.
+
+Unit bench clock
+   The ``unit`` bench first took CKP and CKN from a kit inv_2, whose pull-up and pull-down are 69% and 134% of one cell's share of rf_buf's bus drivers, which skewed the duty at ss_cold and read 64.5%. It now drives the cell through an inverter sized as a fifteenth of those bus drivers, with its share of the bus capacitance.
+
+Dead time doubled at the slow corners
+   Most of the capacitance that extraction adds to the driver sits in the devices' own metal1 along the gates (pdelp 4.7 fF, prepp 13.8 fF, pgatep 38.5 fF, ngatep 21.2 fF), not in the routing, and compacting the channel moved almost nothing. The weak delay devices were sized for the schematic, so on the extraction the dead time went from 66 to 86 ps to 94 to 139 ps at ss_cold, and the ``unit`` bench lost 0.76 dB of fundamental there against 0.22 dB at tt. The weak nfet went from 0.65 to 0.8 um and the weak pfet from 0.7 to 0.85 um.
 
 Detector and comparator
 -----------------------

@@ -8,8 +8,8 @@ set sizes {
     XMAP5   2     1   0.15
     XMAP6   2.5   1   0.15
     XMBP1   2.5   1   0.15
-    XMBP2   0.65  1   0.15
-    XMBP3   0.7   1   0.15
+    XMBP2   0.8   1   0.15
+    XMBP3   0.85  1   0.15
     XMBP4   1.5   1   0.15
     XMBP5   8     2   0.15
     XMBP6   4     1   0.15
