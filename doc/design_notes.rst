@@ -179,3 +179,63 @@ Mismatch
 
 Maximum step of cal
    ``cal`` at tt on the schematic (3.2 W_opt switches, first detector) with a 5 ps maximum step gave code 11, 14.4405 dBm and 312.70 ns, and with 10 ps code 11, 14.4276 dBm and 312.70 ns, 0.013 dB apart. cal runs at 10 ps.
+
+Crossings
+   Run once outside CI (``make crossings`` runs the same set) on the final circuit with the extracted cell, except ``det``, ``detcmp`` and ``network``, which are schematics. The crossings are ff at 1.62 V and 85 C with low passives (ff_hot_low), ss at 1.62 V and 85 C with low passives (ss_hot_lowpass), ff at 1.98 V and -20 C with high passives (ff_cold_highpass), and sf and fs at 1.98 V, -20 C, low passives and at 1.62 V, 85 C, high passives. Every run finished and every row held.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Coil (dBm)
+        - Efficiency (%)
+        - Nodes (V)
+        - Calibrated (dBm, code)
+        - Trip point (dBm)
+        - Dead time (ps)
+      * - ff_hot_low
+        - 16.27
+        - 39.7
+        - -0.29, +0.25
+        - 14.33, 12
+        - 14.70
+        - 18.8, 12.5
+      * - ss_hot_lowpass
+        - 15.90
+        - 38.5
+        - -0.19, +0.14
+        - 14.80, 13
+        - 14.82
+        - 45.2, 44.7
+      * - ff_cold_highpass
+        - 18.24
+        - 41.6
+        - -0.34, +0.34
+        - 13.74, 9
+        - 14.36
+        - 3.3, 10.2
+      * - sf_cold, fs_cold
+        -
+        -
+        -
+        -
+        -
+        - 7.6, 20.4 and 14.2, 8.0
+      * - sf_hot, fs_hot
+        -
+        -
+        -
+        -
+        -
+        - 25.9, 33.4 and 40.4, 19.6
+
+   ``network`` stayed within 3.92% at every crossing. ``det`` read its threshold between 0.718 and 0.783 V at the three crossings and between 0.710 and 0.791 V at the VREF limits there, with a step residual within 3.4 mV. ``detcmp`` decided right at +1 mV and -1 mV at all three, with 31 mV of headroom at ff_hot_low, the least. The envelope's settling time constant in ``cal`` was at most 7.3 ns over the corners and crossings, under the 8.7 ns at which the settle phase would grow. The smallest dead time is 3.3 ps at ff_cold and ff_cold_highpass, on the rising edge.
+
+Trip point over the corners
+   ``cal`` reads the trip point as coil power between 14.53 and 14.75 dBm over the four corners (0.22 dB end to end) and between 14.36 and 14.82 dBm with the three crossings (0.46 dB), against the 0.5 dB held for it. The calibrated power lies between 13.74 and 14.80 dBm over all seven.
+
+VREF limits
+   ``cal`` at tt with the host's VREF source at 0.594 V ended at code 10 and 13.68 dBm (trip point 14.43 dBm), and at 0.606 V at code 11 and 14.53 dBm (trip point 14.61 dBm), 0.18 dB apart. The detector's tap current (about 3 uA) through the host's 1 kohm holds the pin about 3 mV below the source. ``det_threshold_vref`` prints the block-bench threshold at both limits at every corner in CI.
+
+CPU minutes
+   From ``signoff sim`` runs on this machine with the extracted cell, one thread each, several at once: ``pa_full`` about 4 minutes a corner with KLU, ``cal`` about 9 (9 min 11 s of wall time for two at tt), ``offset`` about 24 s a sample and 12 minutes for its 30 samples, ``cell`` about 1.5, ``unit`` about 1, ``detcmp`` about 1, ``det`` under 1 (three VREF points), ``network`` and ``sizing`` seconds. The layout, DRC, LVS and extraction take under 20 s.

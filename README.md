@@ -14,26 +14,30 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
 
 ## Results
 
-Figures from the CI run (`signoff run signoff/ribcoil.toml` in a clean clone) of the commit "Cell bench on gear integration; README results and pins; design notes", on the schematics with estimated wire loads. That run ended SIGNOFF OPEN, with 21 of 29 rows met and the other eight on the pending list. No layout is drawn yet, so no figure comes from an extracted netlist, and the real-number model is not built. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+Figures from `signoff sim` runs of the commit "Weak delay devices widened for the drawn cell's loading", one bench at a time, with the extracted unit cell in all fifteen places of the whole circuit (the project's own extraction, see `layout/pa_cell.tcl`). The detector and comparator benches and the network are schematics. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Coil power at full code (dBm) | 17 at tt, 15 at every corner | 17.08 | 15.75 | 15.79 | 18.11 | pa_full, schematic |
-| Efficiency at full code (%) | 35 or more | 45.0 | 44.1 | 43.2 | 45.2 | pa_full, schematic |
-| Supply power at full code (mW) | 200 or less at tt | 113.3 | 85.1 | 87.8 | 143.1 | pa_full, schematic |
-| Lowest node (V) | -0.5 or more | -0.25 | -0.18 | -0.11 | -0.32 | pa_full, schematic |
-| Highest node above supply (V) | 0.5 or less | 0.22 | 0.14 | 0.10 | 0.40 | pa_full, schematic |
-| Tank capacitor peak (V) | 14 to 16 at tt | 14.30 | 12.26 | 12.33 | 16.10 | pa_full, schematic |
-| Third harmonic at the coil (dBc, stretch) | -30 or less at tt | -49.1 | -51.8 | -50.8 | -48.5 | pa_full, schematic |
-| Calibrated coil power (dBm) | 12.5 to 15.5 | 14.39 | 14.61 | 14.59 | 13.68 | cal, schematic, logic in d_cosim |
-| Calibrated code | | 11 | 13 | 13 | 9 | cal |
+| Coil power at full code (dBm) | 17 at tt, 15 at every corner | 17.22 | 15.80 | 15.90 | 18.25 | pa_full, extracted cell |
+| Efficiency at full code (%) | 35 or more | 40.9 | 39.2 | 38.8 | 41.4 | pa_full, extracted cell |
+| Supply power at full code (mW) | 200 or less at tt | 128.9 | 96.9 | 100.1 | 161.6 | pa_full, extracted cell |
+| Lowest node (V) | -0.5 or more | -0.28 | -0.17 | -0.16 | -0.39 | pa_full, extracted cell |
+| Highest node above supply (V) | 0.5 or less | 0.25 | 0.19 | 0.11 | 0.40 | pa_full, extracted cell |
+| Tank capacitor peak (V) | 14 to 16 at tt | 14.54 | 12.34 | 12.48 | 16.37 | pa_full, extracted cell |
+| Third harmonic at the coil (dBc, stretch) | -30 or less at tt | -49.0 | -52.8 | -51.1 | -48.2 | pa_full, extracted cell |
+| Calibrated coil power (dBm) | 12.5 to 15.5 | 14.53 | 14.07 | 14.75 | 13.81 | cal, extracted cell, logic in d_cosim |
+| Calibrated code | | 11 | 12 | 13 | 9 | cal |
+| Trip point read as coil power (dBm) | | 14.53 | 14.60 | 14.75 | 14.53 | cal |
 | Enable to DONE (ns) | 400 or less | 312.7 | 312.7 | 312.7 | 312.7 | cal |
-| Network load error at 990 MHz (%) | 5 or less | 2.65 | 3.57 | 3.54 | 3.43 | network, AC |
+| Network load error at 990 MHz (%) | 5 or less | 3.00 | 3.84 | 3.81 | 3.81 | network, AC |
+| Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | 5.16 | | | offset, schematic |
 | R_p (ohm) | 52.4 to 52.6 | 52.52 | | | | sizing |
 | W_opt against numeric minimum (%) | 1 or less | 1e-6 | | | | sizing |
-| Switch pair resistance against a/W (%) | 1 or less | 0.004 | | | | sizing |
+| Switch pair resistance against a/W (%) | 1 or less | 0.002 | | | | sizing |
 
-The efficiency stretch row (45% at tt after extraction) reads 45.0% on the schematic. The project's own rows on the short benches all held at every corner in the same run: dead time at least 4.3 ps (ff_cold), nfet gate swing at least 1.72 V, detector step residual within 5.2 mV, the comparator's decision right at +1 mV and -1 mV, and the detector threshold between 0.735 and 0.793 V on the block bench. The sizing script chose switches of 2.3 times W_opt (945 um of nfet a side over the array, a pair resistance of 2.43 ohm).
+The efficiency stretch row (45% at tt after extraction) is not reached (40.9%). The switches are 2.6 times W_opt (1080 um of nfet a side over the array, a pair resistance of 2.14 ohm), which trades the typical coil margin (0.22 dB) against the efficiency at the slow corners. With the host's VREF at 0.594 and 0.606 V, cal at tt ends at code 10 (13.68 dBm) and code 11 (14.53 dBm). The drawn cell is 85 by 72 um and passes DRC and LVS.
+
+![pa_cell layout](doc/img/pa_cell.png)
 
 Rows that are not met, and every part of the specification not built yet, stand in `signoff/pending`.
 
@@ -45,7 +49,7 @@ The tools come with the machine: ngspice 45 with Verilator for `d_cosim`, Icarus
 python3 -m pip install -r requirements.txt && make
 ```
 
-builds the calibration logic's `d_cosim` library from source (`build/cosim/ribcoil_cal_cosim.so`).
+builds the calibration logic's `d_cosim` library from source (`build/cosim/ribcoil_cal_cosim.so`) and draws and extracts the unit cell in Magic (`build/layout/`).
 
 ```
 make cal
@@ -57,7 +61,7 @@ runs the whole circuit from EN rising at tt, with the logic acting, and prints t
 make check
 ```
 
-runs the tests exactly as CI does: the unit tests, then `signoff run signoff/ribcoil.toml`, then prints `signoff/pending`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+runs the tests exactly as CI does: the unit tests, then `signoff run` on every configuration in `signoff/` (`ribcoil.toml` for the whole circuit, `pa_cell.toml` for the drawn cell alone), then prints `signoff/pending`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Pins
 
@@ -83,10 +87,11 @@ EN must stay low until the supplies, VREF, CLK and the carrier are valid, and mu
 | `cells/` | one leaf block a file: pa_cell, rf_buf, rf_pad, det, cmp, decap |
 | `ip/` | `ribcoil.spice`, the top level, which the benches include |
 | `rtl/` | `ribcoil_cal.sv`, its `d_cosim` wrapper and its reset testbench |
-| `bench/` | one ngspice deck a bench, and `board.spice` with the package, matching network, coil and host drivers |
+| `bench/` | one ngspice deck a bench, `board.spice` with the package, matching network, coil and host drivers, and `crossings.toml` with the crossing corners |
+| `layout/` | `pa_cell.tcl`, the Magic script that draws and extracts the unit cell, and `picture.py` |
 | `ribcoil/` | the sizing script and the harmonic and efficiency extractor |
-| `signoff/` | `ribcoil.toml`, the copied locked limits and corners, and `pending` |
+| `signoff/` | `ribcoil.toml` and `pa_cell.toml`, the copied locked limits and corners, and `pending` |
 | `tests/` | unit tests, `cases/` (the `d_cosim` smoke deck), `faults/` (planted bugs) |
-| `doc/` | `design_review.rst` and `design_notes.rst` |
+| `doc/` | `design_review.rst`, `design_notes.rst` and `img/` |
 
-`make smoke` runs the logic alone through `d_cosim` with kit cells on every pin, and `make reset-tb` runs its reset testbench in Icarus. Neither gates CI.
+`make smoke` runs the logic alone through `d_cosim` with kit cells on every pin, and `make reset-tb` runs its reset testbench in Icarus. `make crossings` runs the short benches, `pa_full` and `cal` at the crossings of the specification's ranges (about an hour of CPU), and `make picture` redraws `doc/img/pa_cell.png` with the `klayout` module of `$PYTHON_EXE`. None of them gates CI.
