@@ -238,4 +238,50 @@ VREF limits
    ``cal`` at tt with the host's VREF source at 0.594 V ended at code 10 and 13.68 dBm (trip point 14.43 dBm), and at 0.606 V at code 11 and 14.53 dBm (trip point 14.61 dBm), 0.18 dB apart. The detector's tap current (about 3 uA) through the host's 1 kohm holds the pin about 3 mV below the source. ``det_threshold_vref`` prints the block-bench threshold at both limits at every corner in CI.
 
 CPU minutes
-   From ``signoff sim`` runs on this machine with the extracted cell, one thread each, several at once: ``pa_full`` about 4 minutes a corner with KLU, ``cal`` about 9 (9 min 11 s of wall time for two at tt), ``offset`` about 24 s a sample and 12 minutes for its 30 samples, ``cell`` about 1.5, ``unit`` about 1, ``detcmp`` about 1, ``det`` under 1 (three VREF points), ``network`` and ``sizing`` seconds. The layout, DRC, LVS and extraction take under 20 s.
+   From the CI run (``.ci/run`` on a clean clone, 8 cores, 10 min 12 s of wall time and 68 CPU minutes), as the time between each run's deck and its log. Each ngspice run has one thread.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - cal
+        - 7.0
+        - 7.6
+        - 7.2
+        - 9.2
+      * - pa_full
+        - 4.0
+        - 3.6
+        - 3.7
+        - 4.0
+      * - cell
+        - 1.6
+        - 1.4
+        - 1.3
+        - 1.4
+      * - detcmp
+        - 0.5
+        - 0.6
+        - 0.5
+        - 0.5
+      * - det (three VREF points)
+        - 0.6
+        - 0.6
+        - 0.6
+        - 0.6
+      * - offset (30 samples)
+        -
+        - 10.4
+        -
+        -
+      * - unit (pa_cell.toml)
+        - 0.03
+        - 0.03
+        - 0.03
+        - 0.03
+
+   ``network`` and ``sizing`` take seconds, the layout, DRC, LVS and extraction under 20 s, and the two planted faults 15 s between them. cal at ff_cold sets the wall time.
