@@ -14,7 +14,7 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
 
 ## Results
 
-Figures from `signoff sim` runs of the commit "Weak delay devices widened for the drawn cell's loading", one bench at a time, with the extracted unit cell in all fifteen places of the whole circuit (the project's own extraction, see `layout/pa_cell.tcl`). The other blocks (rf_buf, rf_pad, det, cmp, decap) are not drawn yet and are simulated as schematics, so signoff's own table marks these rows as schematic. The CI run of the same commit's successor printed the same figures. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+Figures from `signoff sim` runs of the commit "Weak delay devices widened for the drawn cell's loading", one bench at a time, with the extracted unit cell in all fifteen places of the whole circuit (the project's own extraction, see `layout/pa_cell.tcl`). The other blocks (rf_buf, rf_pad, det, cmp, decap) are not drawn yet and are simulated as schematics, so signoff's own table marks these rows as schematic. The CI run printed the same figures. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
