@@ -413,19 +413,17 @@ def calibration_figures(vectors, vdd, periods):
         raise RawError(f"{len(strobes)} comparator strobes found, 4 expected")
     outp = vector(vectors, "v(outp)").real
     outn = vector(vectors, "v(outn)").real
-    hold = vector(vectors, "v(xip.hold)").real
-    repl = vector(vectors, "v(xip.repl)").real
-    for index, strobe in enumerate(strobes, start=1):
+    trials = search_trials(vectors, vdd)
+    for index, (strobe, trial) in enumerate(zip(strobes, trials), start=1):
         span = (time >= strobe - 2 / CARRIER_HZ) & (time <= strobe)
         if np.count_nonzero(span) < 20:
             raise RawError(f"too few points before strobe {index}")
         mean = float(np.mean(outp[span]))
         figures[f"strobe{index}_padcm_v"] = float(np.mean((outp[span] + outn[span]) / 2))
         figures[f"strobe{index}_swing_v"] = mean - float(np.min(outp[span]))
-        figures[f"strobe{index}_hold_repl_mv"] = 1e3 * float(np.interp(strobe, time, hold - repl))
+        figures[f"strobe{index}_hold_repl_mv"] = trial["hold_repl_mv"]
 
     # trials as coil power
-    trials = search_trials(vectors, vdd)
     for number, trial in enumerate(trials, start=1):
         figures[f"trial{number}_dbm"] = trial["dbm"]
         figures[f"trial{number}_kept"] = int(trial["kept"])
