@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim layout picture test signoff check cal crossings smoke reset-tb clean
+.PHONY: all cosim layout picture test signoff check cal crossings smoke reset-tb logic flow clean
 
 all: cosim layout
 
@@ -50,6 +50,13 @@ reset-tb:
 	mkdir -p $(BUILD)/tb
 	iverilog -g2012 -o $(BUILD)/tb/ribcoil_cal_reset_tb.vvp rtl/ribcoil_cal.sv rtl/tb/ribcoil_cal_reset_tb.sv
 	vvp -n $(BUILD)/tb/ribcoil_cal_reset_tb.vvp
+
+# the model bench and the reset bench together, as signoff runs them
+logic:
+	rtl/tb/logic_bench.sh
+
+flow:
+	flow/run.sh
 
 cal: all
 	signoff sim signoff/ribcoil.toml cal --corner tt

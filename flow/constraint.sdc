@@ -1,0 +1,27 @@
+current_design ribcoil_cal
+
+create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# ports
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [all_inputs]
+set_load 0.01 [all_outputs]
+set_max_transition 1.0 [current_design]
+
+# cmp is the comparator's latch output, which moves 1 ns after a cmp_clk rise and
+# is sampled one clock later
+set_input_delay -clock clk -max 4.0 [get_ports cmp]
+set_input_delay -clock clk -min 1.0 [get_ports cmp]
+
+set_output_delay -clock clk -max 2.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# en is asynchronous: it clears the logic and its rise passes the two-stage synchroniser,
+# so only its delay to the reset pins is bounded
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
+
+# derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
