@@ -10,6 +10,11 @@ module ribcoil_loop (
 );
 
     localparam int CELLS = 15;
+    localparam int HARMONICS = 15;
+    localparam int WAVE_POINTS = 1440;
+    localparam real COIL_OHM = 1.8;
+    localparam real CARRIER_HZ = 990.0e6;
+    localparam real PI = 3.14159265358979;
 
     // corner parameters, set by the bench before EN rises
     real vdd = 1.8;
@@ -19,15 +24,89 @@ module ribcoil_loop (
     real full_code_coil_mw = 52.7;
     bit  carrier = 1'b1;
 
+    // full-code switch-node wave and the network's transfers at the harmonics 1 to 15,
+    // index 0 the carrier. switch_* is the switch-node phasor in volts, differential at odd
+    // harmonics and common mode at even ones, pad_* the p pad per volt of it, and
+    // input_siemens the real part of the arrays' admittance to it. coil_* is the coil
+    // current per differential switch-node volt at the carrier
+    real switch_re[HARMONICS];
+    real switch_im[HARMONICS];
+    real pad_re[HARMONICS];
+    real pad_im[HARMONICS];
+    real input_siemens[HARMONICS];
+    real coil_re = 0.0;
+    real coil_im = 0.0;
+
+    // supply
+    real buffer_mw = 0.0;
+    real static_mw = 0.0;
+    real drive_cell_mw = 0.0;
+    real switch_supply_cell_mw = 0.0;
+    real array_pf = 0.0;
+
     // common-mode step at the pads as the divider node sees it
     bit  cm_step_enable = 1'b1;
-    real tau_couple_ns = 3.0;
+    real tau_couple_ns = 2.2;
+    real tau_pad_ns = 60.0;
+    real cm_gain = 0.95;
+    real switch_mean_v = 0.85;
 
     int  cells;
-    real step_v;
+    real pad_step_v;
+    real fast_v;
+    real slow_v;
     real step_ns;
-    real release_v;
     real detected_v;
+
+    // pad wave and coil power at full code
+
+    function automatic real pad_wave_v(input real phase);
+        real sum;
+        real re;
+        real im;
+        int  order;
+        sum = 0.0;
+        for (int h = 0; h < HARMONICS; h++) begin
+            order = h + 1;
+            re = switch_re[h] * pad_re[h] - switch_im[h] * pad_im[h];
+            im = switch_re[h] * pad_im[h] + switch_im[h] * pad_re[h];
+            sum += re * $cos(order * phase) - im * $sin(order * phase);
+        end
+        return sum;
+    endfunction
+
+    // the detector reads mean - min, as the threshold is defined on its block bench
+    function automatic real full_code_pad_swing_v();
+        real value;
+        real mean;
+        real lowest;
+        mean = 0.0;
+        lowest = 1.0e9;
+        for (int point = 0; point < WAVE_POINTS; point++) begin
+            value = pad_wave_v(2.0 * PI * point / WAVE_POINTS);
+            mean += value / WAVE_POINTS;
+            if (value < lowest)
+                lowest = value;
+        end
+        return mean - lowest;
+    endfunction
+
+    function automatic real full_code_coil_from_phasors_mw();
+        real re;
+        real im;
+        re = switch_re[0] * coil_re - switch_im[0] * coil_im;
+        im = switch_re[0] * coil_im + switch_im[0] * coil_re;
+        return 0.5 * (re * re + im * im) * COIL_OHM * 1.0e3;
+    endfunction
+
+    // pad_gain and full_code_coil_mw take the synthesised wave, so that the loop's
+    // equations below stay linear in the count of enabled cells
+    function automatic void apply_phasors();
+        pad_gain = full_code_pad_swing_v() / vdd;
+        full_code_coil_mw = full_code_coil_from_phasors_mw();
+    endfunction
+
+    // code to amplitude
 
     function automatic real settled_swing_v(input int count);
         if (!carrier)
@@ -41,28 +120,68 @@ module ribcoil_loop (
         return 10.0 * $log10(full_code_coil_mw * (count * 1.0 / CELLS) ** 2);
     endfunction
 
-    // a code change of n cells moves both pads by n/15 of vdd/2. The divider node is
-    // coupled to its bias with tau_couple_ns, so it carries what is left of the steps,
-    // referred here to the pad
-    function automatic real coupled_step_v(input real now_ns);
+    // supply power
+    // rf_buf and the static loads draw at every code, each enabled cell its drivers and its
+    // switch loss, and the network its input power, which goes with the square of the count.
+    // A cell's switch loss is its switch supply at full code less its share of the network
+    // input. Switching units against parked ones also redistributes charge on every edge,
+    // which costs count/15 (1 - count/15) of the array's C V^2 f a side ("A Switched-Capacitor
+    // RF Power Amplifier", IEEE JSSC, December 2011, section II)
+    function automatic real network_input_mw(input int count);
+        real sum;
+        sum = 0.0;
+        for (int h = 0; h < HARMONICS; h++)
+            sum += 0.5 * (switch_re[h] ** 2 + switch_im[h] ** 2) * input_siemens[h];
+        return sum * (count * 1.0 / CELLS) ** 2 * 1.0e3;
+    endfunction
+
+    function automatic real charge_sharing_mw(input int count);
+        real share;
+        share = count * 1.0 / CELLS;
+        return 2.0 * share * (1.0 - share) * array_pf * 1.0e-12 * vdd ** 2 * CARRIER_HZ * 1.0e3;
+    endfunction
+
+    function automatic real switch_loss_cell_mw();
+        return switch_supply_cell_mw - network_input_mw(CELLS) / CELLS;
+    endfunction
+
+    function automatic real supply_mw(input int count);
+        return buffer_mw + static_mw + count * (drive_cell_mw + switch_loss_cell_mw())
+            + network_input_mw(count) + charge_sharing_mw(count);
+    endfunction
+
+    function automatic real efficiency_pct(input int count);
+        if (count == 0)
+            return 0.0;
+        return 100.0 * 10.0 ** (coil_power_dbm(count) / 10.0) / supply_mw(count);
+    endfunction
+
+    // common-mode step
+    // a code change of n cells moves both switch-node averages by n/15 of switch_mean_v, and
+    // the pads follow by cm_gain before their bias pulls them back with tau_pad_ns. The
+    // divider node is coupled to its bias with tau_couple_ns, so it carries
+    // S/(tp - tc) (tp exp(-t/tc) - tc exp(-t/tp)) of a pad step S, referred here to the pad
+    function automatic real residual_v(input real now_ns);
         if (!cm_step_enable)
             return 0.0;
-        return step_v * $exp(-(now_ns - step_ns) / tau_couple_ns);
+        return fast_v * $exp(-(now_ns - step_ns) / tau_couple_ns)
+            + slow_v * $exp(-(now_ns - step_ns) / tau_pad_ns);
     endfunction
 
     always @(therm) begin
-        step_v = coupled_step_v($realtime) + ($countones(therm) - cells) * vdd / 2.0 / CELLS;
+        pad_step_v = ($countones(therm) - cells) * switch_mean_v * cm_gain / CELLS;
+        fast_v = fast_v * $exp(-($realtime - step_ns) / tau_couple_ns)
+            + pad_step_v * tau_pad_ns / (tau_pad_ns - tau_couple_ns);
+        slow_v = slow_v * $exp(-($realtime - step_ns) / tau_pad_ns)
+            - pad_step_v * tau_couple_ns / (tau_pad_ns - tau_couple_ns);
         step_ns = $realtime;
         cells = $countones(therm);
     end
 
-    // the hold node tracks the divider's lowest point from release on, so the decay of
-    // a positive residual between release and strobe reads as extra negative swing
-    always @(negedge det_rst)
-        release_v = coupled_step_v($realtime);
-
+    // the follower's pull-up lets the hold node follow the slow residual, so a residual
+    // below the bias at the strobe reads as extra swing
     always @(posedge cmp_clk) begin
-        detected_v = settled_swing_v(cells) + release_v - coupled_step_v($realtime);
+        detected_v = settled_swing_v(cells) - residual_v($realtime);
         cmp <= #1 det_rst || detected_v < threshold_v + offset_v;
     end
 
@@ -73,11 +192,19 @@ module ribcoil_loop (
 
     initial begin
         cells = 0;
-        step_v = 0.0;
+        pad_step_v = 0.0;
+        fast_v = 0.0;
+        slow_v = 0.0;
         step_ns = 0.0;
-        release_v = 0.0;
         detected_v = 0.0;
         cmp = 1'b0;
+        for (int h = 0; h < HARMONICS; h++) begin
+            switch_re[h] = 0.0;
+            switch_im[h] = 0.0;
+            pad_re[h] = 0.0;
+            pad_im[h] = 0.0;
+            input_siemens[h] = 0.0;
+        end
     end
 
 endmodule

@@ -1,0 +1,774 @@
+"""Real-number model of the code-to-amplitude loop, with its parameters simulated at the corner.
+
+Each bench runs the block benches it needs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+hands their figures to the SystemVerilog model in Icarus, and prints the model's figures.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ribcoil import extract
+
+ROOT = Path(__file__).resolve().parent.parent
+CARRIER_HZ = extract.CARRIER_HZ
+PERIOD_S = 1 / CARRIER_HZ
+CELLS = 15
+COIL_OHM = extract.COIL_OHM
+HARMONICS = tuple(range(1, 16))
+NGSPICE_MINUTES = 15
+ICARUS_MINUTES = 2
+
+# the switch bench starts from the arrays' running average and keeps ten periods after
+# eighty, against the coil loop's slowest mode of 6 to 12 ns
+SWITCH_PERIODS = 90
+SWITCH_KEPT = 10
+
+# rf_buf carries the bus wiring itself; the cells' clock pins are added as capacitors
+BUFFER_PERIODS = 8
+BUFFER_KEPT = 4
+
+# frequencies of the common-mode fits, near each corner
+PAD_BIAS_HZ = 2.5e6
+COUPLING_HZ = 70e6
+
+# detector stimulus as shares of the full-code pad wave, and the points of its wave
+DETECTOR_SCALES = (0.5, 0.75, 1.0)
+WAVE_POINTS = 1440
+
+# p pad extremes over the full-code run's kept window, as extract reads it
+AGREE_PERIODS = 40
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+BENCH_INCLUDE = re.compile(r"^(\.include\s+)((?:bench|ip)/\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# running the tools
+
+def run(command, workdir, log_name, minutes):
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
+                                timeout=60 * minutes)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"{log_name}: stopped after {minutes} minutes") from error
+    except OSError as error:
+        raise ModelError(f"{log_name}: {error}") from error
+    (workdir / f"{log_name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"{log_name} exited with {result.returncode}; see {log_name}.log")
+    return result.stdout
+
+
+def ngspice(deck, name, workdir):
+    (workdir / f"{name}.sp").write_text(deck)
+    output = run(["ngspice", "-b", f"{name}.sp"], workdir, name, NGSPICE_MINUTES)
+    # ngspice exits 0 after many errors, so its log is read for them
+    log = (workdir / f"{name}.log").read_text()
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "warning from checkvalid" in lowered \
+                or "simulation interrupted" in lowered \
+                or "timestep too small" in lowered or "aborted" in lowered:
+            raise ModelError(f"{name}: {line.strip()}")
+    return output
+
+
+def figures(text, names, source):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise ModelError(f"{source} printed no {name}")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise ModelError(f"{source} printed {name} as {found[name]!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{source} printed {name} = {value}")
+        values[name] = value
+    return values
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file: the scale, then each vector (complex as two)."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path.name}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] % count:
+        raise ModelError(f"{path.name}: {table.shape[0]} rows of {table.shape[1]} columns "
+                         f"for {count} vectors")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path.name}: holds a non-finite number")
+    width = table.shape[1] // count
+    scale = table[:, 0]
+    vectors = []
+    for index in range(count):
+        block = table[:, index * width:(index + 1) * width]
+        if not np.array_equal(block[:, 0], scale):
+            raise ModelError(f"{path.name}: vector {index} has its own scale")
+        vectors.append(block[:, 1] if width == 2 else block[:, 1] + 1j * block[:, 2])
+    return scale, vectors
+
+
+# netlist
+
+def subcircuits(text):
+    """Subcircuit bodies by lower-case name, continuation lines joined, and the lines outside them."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    bodies, outside, name = {}, [], None
+    for line in lines:
+        start = SUBCKT.match(line)
+        if name is None and start:
+            name = start.group(1).lower()
+            bodies[name] = [line]
+        elif name is not None:
+            bodies[name].append(line)
+            if ENDS.match(line):
+                name = None
+        else:
+            outside.append(line)
+    if name is not None:
+        raise ModelError(f"subcircuit {name} has no .ends")
+    return bodies, outside
+
+
+def passive_cell(body):
+    """pa_cell as its unit capacitors and the wiring capacitance at its outputs.
+
+    The switch nodes become the CKP and CKN ports, where the transfer bench drives them.
+    Couplings from the outputs to the cell's gate nets are below a femtofarad and are left out.
+    """
+    ports = {"sp": "CKP", "sn": "CKN", "outp": "OUTP", "outn": "OUTN",
+             "vdd": "VDD", "vddpa": "VDDPA", "vss": "VSS"}
+    kept = []
+    for line in body[1:-1]:
+        tokens = line.split()
+        if len(tokens) < 4 or tokens[0].startswith("*"):
+            continue
+        kind = tokens[0][0].lower()
+        mim = kind == "x" and "cap_mim" in tokens[3].lower()
+        if kind != "c" and not mim:
+            continue
+        nodes = [tokens[1].lower(), tokens[2].lower()]
+        if not set(nodes) & {"outp", "outn"} or not set(nodes) <= set(ports):
+            continue
+        kept.append(" ".join([tokens[0], ports[nodes[0]], ports[nodes[1]]] + tokens[3:]))
+    if sum("cap_mim" in line.lower() for line in kept) < 2:
+        raise ModelError("pa_cell in the netlist has no unit capacitors at its outputs")
+    return [".subckt pa_cell CKP CKN EN OUTP OUTN VDD VDDPA VSS"] + kept + [".ends pa_cell"]
+
+
+def transfer_netlist(netlist):
+    """The netlist with pa_cell reduced to its capacitors and rf_buf to a through connection."""
+    bodies, outside = subcircuits(Path(netlist).read_text())
+    for name in ("pa_cell", "rf_buf"):
+        if name not in bodies:
+            raise ModelError(f"the netlist has no subcircuit {name}")
+    lines = list(outside)
+    for name, body in bodies.items():
+        if name not in ("pa_cell", "rf_buf"):
+            lines += body
+    lines += passive_cell(bodies["pa_cell"])
+    lines += [".subckt rf_buf INP INN CKP CKN VDD VSS", "VTHROUGHP INP CKP 0",
+              "VTHROUGHN INN CKN 0", ".ends rf_buf"]
+    return "\n".join(lines) + "\n"
+
+
+def project_deck(path, header, netlist, replace=None):
+    """A bench deck of the project, with the corner's models and cells and absolute includes."""
+    text = (ROOT / path).read_text()
+    title, _, body = text.partition("\n")
+    body = BENCH_INCLUDE.sub(lambda match: f"{match.group(1)}{ROOT / match.group(2)}", body)
+    for old, new in (replace or {}).items():
+        if body.count(old) != 1:
+            raise ModelError(f"{path} holds {body.count(old)} copies of {old!r}, expected one")
+        body = body.replace(old, new)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ModelError(f"cannot read {text!r} as a number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9}.get(match.group(2), 1.0)
+    return float(match.group(1)) * scale
+
+
+def share_of_board():
+    """The bond wires, network and coil of bench/board.spice at fifteen times their impedance.
+
+    One cell sees exactly this when all fifteen switch together.
+    """
+    bodies, _ = subcircuits((ROOT / "bench/board.spice").read_text())
+    lines = []
+    for name in ("bondwire", "rf_package", "network"):
+        if name not in bodies:
+            raise ModelError(f"bench/board.spice has no subcircuit {name}")
+        header = bodies[name][0].split()
+        lines.append(" ".join([".subckt", f"{name}_share"] + header[2:]))
+        for line in bodies[name][1:-1]:
+            tokens = line.split()
+            if not tokens or tokens[0].startswith("*"):
+                continue
+            kind = tokens[0][0].lower()
+            if kind in "rl" and len(tokens) == 4:
+                lines.append(f"{' '.join(tokens[:3])} {CELLS * spice_number(tokens[3]):.9g}")
+            elif kind == "c" and len(tokens) == 4:
+                lines.append(f"{' '.join(tokens[:3])} {spice_number(tokens[3]) / CELLS:.9g}")
+            elif kind == "x":
+                lines.append(f"{' '.join(tokens[:-1])} {tokens[-1]}_share")
+            else:
+                raise ModelError(f"bench/board.spice: cannot scale {line.strip()!r}")
+        lines.append(f".ends {name}_share")
+    return "\n".join(lines)
+
+
+# block benches
+
+def switch_deck(header, netlist):
+    stop = SWITCH_PERIODS * PERIOD_S
+    start = (SWITCH_PERIODS - SWITCH_KEPT - 0.1) * PERIOD_S
+    return f"""ribcoil model: one pa_cell into its share of the pads, package, network and coil
+.include {header}
+.include {netlist}
+{share_of_board()}
+.param period={PERIOD_S:.9g}
+
+* supplies, the bus drivers on their own
+vvdd vdd 0 {{vdd}}
+vvddpa vddpa 0 {{vdd}}
+vvddbus vddbus 0 {{vdd}}
+vhost vhost 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* carrier from the host's 50 ohm through a kit inverter and the cell's share of the
+* carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and of the 90 fF bus
+vhostp hostp 0 pulse(0 {{vdd}} 0 50p 50p {{period/2-50p}} {{period}})
+vhostn hostn 0 pulse({{vdd}} 0 0 50p 50p {{period/2-50p}} {{period}})
+rhostp hostp hostpr 50
+rhostn hostn hostnr 50
+xdrvp hostpr 0 0 vhost vhost drvp sky130_fd_sc_hd__inv_2
+xdrvn hostnr 0 0 vhost vhost drvn sky130_fd_sc_hd__inv_2
+xbusp1 busp drvp vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
+xbusp2 busp drvp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
+xbusn1 busn drvn vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
+xbusn2 busn drvn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
+cbusp busp 0 6f
+cbusn busn 0 6f
+
+* clock pin currents, for the load that the cells put on rf_buf
+vpinp busp ckp 0
+vpinn busn ckn 0
+
+xdut ckp ckn en outp outn vdd vddpa 0 pa_cell
+
+* the cell's share of the array routing (0.05 ohm, 0.2 pF), of the pads (0.2 pF of metal
+* and 0.05 pF of ESD drains) and of their 1.4 kohm bias, then of the board
+rroutep outp padp 0.75
+rrouten outn padn 0.75
+croutep outp 0 13.3f
+crouten outn 0 13.3f
+cpadp padp 0 16.7f
+cpadn padn 0 16.7f
+rbiasp padp mid 21k
+rbiasn padn mid 21k
+vmid mid 0 {{vdd/2}}
+xpkg padp padn boardp boardn rf_package_share
+xnet boardp boardn network_share
+
+* start from the arrays' running average, as the full-code bench does
+.ic v(outp)={{vdd/2}} v(outn)={{vdd/2}} v(padp)={{vdd/2}} v(padn)={{vdd/2}}
+.ic v(xdut.sp)={{vdd/2}} v(xdut.sn)={{vdd/2}}
+
+* gear, because trapezoidal integration rings at the cell's inductive load
+.option noinit method=gear
+.tran 1p {stop:.6g} {start:.6g} 2p
+
+.control
+run
+wrdata switch.txt v(xdut.sp) v(xdut.sn) i(vvdd) i(vvddpa) i(vpinp) i(vpinn)
+.endc
+.end
+"""
+
+
+def switch_figures(workdir, vdd):
+    time, (sp, sn, idrive, iswitch, pinp, pinn) = read_columns(workdir / "switch.txt", 6)
+    window = SWITCH_KEPT
+
+    def mean(values):
+        return float(np.mean(extract.uniform_window(time, values, window)[1]))
+
+    # odd harmonics are differential and even ones common mode, because the two
+    # half-bridges switch half a period apart
+    phasors = [extract.harmonic(time, sp - sn if order % 2 else (sp + sn) / 2, order, window)
+               for order in HARMONICS]
+    # a pin draws its charge on one edge and returns it on the other
+    charge = 0.5 * (mean(np.abs(pinp)) + mean(np.abs(pinn))) * PERIOD_S / 2
+    return {
+        "phasors": np.array(phasors),
+        "drive_cell_mw": -1e3 * vdd * mean(idrive),
+        "switch_supply_cell_mw": -1e3 * vdd * mean(iswitch),
+        "switch_mean_v": 0.5 * (mean(sp) + mean(sn)),
+        "clock_pin_ff": 1e15 * charge / vdd,
+    }
+
+
+def buffer_deck(header, netlist, pin_ff):
+    stop = BUFFER_PERIODS * PERIOD_S
+    start = (BUFFER_PERIODS - BUFFER_KEPT - 0.1) * PERIOD_S
+    load_ff = CELLS * pin_ff
+    return f"""ribcoil model: rf_buf with the clock pins of fifteen cells
+.include {header}
+.include {netlist}
+.param period={PERIOD_S:.9g}
+
+vvddbuf vddbuf 0 {{vdd}}
+vhost vhost 0 {{vdd}}
+
+* host carrier through kit inverters
+vhostp hostp 0 pulse(0 {{vdd}} 0 50p 50p {{period/2-50p}} {{period}})
+vhostn hostn 0 pulse({{vdd}} 0 0 50p 50p {{period/2-50p}} {{period}})
+rhostp hostp hostpr 50
+rhostn hostn hostnr 50
+xhostp hostpr 0 0 vhost vhost inp sky130_fd_sc_hd__inv_4
+xhostn hostnr 0 0 vhost vhost inn sky130_fd_sc_hd__inv_4
+
+xbuf inp inn ckp ckn vddbuf 0 rf_buf
+
+* each pin as the charge it draws on an edge, from the switch bench at this corner
+cpinsp ckp 0 {load_ff:.6g}f
+cpinsn ckn 0 {load_ff:.6g}f
+
+.tran 1p {stop:.6g} {start:.6g} 2p
+
+.control
+run
+wrdata buffer.txt i(vvddbuf)
+.endc
+.end
+"""
+
+
+def buffer_figures(workdir, vdd):
+    time, (current,) = read_columns(workdir / "buffer.txt", 1)
+    _, samples = extract.uniform_window(time, current, BUFFER_KEPT)
+    return {"buffer_mw": -1e3 * vdd * float(np.mean(samples))}
+
+
+def transfer_deck(header, cells):
+    count = len(HARMONICS)
+    highest = HARMONICS[-1] * CARRIER_HZ
+    enables = " ".join(["vdd"] * CELLS)
+    return f"""ribcoil model: switch nodes to pads and coil, and the common-mode paths
+.include {header}
+.include {cells}
+.include {ROOT / "bench/board.spice"}
+.include {ROOT / "ip/ribcoil.spice"}
+
+* supplies and reference as the whole-circuit benches have them
+Vpa supplypa 0 {{vdd}}
+Vdrv supplydrv 0 {{vdd}}
+XSUP vddpa vdd vss supplypa supplydrv supply_package
+Vref vref_host 0 0.6
+Rref vref_host vref 1k
+Cref vref 0 1p
+
+* every cell enabled, detector in reset; the switch nodes sit at their running average
+XIP swp swn outp outn vref vddpa vdd vss
++ {enables}
++ vdd vss logic_cmp vss vss vss vss vss
++ done code0 code1 code2 code3 ribcoil
+XPKG outp outn boardp boardn rf_package
+XNET boardp boardn network
+Vsp swp 0 dc {{vdd/2}} ac 0.5
+Vsn swn 0 dc {{vdd/2}} ac 0.5 180
+
+* one unit alone, for the array capacitance
+XUNIT unit 0 0 0 0 0 0 0 pa_cell
+Vunit unit 0 dc 0 ac 1
+
+.control
+op
+let static_mw = -(v(supplypa) * i(vpa) + v(supplydrv) * i(vdrv)) * 1e3
+print static_mw
+
+* 1 V between the switch nodes, at every harmonic
+ac lin {count} {CARRIER_HZ:.6g} {highest:.6g}
+let coil = (v(xnet.coila) - v(boardn)) / {COIL_OHM}
+let pad = v(outp)
+let admittance = (i(vsn) - i(vsp)) / 2
+let unit = -i(vunit)
+wrdata differential.txt coil pad admittance unit
+
+* 1 V on both switch nodes
+alter @vsn[acphase] = 0
+alter @vsp[acmag] = 1
+alter @vsn[acmag] = 1
+ac lin {count} {CARRIER_HZ:.6g} {highest:.6g}
+let pad = v(outp)
+let admittance = -(i(vsp) + i(vsn))
+wrdata common.txt pad admittance
+
+* the pads' bias and the divider's coupling
+ac dec 20 100k 1g
+let pad = v(outp)
+let divider = v(xip.xdet.div)
+wrdata coupling.txt pad divider
+.endc
+.end
+"""
+
+
+def single_pole(frequency, response, near_hz):
+    """Time constant and pass-band gain of a first-order high pass, read near its corner."""
+    index = int(np.argmin(np.abs(frequency - near_hz)))
+    omega = 2 * math.pi * frequency[index]
+    value = response[index]
+    if value.imag <= 0 or value.real <= 0:
+        raise ModelError(f"no high-pass response near {near_hz:.3g} Hz ({value:.4g})")
+    tau = value.real / (omega * value.imag)
+    gain = abs(value) * math.sqrt(1 + (omega * tau) ** 2) / (omega * tau)
+    return tau, gain
+
+
+def at_harmonics(frequency, name):
+    orders = np.rint(frequency / CARRIER_HZ).astype(int)
+    if list(orders) != list(HARMONICS) or np.max(np.abs(frequency / CARRIER_HZ - orders)) > 1e-6:
+        raise ModelError(f"{name} is not at the carrier's harmonics 1 to {HARMONICS[-1]}")
+
+
+def transfer_figures(workdir, output):
+    static = figures(output, ["static_mw"], "transfer")
+    frequency, (coil, pad_d, admittance_d, unit) = read_columns(workdir / "differential.txt", 4)
+    at_harmonics(frequency, "differential.txt")
+    frequency_c, (pad_c, admittance_c) = read_columns(workdir / "common.txt", 2)
+    at_harmonics(frequency_c, "common.txt")
+    odd = np.array([order % 2 == 1 for order in HARMONICS])
+    frequency_cm, (pad_cm, divider) = read_columns(workdir / "coupling.txt", 2)
+    tau_pad, cm_gain = single_pole(frequency_cm, pad_cm, PAD_BIAS_HZ)
+    tau_couple, _ = single_pole(frequency_cm, divider / pad_cm, COUPLING_HZ)
+    return {
+        "coil": coil[0],
+        "pad": np.where(odd, pad_d, pad_c),
+        "conductance": np.where(odd, admittance_d.real, admittance_c.real),
+        "unit_pf": 1e12 * unit[0].imag / (2 * math.pi * frequency[0]),
+        "tau_pad_ns": 1e9 * tau_pad,
+        "tau_couple_ns": 1e9 * tau_couple,
+        "cm_gain": cm_gain,
+        "static_mw": static["static_mw"],
+    }
+
+
+def pad_phasors(switch, transfer):
+    return switch["phasors"] * transfer["pad"]
+
+
+def wave_swing(phasors):
+    """mean - min of the full-code pad wave, on the model's own grid."""
+    phase = 2 * math.pi * np.arange(WAVE_POINTS) / WAVE_POINTS
+    wave = sum((phasor * np.exp(1j * order * phase)).real
+               for order, phasor in zip(HARMONICS, phasors))
+    return float(np.mean(wave) - np.min(wave))
+
+
+def detector_deck(header, netlist, phasors):
+    omega = 2 * math.pi * CARRIER_HZ
+    terms = " +\n+ ".join(f"{abs(phasor):.6g} * cos({order} * {omega:.9g} * time + {np.angle(phasor):.6g})"
+                          for order, phasor in zip(HARMONICS, phasors))
+    scales = " ".join(f"{scale:g}" for scale in DETECTOR_SCALES)
+    return f"""ribcoil model: detector and comparator on the whole circuit's pad wave
+.include {header}
+.include {netlist}
+
+Vdd vdd 0 {{vdd}}
+.csparam vsupply={{vdd}}
+
+* the full-code pad wave as the model synthesises it, scaled by v(scale)
+Vscale scale 0 1
+Bpad padsource 0 V = {{vdd/2}} + v(scale) * (
++ {terms})
+Rpad padsource pad 1
+Xpad pad vdd 0 rf_pad
+
+* host reference, 0.600 V at the pin
+Vref vrefhost 0 0.6
+Rref vrefhost vref 1k
+Cref vref 0 1p
+
+* reset for 20 ns, one strobe during it and one 20 ns after release, as in a trial
+Vrst rstin 0 PULSE({{vdd}} 0 20n 100p 100p 1u 2u)
+Xrst rstin 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+Vclk clkin 0 PWL(0 0 10n 0 10.1n {{vdd}} 15n {{vdd}} 15.1n 0 40n 0 40.1n {{vdd}} 50n {{vdd}} 50.1n 0)
+Xclk clkin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+
+Xdet pad vref rst hold repl vdd 0 det
+Vos inn repl 0
+Xcmp hold inn clk out vdd 0 cmp
+Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
+
+.control
+save v(hold) v(repl) v(out)
+let scales = vector(3)
+compose scales values {scales}
+let ds = vector(3)
+let res = vector(5)
+
+* HOLD - REPL before the strobe at three shares of the wave
+let k = 0
+while k < 3
+  let scale = scales[k]
+  alter vscale dc = $&scale
+  tran 5p 40n 0 5p
+  let dhr = v(hold) - v(repl)
+  meas tran diff avg dhr from=38n to=40n > /dev/null
+  let ds[k] = diff
+  let k = k + 1
+end
+
+* the share where HOLD meets REPL, between the two points that bracket it
+let low = 0
+if ds[1] > 0
+  let low = 1
+end
+let high = low + 1
+let res[4] = scales[low] + (scales[high] - scales[low]) * ds[low] / (ds[low] - ds[high])
+let threshold_scale = res[4]
+alter vscale dc = $&threshold_scale
+
+* the vos at which out flips there, bisected over +-20 mV to 0.3 mV, is HOLD - REPL less
+* the comparator's offset
+let res[0] = -20m
+let res[1] = 20m
+repeat 7
+  let osv = (res[0] + res[1]) / 2
+  alter vos dc = $&osv
+  tran 5p 50n 0 5p
+  meas tran outbis find v(out) at=49.5n > /dev/null
+  let dhr = v(hold) - v(repl)
+  meas tran diff avg dhr from=38n to=40n > /dev/null
+  let res[3] = diff
+  if outbis > vsupply/2
+    let res[0] = (res[0] + res[1]) / 2
+  else
+    let res[1] = (res[0] + res[1]) / 2
+  end
+end
+let res[2] = (res[0] + res[1]) / 2
+
+setplot const
+let ds_low_mv = ds[0] * 1000
+let ds_mid_mv = ds[1] * 1000
+let ds_high_mv = ds[2] * 1000
+let threshold_scale = res[4]
+let trip_mv = res[2] * 1000
+let hold_repl_mv = res[3] * 1000
+print ds_low_mv ds_mid_mv ds_high_mv threshold_scale trip_mv hold_repl_mv
+.endc
+.end
+"""
+
+
+def detector(header, netlist, workdir, phasors):
+    """Threshold and gain of the detector on the model's pad wave, and the comparator's own offset."""
+    output = ngspice(detector_deck(header, netlist, phasors), "detector", workdir)
+    names = ["ds_low_mv", "ds_mid_mv", "ds_high_mv", "threshold_scale", "trip_mv", "hold_repl_mv"]
+    values = figures(output, names, "detector")
+    falls = [values["ds_low_mv"], values["ds_mid_mv"], values["ds_high_mv"]]
+    if not falls[0] > 0 > falls[2]:
+        raise ModelError(f"detector: HOLD - REPL ({falls[0]:.3g}, {falls[2]:.3g} mV) does not "
+                         f"cross zero between {DETECTOR_SCALES[0]} and {DETECTOR_SCALES[-1]} "
+                         f"of the full-code wave")
+    low = 0 if falls[1] <= 0 else 1
+    swing = wave_swing(phasors)
+    gain = 1e-3 * (falls[low] - falls[low + 1]) / ((DETECTOR_SCALES[low + 1] - DETECTOR_SCALES[low]) * swing)
+    if abs(values["hold_repl_mv"]) > 2:
+        raise ModelError(f"detector: HOLD - REPL is {values['hold_repl_mv']:.3g} mV at the threshold")
+    comparator_mv = values["hold_repl_mv"] - values["trip_mv"]
+    if abs(values["trip_mv"]) > 19:
+        raise ModelError(f"detector: the comparator's trip ({values['trip_mv']:.3g} mV) is at "
+                         f"the end of the bisection")
+    return {
+        "threshold_v": values["threshold_scale"] * swing,
+        "det_gain": gain,
+        "cmp_offset_mv": comparator_mv,
+        # the chain keeps a trial while HOLD - REPL, falling at det_gain a volt of swing,
+        # stays above the comparator's offset
+        "offset_v": -1e-3 * comparator_mv / gain,
+    }
+
+
+def full_code_transistors(header, netlist, workdir, vdd):
+    ngspice(project_deck("bench/pa_full.sp", header, netlist), "pa_full", workdir)
+    vectors = extract.read_raw(workdir / "pa_full.raw")
+    result = extract.full_code_figures(vectors, vdd, AGREE_PERIODS)
+    time = extract.vector(vectors, "time").real
+    outp = extract.vector(vectors, "v(outp)").real
+    _, samples = extract.uniform_window(time, outp, AGREE_PERIODS)
+    inside = time >= time[-1] - AGREE_PERIODS * PERIOD_S - 1e-15
+    result["pad_swing_v"] = float(np.mean(samples)) - float(np.min(outp[inside]))
+    return result
+
+
+# model
+
+def parameter_lines(vdd, switch, transfer, detect, power):
+    lines = [f"vdd 0 {vdd:.9g} 0"]
+    for index, phasor in enumerate(switch["phasors"]):
+        lines.append(f"switch {index} {phasor.real:.9g} {phasor.imag:.9g}")
+    for index, value in enumerate(transfer["pad"]):
+        lines.append(f"pad {index} {value.real:.9g} {value.imag:.9g}")
+    for index, value in enumerate(transfer["conductance"]):
+        lines.append(f"input_siemens {index} {value:.9g} 0")
+    coil = transfer["coil"]
+    lines.append(f"coil 0 {coil.real:.9g} {coil.imag:.9g}")
+    scalars = {
+        "threshold_v": detect["threshold_v"],
+        "offset_v": detect["offset_v"],
+        "tau_couple_ns": transfer["tau_couple_ns"],
+        "tau_pad_ns": transfer["tau_pad_ns"],
+        "cm_gain": transfer["cm_gain"],
+        "switch_mean_v": switch["switch_mean_v"],
+    }
+    if power:
+        scalars.update({
+            "buffer_mw": power["buffer_mw"],
+            "static_mw": transfer["static_mw"],
+            "drive_cell_mw": switch["drive_cell_mw"],
+            "switch_supply_cell_mw": switch["switch_supply_cell_mw"],
+            "array_pf": CELLS * transfer["unit_pf"],
+        })
+    lines += [f"{name} 0 {value:.9g} 0" for name, value in scalars.items()]
+    return "\n".join(lines) + "\n"
+
+
+def icarus(workdir, parameters, sweep):
+    (workdir / "loop_parameters.txt").write_text(parameters)
+    sources = [ROOT / "rtl/ribcoil_cal.sv", ROOT / "model/ribcoil_loop.sv",
+               ROOT / "model/ribcoil_model.sv", ROOT / "model/ribcoil_model_bench.sv"]
+    run(["iverilog", "-g2012", "-o", "model.vvp"] + [str(path) for path in sources],
+        workdir, "iverilog", ICARUS_MINUTES)
+    arguments = ["vvp", "-n", "model.vvp", "+parameters=loop_parameters.txt"]
+    if sweep:
+        arguments.append("+sweep=sweep.csv")
+    output = run(arguments, workdir, "model", ICARUS_MINUTES)
+    for line in (workdir / "model.log").read_text().splitlines():
+        if re.search(r"\b(error|fatal|warning)\b", line, re.IGNORECASE):
+            raise ModelError(f"model: {line.strip()}")
+    return output
+
+
+def model_figures(output, names):
+    return figures(output, names, "model")
+
+
+def corner_benches(header, netlist, workdir, vdd, power):
+    ngspice(switch_deck(header, netlist), "switch", workdir)
+    switch = switch_figures(workdir, vdd)
+    buffer = None
+    if power:
+        ngspice(buffer_deck(header, netlist, switch["clock_pin_ff"]), "buffer", workdir)
+        buffer = buffer_figures(workdir, vdd)
+    cells = workdir / "transfer_cells.spice"
+    cells.write_text(transfer_netlist(netlist))
+    transfer = transfer_figures(workdir, ngspice(transfer_deck(header, cells), "transfer", workdir))
+    detect = detector(header, netlist, workdir, pad_phasors(switch, transfer))
+    return switch, buffer, transfer, detect
+
+
+def bench_model(header, netlist, workdir, vdd):
+    switch, buffer, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=True)
+    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer), sweep=True)
+    names = ["min_step_db", "coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct", "cal_code",
+             "cal_dbm", "t_done_ns"]
+    result = model_figures(output, names)
+    result.update({
+        "sw_fund_v": abs(switch["phasors"][0]),
+        "threshold_v": detect["threshold_v"],
+        "det_gain": detect["det_gain"],
+        "cmp_offset_mv": detect["cmp_offset_mv"],
+        "tau_pad_ns": transfer["tau_pad_ns"],
+        "tau_couple_ns": transfer["tau_couple_ns"],
+    })
+    return result
+
+
+def bench_agree(header, netlist, workdir, vdd):
+    switch, buffer, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=True)
+    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer), sweep=False)
+    model = model_figures(output, ["coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct"])
+    transistors = full_code_transistors(header, netlist, workdir, vdd)
+    return {
+        "agree_db": abs(model["coil_dbm"] - transistors["coil_dbm"]),
+        "coil_dbm_transistors": transistors["coil_dbm"],
+        "coil_dbm_model": model["coil_dbm"],
+        "pad_agree_pct": 100 * abs(model["pad_swing_v"] / transistors["pad_swing_v"] - 1),
+        "pad_swing_transistors_v": transistors["pad_swing_v"],
+        "pad_swing_model_v": model["pad_swing_v"],
+        "psupply_transistors_mw": transistors["psupply_mw"],
+        "psupply_model_mw": model["psupply_mw"],
+        "eff_transistors_pct": transistors["eff_pct"],
+        "eff_model_pct": model["eff_pct"],
+    }
+
+
+def bench_spread(header, netlist, workdir, vdd):
+    switch, _, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=False)
+    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, None), sweep=False)
+    result = model_figures(output, ["cal_code", "cal_dbm"])
+    result["threshold_v"] = detect["threshold_v"]
+    result["cmp_offset_mv"] = detect["cmp_offset_mv"]
+    return result
+
+
+BENCHES = {"model": bench_model, "agree": bench_agree, "spread": bench_spread}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ribcoil.model")
+    parser.add_argument("--bench", choices=sorted(BENCHES), required=True)
+    args = parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        result = BENCHES[args.bench](header, netlist, workdir, vdd)
+    except (ModelError, extract.RawError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
