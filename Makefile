@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim layout picture test signoff check cal crossings smoke reset-tb clean
+.PHONY: all cosim layout picture test signoff check cal model crossings smoke reset-tb clean
 
 all: cosim layout
 
@@ -53,6 +53,9 @@ reset-tb:
 
 cal: all
 	signoff sim signoff/ribcoil.toml cal --corner tt
+
+model: all
+	signoff sim signoff/ribcoil.toml model --corner tt
 
 # the specification's crossings, outside CI; every run is kept in build/crossings
 crossings: all

@@ -46,10 +46,10 @@ module ribcoil_loop (
 
     // common-mode step at the pads as the divider node sees it
     bit  cm_step_enable = 1'b1;
-    real tau_couple_ns = 2.2;
-    real tau_pad_ns = 60.0;
-    real cm_gain = 0.95;
-    real switch_mean_v = 0.85;
+    real tau_couple_ns = 2.65;
+    real tau_pad_ns = 65.7;
+    real cm_gain = 0.965;
+    real switch_mean_v = 0.844;
 
     int  cells;
     real pad_step_v;

@@ -39,7 +39,7 @@ PAD_BIAS_HZ = 2.5e6
 COUPLING_HZ = 70e6
 
 # detector stimulus as shares of the full-code pad wave, and the points of its wave
-DETECTOR_SCALES = (0.5, 0.75, 1.0)
+DETECTOR_SCALES = (0.4, 0.6, 0.8, 1.0, 1.2)
 WAVE_POINTS = 1440
 
 # p pad extremes over the full-code run's kept window, as extract reads it
@@ -196,15 +196,11 @@ def transfer_netlist(netlist):
     return "\n".join(lines) + "\n"
 
 
-def project_deck(path, header, netlist, replace=None):
+def project_deck(path, header, netlist):
     """A bench deck of the project, with the corner's models and cells and absolute includes."""
     text = (ROOT / path).read_text()
     title, _, body = text.partition("\n")
     body = BENCH_INCLUDE.sub(lambda match: f"{match.group(1)}{ROOT / match.group(2)}", body)
-    for old, new in (replace or {}).items():
-        if body.count(old) != 1:
-            raise ModelError(f"{path} holds {body.count(old)} copies of {old!r}, expected one")
-        body = body.replace(old, new)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
@@ -532,14 +528,15 @@ Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 
 .control
 save v(hold) v(repl) v(out)
-let scales = vector(3)
+let count = {len(DETECTOR_SCALES)}
+let scales = vector(count)
 compose scales values {scales}
-let ds = vector(3)
+let ds = vector(count)
 let res = vector(5)
 
-* HOLD - REPL before the strobe at three shares of the wave
+* HOLD - REPL before the strobe at each share of the wave
 let k = 0
-while k < 3
+while k < count
   let scale = scales[k]
   alter vscale dc = $&scale
   tran 5p 40n 0 5p
@@ -551,8 +548,12 @@ end
 
 * the share where HOLD meets REPL, between the two points that bracket it
 let low = 0
-if ds[1] > 0
-  let low = 1
+let k = 1
+while k < count - 1
+  if ds[k] > 0
+    let low = k
+  end
+  let k = k + 1
 end
 let high = low + 1
 let res[4] = scales[low] + (scales[high] - scales[low]) * ds[low] / (ds[low] - ds[high])
@@ -580,29 +581,38 @@ end
 let res[2] = (res[0] + res[1]) / 2
 
 setplot const
-let ds_low_mv = ds[0] * 1000
-let ds_mid_mv = ds[1] * 1000
-let ds_high_mv = ds[2] * 1000
+let ds_mv = ds * 1000
 let threshold_scale = res[4]
 let trip_mv = res[2] * 1000
 let hold_repl_mv = res[3] * 1000
-print ds_low_mv ds_mid_mv ds_high_mv threshold_scale trip_mv hold_repl_mv
+print threshold_scale trip_mv hold_repl_mv
+print ds_mv
 .endc
 .end
 """
 
 
+def hold_repl_falls(output):
+    """HOLD - REPL in mV at each detector scale, from ngspice's listing of the vector ds_mv."""
+    rows = re.findall(r"^\s*(\d+)\s+([-+0-9.eE]+)\s*,?\s*$", output, re.MULTILINE)
+    falls = [float(value) for _, value in rows]
+    if len(falls) != len(DETECTOR_SCALES):
+        raise ModelError(f"detector printed {len(falls)} values of HOLD - REPL, "
+                         f"expected {len(DETECTOR_SCALES)}")
+    return falls
+
+
 def detector(header, netlist, workdir, phasors):
     """Threshold and gain of the detector on the model's pad wave, and the comparator's own offset."""
     output = ngspice(detector_deck(header, netlist, phasors), "detector", workdir)
-    names = ["ds_low_mv", "ds_mid_mv", "ds_high_mv", "threshold_scale", "trip_mv", "hold_repl_mv"]
-    values = figures(output, names, "detector")
-    falls = [values["ds_low_mv"], values["ds_mid_mv"], values["ds_high_mv"]]
-    if not falls[0] > 0 > falls[2]:
-        raise ModelError(f"detector: HOLD - REPL ({falls[0]:.3g}, {falls[2]:.3g} mV) does not "
-                         f"cross zero between {DETECTOR_SCALES[0]} and {DETECTOR_SCALES[-1]} "
-                         f"of the full-code wave")
-    low = 0 if falls[1] <= 0 else 1
+    values = figures(output, ["threshold_scale", "trip_mv", "hold_repl_mv"], "detector")
+    falls = hold_repl_falls(output)
+    crossings = [index for index in range(len(falls) - 1) if falls[index] > 0 >= falls[index + 1]]
+    if not crossings or any(later > earlier for earlier, later in zip(falls, falls[1:])):
+        raise ModelError(f"detector: HOLD - REPL ({', '.join(f'{fall:.3g}' for fall in falls)} mV) "
+                         f"does not fall through zero once between {DETECTOR_SCALES[0]} and "
+                         f"{DETECTOR_SCALES[-1]} of the full-code wave")
+    low = crossings[0]
     swing = wave_swing(phasors)
     gain = 1e-3 * (falls[low] - falls[low + 1]) / ((DETECTOR_SCALES[low + 1] - DETECTOR_SCALES[low]) * swing)
     if abs(values["hold_repl_mv"]) > 2:
