@@ -214,13 +214,13 @@ def spice_number(text):
 
 
 def share_of_board():
-    """The bond wires, network and coil of bench/board.spice at fifteen times their impedance.
+    """The package, network and coil of bench/board.spice at fifteen times their impedance.
 
     One cell sees exactly this when all fifteen switch together.
     """
     bodies, _ = subcircuits((ROOT / "bench/board.spice").read_text())
     lines = []
-    for name in ("bondwire", "rf_package", "network"):
+    for name in ("bondwire", "rf_package", "supply_package", "network"):
         if name not in bodies:
             raise ModelError(f"bench/board.spice has no subcircuit {name}")
         header = bodies[name][0].split()
@@ -242,6 +242,27 @@ def share_of_board():
     return "\n".join(lines)
 
 
+def share_of_decap(netlist):
+    """The on-chip decoupling with every capacitor and resistor a fifteenth as wide."""
+    bodies, _ = subcircuits(Path(netlist).read_text())
+    if "decap" not in bodies:
+        raise ModelError("the netlist has no subcircuit decap")
+    lines = [bodies["decap"][0].replace("decap", "decap_share", 1)]
+    for line in bodies["decap"][1:-1]:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        widths = [index for index, token in enumerate(tokens) if token.lower().startswith("w=")]
+        passive = len(tokens) > 3 and ("cap_mim" in tokens[3] or "__res_" in tokens[3])
+        if tokens[0][0].lower() != "x" or not passive or len(widths) != 1:
+            raise ModelError(f"decap: cannot take a share of {line.strip()!r}")
+        width = spice_number(tokens[widths[0]][2:])
+        tokens[widths[0]] = f"w={width / CELLS:.6g}"
+        lines.append(" ".join(tokens))
+    lines.append(".ends decap_share")
+    return "\n".join(lines)
+
+
 # block benches
 
 def switch_deck(header, netlist):
@@ -251,11 +272,15 @@ def switch_deck(header, netlist):
 .include {header}
 .include {netlist}
 {share_of_board()}
+{share_of_decap(netlist)}
 .param period={PERIOD_S:.9g}
 
-* supplies, the bus drivers on their own
-vvdd vdd 0 {{vdd}}
-vvddpa vddpa 0 {{vdd}}
+* supplies through the cell's share of their bond wires and of the decoupling; the bus
+* drivers on their own
+vvddpa supplypa 0 {{vdd}}
+vvdd supplydrv 0 {{vdd}}
+xsup vddpa vdd vss supplypa supplydrv supply_package_share
+xdecap vdd vddpa vss decap_share
 vvddbus vddbus 0 {{vdd}}
 vhost vhost 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -279,16 +304,16 @@ cbusn busn 0 6f
 vpinp busp ckp 0
 vpinn busn ckn 0
 
-xdut ckp ckn en outp outn vdd vddpa 0 pa_cell
+xdut ckp ckn en outp outn vdd vddpa vss pa_cell
 
 * the cell's share of the array routing (0.05 ohm, 0.2 pF), of the pads (0.2 pF of metal
 * and 0.05 pF of ESD drains) and of their 1.4 kohm bias, then of the board
 rroutep outp padp 0.75
 rrouten outn padn 0.75
-croutep outp 0 13.3f
-crouten outn 0 13.3f
-cpadp padp 0 16.7f
-cpadn padn 0 16.7f
+croutep outp vss 13.3f
+crouten outn vss 13.3f
+cpadp padp vss 16.7f
+cpadn padn vss 16.7f
 rbiasp padp mid 21k
 rbiasn padn mid 21k
 vmid mid 0 {{vdd/2}}
