@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim layout picture test signoff check cal crossings smoke reset-tb logic flow clean
+.PHONY: all cosim layout picture plots test signoff check cal model crossings smoke reset-tb logic flow clean
 
 all: cosim layout
 
@@ -60,6 +60,14 @@ flow:
 
 cal: all
 	signoff sim signoff/ribcoil.toml cal --corner tt
+
+model: all
+	signoff sim signoff/ribcoil.toml model --corner tt
+
+# the datasheet's curves, from the CI run's folder unless RUNS names others
+RUNS ?= $(BUILD)/signoff/ribcoil
+plots:
+	$(PYTHON) doc/plots.py $(RUNS)
 
 # the specification's crossings, outside CI; every run is kept in build/crossings
 crossings: all
