@@ -2,7 +2,9 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+
+# a folder of its own for each run, because signoff may start several at once
+work=${SIGNOFF_DIR:-$root/build}/flow
 rm -rf "$work"
 mkdir -p "$work/runtime" "$work/klayout"
 chmod 700 "$work/runtime"
