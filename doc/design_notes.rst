@@ -153,6 +153,24 @@ A coarser step did not save time
 Trip point outside its bracket
    The trip point is where HOLD - REPL at the strobe crosses zero, interpolated in dB between the highest kept and the lowest refused trial. At ss_cold on the schematic the kept trial read -1.6 mV, so the comparator's own offset kept it and the zero crossing fell 0.07 dB below the kept trial's power. The figure is the detector's trip, not the comparator's.
 
+Real-number model
+-----------------
+
+Pad swing read 3.8% low at tt
+   A first version of the model, with the pad wave built from the odd harmonics alone, gave ``model_agree`` at tt a full-code pad swing of 1.096 V against the transistors' 1.139 V (3.8%), an efficiency of 39.3% against 40.9%, and 0.107 dB on coil power. The even harmonics are common mode, because the two half-bridges switch half a period apart, and the single pad that the detector reads carries them. With harmonics 1 to 15 in the wave, tt read 0.76% and 0.047 dB.
+
+Pad swing read 9.9% low at ss_cold
+   With the cell still on ideal supplies, ``model_agree`` at ss_cold gave 0.846 V against the transistors' 0.939 V, while tt agreed within 0.8%. In the whole circuit the supply bond wires and the decoupling carry the pads' eighth harmonic at ss_cold, which the ideal supplies left out. The switch bench now feeds the cell through its share of the supply package and of the on-chip decoupling, and ss_cold read 2.0% and tt 1.8%.
+
+Model and transistors one code apart at ss_cold
+   The model scales the coil amplitude as exactly n/15 of its full-code value, where the transistors' calibrated code 12 at ss_cold gives 14.07 dBm against the model's 13.86 dBm. The transistors' trip point at ss_cold (14.60 dBm) lies 0.04 dB above the model's code 13, so the model keeps code 13 (14.56 dBm) and ``cal`` ends at 12. The cause of the 0.2 dB part-code excess at the slow corners was not traced. Both lie inside the window.
+
+Logic and flow
+--------------
+
+Concurrent flows in one folder
+   ``signoff sim`` with several corners starts a command bench once for each corner even with ``no_corners``, and the flow script worked in ``build/flow``, so four flows ran in one folder and three of them stopped on a missing log. The script now works under ``$SIGNOFF_DIR``.
+
 Tools
 -----
 
@@ -285,3 +303,44 @@ CPU minutes
         - 0.03
 
    ``network`` and ``sizing`` take seconds, the layout, DRC, LVS and extraction under 20 s, and the two planted faults 15 s between them. cal at ff_cold sets the wall time.
+
+   The model's benches, the logic testbench and the flow came later and were timed in run B of the datasheet (``signoff sim`` with 8 jobs on 8 cores, same measure). That machine ran ``pa_full`` in 10.4 to 10.9 minutes against the 3.6 to 4.0 above, so its figures read about 2.7 times the CI machine's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench (run B)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - model_agree (block benches and its own full-code transient)
+        - 12.1
+        - 11.8
+        - 10.4
+        - 10.6
+      * - pa_full
+        - 10.7
+        - 10.4
+        - 10.5
+        - 10.9
+      * - model
+        - 1.5
+        - 1.5
+        - 1.5
+        - 1.5
+      * - model_spread (30 samples, each rerunning its switch, transfer and detector benches)
+        -
+        - 45 (1.5 a sample)
+        -
+        -
+      * - logic (no corners)
+        - 0.03
+        -
+        -
+        -
+      * - flow (no corners, two threads)
+        - 1.9 wall, 2.3 CPU
+        -
+        -
+        -

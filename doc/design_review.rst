@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. R8 to R12 come from a reading of the plan against the first circuit's netlists and benches, and R13 to R16 from a reading of the work that draws the unit cell. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
+The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. R8 to R12 come from a reading of the plan against the first circuit's netlists and benches, and R13 to R16 from a reading of the work that draws the unit cell and builds the model. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
      - EN raised before the carrier runs: no pad swing, every trial reads below threshold, and the search keeps code 15 (about 18.3 dBm at ff_cold) until EN is cycled.
      - medium
      - EN must stay low until the supplies, VREF, CLK and the carrier are valid, and must be cycled after a carrier loss. The rule stands in the pin table of the README, and EN low clears every register of the logic.
-     - a no-carrier case in the logic bench, not built yet (pending)
+     - the no-carrier case of the ``logic`` bench, which raises EN with the model's carrier stopped, expects code 15 with DONE and no unknown output, starts the carrier, and expects the right code after an EN cycle
    * - S2
      - The calibration error budget has no line for VREF, and VREF has no stated tolerance. A host reference 2% high adds 0.17 dB and takes the sum past 1.5 dB.
      - medium
@@ -70,7 +70,7 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
    * - R9
      - The model's full-code transients, its 30 samples and a model fault that reruns at every corner add about 120 CPU minutes to a 23-minute run.
      - medium
-     - The model is to be split into a cheap ``model`` bench and ``model_agree``, and its circuit fault aimed at ``model``. The model is not built yet.
+     - The model is split into a cheap ``model`` bench and ``model_agree``, which alone runs a full-code transient, and its circuit fault is aimed at ``model``'s calibrated-power row.
      - the CI wall time, and the table of CPU minutes in the design notes
    * - R10
      - 40 ns of settling leaves 3.6% of a step at a 12 ns loop mode, up to 0.06 dB on a downward trial, which no budget line held.
@@ -92,6 +92,11 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
      - high
      - The default ``make`` draws and extracts the layout, ``make check`` runs every configuration in ``signoff/``, and the layout fault rebuilds the layout from its patched script.
      - the CI log showing ``pa_cell.toml``'s DRC, LVS, row and fault
+   * - R14
+     - The model took the detector's threshold from block benches, but the whole circuit's pad wave reads about 15% above the block bench's square wave, so the model's calibrated power could sit about 1.2 dB from the transistors' while its full-code power agrees. A row on the smallest step gives a model-moving fault nothing realistic to trip.
+     - high
+     - The model synthesises the pad wave from the switch node's harmonics, simulated on one cell into its share of the packages, decoupling and board, through the network's AC transfer to the pad, and measures the detector's threshold on that wave. ``model`` prints its calibrated code and power without mismatch under a project row with the 12.5 to 15.5 dBm window, ``model_agree`` prints the full-code pad swing against the transistors' under a 5% project row, and the circuit fault (the threshold tap's lower resistor written 119 for 199) aims at ``model``'s calibrated-power row. Run B of the datasheet gave the model's calibrated power within 0.09 dB of ``cal``'s at tt, ss_hot and ff_cold, one code higher at ss_cold (14.56 against 14.07 dBm), and the pad swing within 1.8 to 4.6%.
+     - ``model.cal_dbm`` beside ``cal.coil_dbm`` at every corner, and ``model_agree.pad_agree_pct`` at every corner (the datasheet's calibration table)
    * - R15
      - cal takes 18 to 21 minutes a corner, and the extracted cell in fifteen places could push CI past 30 minutes and cal past its time-out.
      - medium

@@ -14,7 +14,7 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
 
 ## Results
 
-Figures from `signoff sim` runs of the commit "Weak delay devices widened for the drawn cell's loading", one bench at a time, with the extracted unit cell in all fifteen places of the whole circuit (the project's own extraction, see `layout/pa_cell.tcl`). The other blocks (rf_buf, rf_pad, det, cmp, decap) are not drawn yet and are simulated as schematics, so signoff's own table marks these rows as schematic. The CI run printed the same figures. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+Figures from `signoff sim` runs, one bench at a time, of the commit "Weak delay devices widened for the drawn cell's loading" (the circuit rows, which the CI run of the commit "extract: strobe figures take HOLD - REPL from the trials" printed again), and of the commit "Merge branch 'model'" (pa_full again with the same figures, and the model and logic rows; the flow row at "flow: each run works in its own folder"). The circuit rows have the extracted unit cell in all fifteen places of the whole circuit (the project's own extraction, see `layout/pa_cell.tcl`). The other blocks (rf_buf, rf_pad, det, cmp, decap) are not drawn yet and are simulated as schematics, so signoff's own table marks these rows as schematic. The model takes its parameters from block benches on the same netlists at each corner. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). `doc/datasheet.rst` has the full tables and curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -31,6 +31,13 @@ Figures from `signoff sim` runs of the commit "Weak delay devices widened for th
 | Enable to DONE (ns) | 400 or less | 312.7 | 312.7 | 312.7 | 312.7 | cal |
 | Network load error at 990 MHz (%) | 5 or less | 3.00 | 3.84 | 3.81 | 3.81 | network, AC |
 | Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | 5.16 | | | offset, schematic |
+| Model against transistors, full-code coil power (dB) | 0.5 or less | 0.008 | 0.001 | 0.011 | 0.012 | model_agree, model and extracted cell |
+| Model against transistors, full-code pad swing (%) | 5 or less (project) | 1.8 | 2.0 | 4.6 | 2.0 | model_agree, model and extracted cell |
+| Model smallest step between codes (dB) | 0.01 or more | 0.599 | 0.599 | 0.599 | 0.599 | model |
+| Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.53, 11 | 14.56, 13 | 14.66, 13 | 13.83, 9 | model |
+| Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | 14.47 to 15.13 | | | model_spread |
+| Logic testbench failures, unknown outputs | 0 | 0, 0 | | | | logic, Icarus |
+| Route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 3.92, 0.12 | | | | flow, sky130hd ss and ff Liberty, 5% derate |
 | R_p (ohm) | 52.4 to 52.6 | 52.52 | | | | sizing |
 | W_opt against numeric minimum (%) | 1 or less | 1e-6 | | | | sizing |
 | Switch pair resistance against a/W (%) | 1 or less | 0.002 | | | | sizing |
@@ -43,7 +50,7 @@ Rows that are not met, and every part of the specification not built yet, stand 
 
 ## Setting up and running
 
-The tools come with the machine: ngspice 45 with Verilator for `d_cosim`, Icarus Verilog, and `signoff`, the project's sign-off tool. The Python packages are listed in `requirements.txt`.
+The tools come with the machine: ngspice 45 with Verilator for `d_cosim`, Icarus Verilog, Magic, OpenROAD with Yosys and KLayout under the kit's stock OpenROAD flow scripts (`$FLOW_HOME`), and `signoff`, the project's sign-off tool. The Python packages are listed in `requirements.txt`.
 
 ```
 python3 -m pip install -r requirements.txt && make
@@ -86,12 +93,14 @@ EN must stay low until the supplies, VREF, CLK and the carrier are valid, and mu
 |---|---|
 | `cells/` | one leaf block a file: pa_cell, rf_buf, rf_pad, det, cmp, decap |
 | `ip/` | `ribcoil.spice`, the top level, which the benches include |
-| `rtl/` | `ribcoil_cal.sv`, its `d_cosim` wrapper and its reset testbench |
+| `rtl/` | `ribcoil_cal.sv`, its `d_cosim` wrapper, and `tb/` with the logic's testbench around the model and its reset testbench |
+| `model/` | the real-number SystemVerilog model of the code-to-amplitude loop |
+| `flow/` | the OpenROAD flow script for `ribcoil_cal`, its configuration and constraints |
 | `bench/` | one ngspice deck a bench, `board.spice` with the package, matching network, coil and host drivers, and `crossings.toml` with the crossing corners |
 | `layout/` | `pa_cell.tcl`, the Magic script that draws and extracts the unit cell, and `picture.py` |
-| `ribcoil/` | the sizing script and the harmonic and efficiency extractor |
+| `ribcoil/` | the sizing script, the harmonic and efficiency extractor, and the model's parameter benches |
 | `signoff/` | `ribcoil.toml` and `pa_cell.toml`, the copied locked limits and corners, and `pending` |
 | `tests/` | unit tests, `cases/` (the `d_cosim` smoke deck), `faults/` (planted bugs) |
-| `doc/` | `design_review.rst`, `design_notes.rst` and `img/` |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, `plots.py` and `img/` |
 
-`make smoke` runs the logic alone through `d_cosim` with kit cells on every pin, and `make reset-tb` runs its reset testbench in Icarus. `make crossings` runs the short benches, `pa_full` and `cal` at the crossings of the specification's ranges (about an hour of CPU), and `make picture` redraws `doc/img/pa_cell.png` with the `klayout` module of `$PYTHON_EXE`. None of them gates CI.
+`make logic` runs the logic's testbench around the model and its reset testbench in Icarus, `make flow` takes `ribcoil_cal` through OpenROAD (about 2 minutes), `make model` runs the model's sweep and calibration at tt, and `make plots` redraws the datasheet's curves from the CI run's folder. `make smoke` runs the logic alone through `d_cosim` with kit cells on every pin. `make crossings` runs the short benches, `pa_full` and `cal` at the crossings of the specification's ranges (about an hour of CPU), and `make picture` redraws `doc/img/pa_cell.png` with the `klayout` module of `$PYTHON_EXE`. None of them gates CI.
