@@ -37,31 +37,16 @@ def corner_value(values, row, corner):
     raise KeyError(f"{row} at {corner} is not in values.csv")
 
 
-def plot_coil(sweeps, values, path):
+def plot_against_code(sweeps, values, column, row, label, path, window=None):
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
-    axes.axhspan(*WINDOW_DBM, color="0.9", label="calibrated window")
+    if window:
+        axes.axhspan(*window, color="0.9", label="calibrated window")
     for corner, sweep in sweeps.items():
-        axes.plot(sweep["code"][1:], sweep["coil_dbm"][1:], "-", color=COLOURS[corner], label=f"{corner} model")
-        axes.plot(15, corner_value(values, "coil_power", corner), "o", mfc="none", color=COLOURS[corner])
+        axes.plot(sweep["code"][1:], sweep[column][1:], "-", color=COLOURS[corner], label=f"{corner} model")
+        axes.plot(15, corner_value(values, row, corner), "o", mfc="none", color=COLOURS[corner])
     axes.plot([], [], "o", mfc="none", color="0.3", label="transistors, full code")
     axes.set_xlabel("code (enabled cells)")
-    axes.set_ylabel("coil power (dBm)")
-    axes.set_xticks(range(1, 16, 2))
-    axes.grid(True, color="0.85")
-    axes.legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110, metadata=METADATA)
-    plt.close(figure)
-
-
-def plot_efficiency(sweeps, values, path):
-    figure, axes = plt.subplots(figsize=(5.5, 3.8))
-    for corner, sweep in sweeps.items():
-        axes.plot(sweep["code"][1:], sweep["eff_pct"][1:], "-", color=COLOURS[corner], label=f"{corner} model")
-        axes.plot(15, corner_value(values, "efficiency", corner), "o", mfc="none", color=COLOURS[corner])
-    axes.plot([], [], "o", mfc="none", color="0.3", label="transistors, full code")
-    axes.set_xlabel("code (enabled cells)")
-    axes.set_ylabel("efficiency (%)")
+    axes.set_ylabel(label)
     axes.set_xticks(range(1, 16, 2))
     axes.grid(True, color="0.85")
     axes.legend(fontsize=7, loc="lower right")
@@ -103,8 +88,10 @@ def main():
     sweeps = {corner: find_sweep(runs, corner) for corner in CORNERS}
     images = Path("doc/img")
     images.mkdir(parents=True, exist_ok=True)
-    plot_coil(sweeps, values, images / "coil_vs_code.png")
-    plot_efficiency(sweeps, values, images / "efficiency_vs_code.png")
+    plot_against_code(sweeps, values, "coil_dbm", "coil_power", "coil power (dBm)",
+                      images / "coil_vs_code.png", WINDOW_DBM)
+    plot_against_code(sweeps, values, "eff_pct", "efficiency", "efficiency (%)",
+                      images / "efficiency_vs_code.png")
     plot_spread(values, images / "spread.png")
 
 
