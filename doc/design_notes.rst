@@ -157,13 +157,16 @@ Real-number model
 -----------------
 
 Pad swing read 3.8% low at tt
-   A first version of the model, with the pad wave built from the odd harmonics alone, gave ``model_agree`` at tt a full-code pad swing of 1.096 V against the transistors' 1.139 V (3.8%), an efficiency of 39.3% against 40.9%, and 0.107 dB on coil power. The even harmonics are common mode, because the two half-bridges switch half a period apart, and the single pad that the detector reads carries them. With harmonics 1 to 15 in the wave, tt read 0.76% and 0.047 dB.
+   The first switch bench drove one cell into a resistive 40 ohm load, as the ``cell`` bench does. ``model_agree`` at tt then gave a full-code pad swing of 1.096 V against the transistors' 1.139 V (3.8%), an efficiency of 39.3% against 40.9%, and 0.107 dB on coil power. The network's impedance at the harmonics shapes the switching edges, so the bench now puts one cell into its fifteenth share of the pads, package, network and coil for 80 periods, and the pad wave takes harmonics 1 to 15 (the even ones are common mode, because the two half-bridges switch half a period apart). tt then read 0.76% and 0.047 dB.
+
+Threshold from the square wave
+   With the ``det`` bench's threshold, measured on a square wave (0.744 V at tt), the model calibrated to code 10 and 13.8 dBm at tt against the transistors' 11 and 14.53 dBm. The detector reads mean - min differently for a different wave shape, so the model finds its threshold on its own synthesised pad wave (0.838 V at tt), together with the comparator's own offset in the same deck and timing.
 
 Pad swing read 9.9% low at ss_cold
    With the cell still on ideal supplies, ``model_agree`` at ss_cold gave 0.846 V against the transistors' 0.939 V, while tt agreed within 0.8%. In the whole circuit the supply bond wires and the decoupling carry the pads' eighth harmonic at ss_cold, which the ideal supplies left out. The switch bench now feeds the cell through its share of the supply package and of the on-chip decoupling, and ss_cold read 2.0% and tt 1.8%.
 
 Model and transistors one code apart at ss_cold
-   The model scales the coil amplitude as exactly n/15 of its full-code value, where the transistors' calibrated code 12 at ss_cold gives 14.07 dBm against the model's 13.86 dBm. The transistors' trip point at ss_cold (14.60 dBm) lies 0.04 dB above the model's code 13, so the model keeps code 13 (14.56 dBm) and ``cal`` ends at 12. The cause of the 0.2 dB part-code excess at the slow corners was not traced. Both lie inside the window.
+   The model scales the coil amplitude as exactly n/15 of its full-code value, where the transistors' calibrated code 12 at ss_cold gives 14.07 dBm against the model's 13.86 dBm. The transistors' trip point at ss_cold (14.60 dBm) lies 0.04 dB above the model's code 13, so the model keeps code 13 (14.56 dBm) and ``cal`` ends at 12. A transistor run at code 11 at tt gave a pad swing of 0.894 V where n/15 of the full-code wave gives about 0.84 V, while the coil power agreed within 0.02 dB, so the pad wave at part codes is not a scaled copy of the full-code wave. The part-code power excess at the slow corners was not traced further. Both codes lie inside the window.
 
 Logic and flow
 --------------
@@ -304,7 +307,7 @@ CPU minutes
 
    ``network`` and ``sizing`` take seconds, the layout, DRC, LVS and extraction under 20 s, and the two planted faults 15 s between them. cal at ff_cold sets the wall time.
 
-   The model's benches, the logic testbench and the flow came later and were timed in run B of the datasheet (``signoff sim`` with 8 jobs on 8 cores, same measure). That machine ran ``pa_full`` in 10.4 to 10.9 minutes against the 3.6 to 4.0 above, so its figures read about 2.7 times the CI machine's.
+   The model's benches, the logic testbench and the flow came later and were timed in run B of the datasheet (``signoff sim`` with 8 jobs on 8 cores, same measure). That machine ran ``pa_full`` in 10.4 to 10.9 minutes against the 3.6 to 4.0 above, so its figures read about 2.7 times the CI machine's. The CI run of the commit "plots: one function draws both curves against code" on this machine took 43.6 minutes of wall time on 8 cores, against the 30 aimed at: cal took 21.3 to 28.1 minutes a corner, pa_full and model_agree 11 to 12.4 each, model_spread 55.6 minutes over its 30 samples and offset 25.6.
 
    .. list-table::
       :header-rows: 1
