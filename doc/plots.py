@@ -37,6 +37,14 @@ def corner_value(values, row, corner):
     raise KeyError(f"{row} at {corner} is not in values.csv")
 
 
+def save(figure, axes, path):
+    axes.grid(True, color="0.85")
+    axes.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110, metadata=METADATA)
+    plt.close(figure)
+
+
 def plot_against_code(sweeps, values, column, row, label, path, window=None):
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
     if window:
@@ -48,11 +56,7 @@ def plot_against_code(sweeps, values, column, row, label, path, window=None):
     axes.set_xlabel("code (enabled cells)")
     axes.set_ylabel(label)
     axes.set_xticks(range(1, 16, 2))
-    axes.grid(True, color="0.85")
-    axes.legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110, metadata=METADATA)
-    plt.close(figure)
+    save(figure, axes, path)
 
 
 def plot_spread(values, path):
@@ -65,11 +69,7 @@ def plot_spread(values, path):
     axes.set_xlabel("mismatch sample")
     axes.set_ylabel("calibrated coil power (dBm)")
     axes.set_ylim(12.0, 16.0)
-    axes.grid(True, color="0.85")
-    axes.legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110, metadata=METADATA)
-    plt.close(figure)
+    save(figure, axes, path)
 
 
 def find_sweep(runs, corner):
