@@ -16,12 +16,15 @@ cosim:
 # Verilator fails, and then this mv is what stops the build.
 	mv $(BUILD)/cosim/.so $(BUILD)/cosim/ribcoil_cal_cosim.so
 
-# the script empties build/layout first and writes the extracted netlist last, so a
-# missing netlist means that it stopped
+# one Magic script a drawn block; each empties its own folder build/layout/CELL first and
+# writes the extracted netlist last, so a missing netlist means that it stopped
+DRAWN := pa_cell
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/pa_cell.tcl < /dev/null
-	test -f $(BUILD)/layout/pa_cell.spice
+	for cell in $(DRAWN); do \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			layout/$$cell.tcl < /dev/null && test -f $(BUILD)/layout/$$cell/$$cell.spice || exit 1; \
+	done
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py

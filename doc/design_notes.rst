@@ -70,7 +70,7 @@ Layout
 ------
 
 Stale cells in the build folder
-   Magic loaded ``.mag`` files left by an earlier run in ``build/layout``, so the script empties that folder first.
+   Magic loaded ``.mag`` files left by an earlier run in the layout folder, so each script empties its own folder (``build/layout/CELL``) first.
 
 False capm.11 errors between the halves
    Magic reported them where the two mirrored halves met, so the unit capacitors are placed in the top cell.

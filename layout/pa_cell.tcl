@@ -53,9 +53,9 @@ foreach {name w nf l} $sizes {
 }
 
 # start from an empty folder, so that no cell of an earlier run is loaded
-file delete -force build/layout
-file mkdir build/layout
-cd build/layout
+file delete -force build/layout/pa_cell
+file mkdir build/layout/pa_cell
+cd build/layout/pa_cell
 snap internal
 
 proc u {x} {

@@ -56,7 +56,7 @@ The tools come with the machine: ngspice 45 with Verilator for `d_cosim`, Icarus
 python3 -m pip install -r requirements.txt && make
 ```
 
-builds the calibration logic's `d_cosim` library from source (`build/cosim/ribcoil_cal_cosim.so`) and draws and extracts the unit cell in Magic (`build/layout/`).
+builds the calibration logic's `d_cosim` library from source (`build/cosim/ribcoil_cal_cosim.so`) and draws and extracts the unit cell in Magic (`build/layout/pa_cell/`).
 
 ```
 make cal
