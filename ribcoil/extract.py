@@ -3,12 +3,15 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 CARRIER_HZ = 990e6
 COIL_OHM = 1.8
+CELLS = 15
+SWITCH_NODE = re.compile(r"^v\(xip\.xcell(\d+)\.s([pn])\)$")
 
 # calibration trials
 TRIAL_PERIODS = 10
@@ -165,6 +168,50 @@ def coil_current(vectors):
     return (vector(vectors, "v(xnet.coila)") - vector(vectors, "v(boardn)")).real / COIL_OHM
 
 
+def switch_nodes(vectors):
+    """Switch-node vector names of every cell of the array, {side: [cell 0, cell 1, ...]}."""
+    found = {"p": {}, "n": {}}
+    for name in vectors:
+        match = SWITCH_NODE.match(name)
+        if match:
+            found[match.group(2)][int(match.group(1))] = name
+    nodes = {}
+    for side, cells in found.items():
+        missing = sorted(set(range(CELLS)) - set(cells))
+        if missing:
+            raise RawError(f"switch node s{side} of cells {missing} is not in the raw file")
+        nodes[side] = [cells[cell] for cell in range(CELLS)]
+    return nodes
+
+
+def edge_spread(vectors, vdd, periods, frequency=CARRIER_HZ):
+    """Largest spread over the array of the switch nodes' mid-rail crossings, in seconds.
+
+    Each cell's offset is the median over the window of its edge against the nearest edge
+    of the same sense on cell 0, for each side and sense apart.
+    """
+    time = vector(vectors, "time").real
+    start = time[-1] - periods / frequency
+    inside = time >= start - 1e-15
+    spread = 0.0
+    for names in switch_nodes(vectors).values():
+        for rising in (True, False):
+            edges = [crossings(time[inside], vectors[name].real[inside], vdd / 2, rising) for name in names]
+            reference = edges[0]
+            if len(reference) < periods // 2:
+                raise RawError(f"{names[0]} has {len(reference)} edges in {periods} periods")
+            offsets = []
+            for name, own in zip(names, edges):
+                if not len(own):
+                    raise RawError(f"{name} does not cross mid-rail in the window")
+                nearest = np.searchsorted(own, reference).clip(1, len(own) - 1)
+                before, after = own[nearest - 1], own[nearest]
+                closest = np.where(reference - before < after - reference, before, after)
+                offsets.append(float(np.median(closest - reference)))
+            spread = max(spread, max(offsets) - min(offsets))
+    return spread
+
+
 def full_code_figures(vectors, vdd, periods):
     time = vector(vectors, "time").real
     coil = coil_current(vectors)
@@ -199,6 +246,7 @@ def full_code_figures(vectors, vdd, periods):
         "vmin_v": lowest,
         "vover_v": highest - vdd,
         "vtank_v": float(np.max(np.abs(tank[inside]))),
+        "edge_spread_ps": edge_spread(vectors, vdd, periods) * 1e12,
         "nodes": len(nodes),
     }
 
@@ -403,6 +451,11 @@ def calibration_figures(vectors, vdd, periods):
     time = vector(vectors, "time").real
     first = harmonic(time, coil_current(vectors), 1, periods)
     figures = {"coil_dbm": dbm(0.5 * abs(first) ** 2 * COIL_OHM)}
+
+    # pad extremes over the whole run, through every code step of the search
+    pads = np.concatenate([vector(vectors, "v(outp)").real, vector(vectors, "v(outn)").real])
+    figures["pad_min_v"] = float(np.min(pads))
+    figures["pad_over_v"] = float(np.max(pads)) - vdd
 
     bits = [vector(vectors, f"v(code{bit})").real[-1] > vdd / 2 for bit in range(4)]
     figures["code"] = sum(1 << bit for bit, high in enumerate(bits) if high)

@@ -19,7 +19,7 @@ from ribcoil import extract
 ROOT = Path(__file__).resolve().parent.parent
 CARRIER_HZ = extract.CARRIER_HZ
 PERIOD_S = 1 / CARRIER_HZ
-CELLS = 15
+CELLS = extract.CELLS
 COIL_OHM = extract.COIL_OHM
 HARMONICS = tuple(range(1, 16))
 NGSPICE_MINUTES = 15

@@ -11,7 +11,7 @@ FIRST_A = 0.245
 THIRD_A = 0.0098
 
 
-def full_code_wave(first=FIRST_A, third=THIRD_A, supply_sign=-1.0):
+def full_code_wave(first=FIRST_A, third=THIRD_A, supply_sign=-1.0, delays=None):
     # uneven steps, as ngspice takes them
     rng = np.random.default_rng(7)
     steps = rng.uniform(2e-12, 8e-12, 12000)
@@ -20,7 +20,7 @@ def full_code_wave(first=FIRST_A, third=THIRD_A, supply_sign=-1.0):
     phase = 2 * np.pi * F0 * time
     coil = first * np.sin(phase + 0.3) + third * np.sin(3 * phase - 1.1)
     vdd = 1.8
-    return {
+    wave = {
         "time": time,
         "v(boardn)": 0.9 + 0.0 * time,
         "v(xnet.coila)": 0.9 + coil * extract.COIL_OHM,
@@ -31,9 +31,21 @@ def full_code_wave(first=FIRST_A, third=THIRD_A, supply_sign=-1.0):
         "i(vpa)": supply_sign * (0.05 + 0.02 * np.sin(2 * phase)),
         "i(vdrv)": supply_sign * (0.02 + 0.01 * np.sin(phase)),
         "v(outp)": 0.9 + 1.1 * np.sin(phase),
-        "v(xip.xcell1.sp)": 0.9 - 0.95 * np.sign(np.sin(phase)),
         "v(xip.xcell1.xm1.msky#dbody)": 5.0 + 0.0 * time,
     }
+    wave.update(switch_waves(time, delays or {}))
+    return wave
+
+
+def switch_waves(time, delays):
+    """Switch nodes of the fifteen cells, each delayed by delays[(cell, side)] seconds."""
+    waves = {}
+    for cell in range(extract.CELLS):
+        for side, sign in (("p", 1.0), ("n", -1.0)):
+            shift = delays.get((cell, side), 0.0)
+            waves[f"v(xip.xcell{cell}.s{side})"] = 0.9 - 0.95 * np.tanh(
+                sign * 20 * np.sin(2 * np.pi * F0 * (time - shift)))
+    return waves
 
 
 def test_known_fundamental_and_third(tmp_path):
@@ -49,6 +61,30 @@ def test_known_fundamental_and_third(tmp_path):
     assert figures["vtank_v"] == pytest.approx(14.7, rel=1e-3)
     assert figures["vmin_v"] == pytest.approx(-0.2, abs=1e-3)
     assert figures["vover_v"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["edge_spread_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_spread_from_first_cell_to_last(tmp_path, order):
+    delays = {(cell, "p"): order * cell * 1e-12 for cell in range(extract.CELLS)}
+    write_raw(tmp_path / "spread.raw", full_code_wave(delays=delays))
+    figures = extract.full_code_figures(extract.read_raw(tmp_path / "spread.raw"), 1.8, 40)
+    assert figures["edge_spread_ps"] == pytest.approx(14.0, abs=0.1)
+
+
+def test_edge_spread_takes_the_worst_side(tmp_path):
+    delays = {(3, "p"): 2e-12, (7, "n"): -6e-12, (9, "n"): 4e-12}
+    write_raw(tmp_path / "spread.raw", full_code_wave(delays=delays))
+    figures = extract.full_code_figures(extract.read_raw(tmp_path / "spread.raw"), 1.8, 40)
+    assert figures["edge_spread_ps"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_missing_switch_node_fails(tmp_path):
+    wave = full_code_wave()
+    del wave["v(xip.xcell14.sn)"]
+    write_raw(tmp_path / "missing.raw", wave)
+    with pytest.raises(extract.RawError, match="cells \\[14\\]"):
+        extract.full_code_figures(extract.read_raw(tmp_path / "missing.raw"), 1.8, 40)
 
 
 def test_double_amplitude_reads_six_db_more(tmp_path):
@@ -268,6 +304,17 @@ def test_calibration_reads_code_power_and_strobes(tmp_path):
     assert figures["strobe4_swing_v"] == pytest.approx(0.6, abs=0.01)
     assert figures["strobe1_padcm_v"] == pytest.approx(0.9, abs=1e-3)
     assert figures["strobe2_hold_repl_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_calibration_pad_extremes_over_the_whole_run(tmp_path):
+    wave = calibration_wave()
+    time = wave["time"]
+    wave["v(outn)"] = wave["v(outn)"] - 1.05 * (np.abs(time - 120e-9) < 1e-9)
+    wave["v(outp)"] = wave["v(outp)"] + 0.65 * (np.abs(time - 30e-9) < 1e-9)
+    write_raw(tmp_path / "cal.raw", wave)
+    figures = extract.calibration_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 40)
+    assert figures["pad_min_v"] == pytest.approx(0.3 - 1.05, abs=1e-3)
+    assert figures["pad_over_v"] == pytest.approx(1.5 + 0.65 - 1.8, abs=1e-3)
 
 
 def test_calibration_with_missing_strobe_fails(tmp_path):
