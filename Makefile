@@ -74,7 +74,7 @@ plots:
 
 # the specification's crossings, outside CI; every run is kept in build/crossings
 crossings: all
-	signoff sim bench/crossings.toml cell det detcmp network pa_full cal -j 4 \
+	signoff sim bench/crossings.toml cell det detcmp network pa_full cal -j 4 --samples 0 \
 		--corner ff_hot_low,ss_hot_lowpass,ff_cold_highpass --out build/crossings/whole
 	signoff sim bench/crossings.toml cell -j 4 \
 		--corner sf_cold,fs_cold,sf_hot,fs_hot --out build/crossings/cell
