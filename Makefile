@@ -78,7 +78,7 @@ crossings: all
 		--corner ff_hot_low,ss_hot_lowpass,ff_cold_highpass --out build/crossings/whole
 	signoff sim bench/crossings.toml cell -j 4 \
 		--corner sf_cold,fs_cold,sf_hot,fs_hot --out build/crossings/cell
-	signoff sim bench/crossings.toml cal -j 4 --samples 6 \
+	signoff sim bench/crossings.toml cal -j 4 --samples 6 --seed 2 \
 		--corner ff_cold_low --out build/crossings/cal_mismatch
 
 clean:

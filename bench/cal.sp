@@ -32,7 +32,10 @@ XIP ckp ckn outp outn vref vddpa vdd vss
 * trapezoidal integration on purpose, because gear's numerical damping takes power out
 * of the high-Q tank. A 10 ps maximum step holds code and coil power within 0.02 dB of
 * a 5 ps run at tt.
-.option method=trap klu
+* a logic event once put a time point 1 fs before a clock corner (100 ns, ff at 1.62 V
+* and -20 C, one mismatch sample). with XSPICE and a 10 ps maximum step, breakpoints merge
+* only within 1e-21 s, so the solver had to step that 1 fs and failed. 0.1 ps merges them
+.option method=trap klu minbreak=0.1p
 
 * the final code is applied near 310 ns and the coil settles with a time constant under 8 ns,
 * so the last 20 periods before 390 ns carry its settled power
