@@ -153,6 +153,9 @@ A coarser step did not save time
 Trip point outside its bracket
    The trip point is where HOLD - REPL at the strobe crosses zero, interpolated in dB between the highest kept and the lowest refused trial. At ss_cold on the schematic the kept trial read -1.6 mV, so the comparator's own offset kept it and the zero crossing fell 0.07 dB below the kept trial's power. The figure is the detector's trip, not the comparator's.
 
+Transient stopped at a clock corner
+   ``cal`` at ff, 1.62 V, -20 C with low passives stopped in one of six mismatch samples (sample 20005 of the draw ``--seed 2``, schematic det and cmp, commit "pa_full prints the switch-node edge spread") with "Timestep too small" at exactly 100 ns, the host clock's falling corner, naming ``ven#branch``. The raw file's last accepted point lies 1 fs before that corner. A logic event had put a time point there, and with XSPICE loaded and a 10 ps maximum step ngspice merges breakpoints only when they lie within 1e-21 s (ten times its smallest step), so the solver had to take the remaining 1 fs. A trapezoidal step that short leaves the matrix too poorly conditioned for Newton to converge, the first unknown to fail being a host source's near-zero branch current, and the step was cut down to 1.25e-23 s. The samples of the default draw (1 to 6) ran through. ``cal`` now sets ``minbreak`` to 0.1 ps, which merges breakpoints that close and changes no waveform that a figure reads. Before and after at tt: code 11, 14.5272 and 14.5271 dBm, trip point 14.5299 and 14.5298 dBm, DONE at 312.704 ns in both, the pads' lowest voltage -0.0031 and -0.0032 V and their highest 0.4468 and 0.4471 V above the supply. After, every sample of that draw completed at the crossing (record below).
+
 Real-number model
 -----------------
 
