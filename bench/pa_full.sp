@@ -10,7 +10,15 @@ XIP ckp ckn outp outn vref vddpa vdd vss
 + done code0 code1 code2 code3 ribcoil
 
 * start every unit with no dc across it
-.ic v(outp)={vdd/2} v(outn)={vdd/2} v(xip.sump)={vdd/2} v(xip.sumn)={vdd/2}
+.ic v(outp)={vdd/2} v(outn)={vdd/2}
+.ic v(xip.sump0)={vdd/2} v(xip.sumn0)={vdd/2} v(xip.sump1)={vdd/2} v(xip.sumn1)={vdd/2}
+.ic v(xip.sump2)={vdd/2} v(xip.sumn2)={vdd/2} v(xip.sump3)={vdd/2} v(xip.sumn3)={vdd/2}
+.ic v(xip.sump4)={vdd/2} v(xip.sumn4)={vdd/2} v(xip.sump5)={vdd/2} v(xip.sumn5)={vdd/2}
+.ic v(xip.sump6)={vdd/2} v(xip.sumn6)={vdd/2} v(xip.sump7)={vdd/2} v(xip.sumn7)={vdd/2}
+.ic v(xip.sump8)={vdd/2} v(xip.sumn8)={vdd/2} v(xip.sump9)={vdd/2} v(xip.sumn9)={vdd/2}
+.ic v(xip.sump10)={vdd/2} v(xip.sumn10)={vdd/2} v(xip.sump11)={vdd/2} v(xip.sumn11)={vdd/2}
+.ic v(xip.sump12)={vdd/2} v(xip.sumn12)={vdd/2} v(xip.sump13)={vdd/2} v(xip.sumn13)={vdd/2}
+.ic v(xip.sump14)={vdd/2} v(xip.sumn14)={vdd/2}
 .ic v(xip.xcell0.sp)={vdd/2} v(xip.xcell0.sn)={vdd/2} v(xip.xcell1.sp)={vdd/2} v(xip.xcell1.sn)={vdd/2}
 .ic v(xip.xcell2.sp)={vdd/2} v(xip.xcell2.sn)={vdd/2} v(xip.xcell3.sp)={vdd/2} v(xip.xcell3.sn)={vdd/2}
 .ic v(xip.xcell4.sp)={vdd/2} v(xip.xcell4.sn)={vdd/2} v(xip.xcell5.sp)={vdd/2} v(xip.xcell5.sn)={vdd/2}

@@ -24,10 +24,4 @@ XMOP2 CKP drvp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=4 ad=2.03 as=3.045
 XMON1 CKN drvn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMON2 CKN drvn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 
-* estimated wiring
-* clock bus over fifteen cells at 40 um pitch, 600 um at 0.15 fF/um
-CBUSP CKP VSS 90f
-CBUSN CKN VSS 90f
-CMIDP midp VSS 2f
-CMIDN midn VSS 2f
 .ends rf_buf

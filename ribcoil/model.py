@@ -30,7 +30,7 @@ ICARUS_MINUTES = 2
 SWITCH_PERIODS = 90
 SWITCH_KEPT = 10
 
-# rf_buf carries the bus wiring itself; the cells' clock pins are added as capacitors
+# the clock buses' wiring of the top level and the cells' clock pins are added as capacitors
 BUFFER_PERIODS = 8
 BUFFER_KEPT = 4
 
@@ -196,6 +196,23 @@ def transfer_netlist(netlist):
     return "\n".join(lines) + "\n"
 
 
+def transfer_top():
+    """The top level with its clock buses shorted and unloaded.
+
+    The transfer bench drives the switch nodes through the clock pins, and the buses' ladder
+    would otherwise stand in series with the units.
+    """
+    lines = []
+    for line in (ROOT / "ip/ribcoil.spice").read_text().splitlines():
+        tokens = line.split()
+        if tokens and re.fullmatch(r"[rc]ck[pn]\d+", tokens[0].lower()):
+            if tokens[0][0].lower() == "r":
+                lines.append(f"V{tokens[0][1:]} {tokens[1]} {tokens[2]} 0")
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def project_deck(path, header, netlist):
     """A bench deck of the project, with the corner's models and cells and absolute includes."""
     text = (ROOT / path).read_text()
@@ -286,7 +303,8 @@ vhost vhost 0 {{vdd}}
 ven en 0 {{vdd}}
 
 * carrier from the host's 50 ohm through a kit inverter and the cell's share of the
-* carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and of the 90 fF bus
+* carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and the clock bus's
+* 8.4 fF section of the top level
 vhostp hostp 0 pulse(0 {{vdd}} 0 50p 50p {{period/2-50p}} {{period}})
 vhostn hostn 0 pulse({{vdd}} 0 0 50p 50p {{period/2-50p}} {{period}})
 rhostp hostp hostpr 50
@@ -297,21 +315,27 @@ xbusp1 busp drvp vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.5
 xbusp2 busp drvp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
 xbusn1 busn drvn vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
 xbusn2 busn drvn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
-cbusp busp 0 6f
-cbusn busn 0 6f
+cbusp busp 0 8.4f
+cbusn busn 0 8.4f
 
 * clock pin currents, for the load that the cells put on rf_buf
 vpinp busp ckp 0
 vpinn busn ckn 0
 
-xdut ckp ckn en outp outn vdd vddpa vss pa_cell
+xdut ckp ckn en outp outn vdd vddpacell vsscell pa_cell
 
-* the cell's share of the array routing (0.05 ohm, 0.2 pF), of the pads (0.2 pF of metal
-* and 0.05 pF of ESD drains) and of their 1.4 kohm bias, then of the board
-rroutep outp padp 0.75
-rrouten outn padn 0.75
-croutep outp vss 13.3f
-crouten outn vss 13.3f
+* the cell's share of the supply buses, fifteen times the 0.077 and 0.083 ohm that the
+* centre-fed ladders of the top level lose their current in
+rrailpa vddpa vddpacell 1.15
+rrailss vss vsscell 1.24
+
+* the cell's share of the summing buses and pad straps (0.124 and 0.106 ohm as the
+* centre-fed ladders lose current in, 20.5 fF a cell), of the pads (0.2 pF of metal and
+* 0.05 pF of ESD drains) and of their 1.4 kohm bias, then of the board
+rroutep outp padp 1.86
+rrouten outn padn 1.59
+croutep outp vss 20.5f
+crouten outn vss 20.5f
 cpadp padp vss 16.7f
 cpadn padn vss 16.7f
 rbiasp padp mid 21k
@@ -380,9 +404,12 @@ xhostn hostnr 0 0 vhost vhost inn sky130_fd_sc_hd__inv_4
 
 xbuf inp inn ckp ckn vddbuf 0 rf_buf
 
-* each pin as the charge it draws on an edge, from the switch bench at this corner
+* each pin as the charge it draws on an edge, from the switch bench at this corner, and
+* the top level's clock buses, fifteen sections of 8.4 fF
 cpinsp ckp 0 {load_ff:.6g}f
 cpinsn ckn 0 {load_ff:.6g}f
+cbusp ckp 0 126f
+cbusn ckn 0 126f
 
 .tran 1p {stop:.6g} {start:.6g} 2p
 
@@ -400,7 +427,7 @@ def buffer_figures(workdir, vdd):
     return {"buffer_mw": -1e3 * vdd * float(np.mean(samples))}
 
 
-def transfer_deck(header, cells):
+def transfer_deck(header, cells, top):
     count = len(HARMONICS)
     highest = HARMONICS[-1] * CARRIER_HZ
     enables = " ".join(["vdd"] * CELLS)
@@ -408,7 +435,7 @@ def transfer_deck(header, cells):
 .include {header}
 .include {cells}
 .include {ROOT / "bench/board.spice"}
-.include {ROOT / "ip/ribcoil.spice"}
+.include {top}
 
 * supplies and reference as the whole-circuit benches have them
 Vpa supplypa 0 {{vdd}}
@@ -729,7 +756,9 @@ def corner_benches(header, netlist, workdir, vdd, power):
         buffer = buffer_figures(workdir, vdd)
     cells = workdir / "transfer_cells.spice"
     cells.write_text(transfer_netlist(netlist))
-    transfer = transfer_figures(workdir, ngspice(transfer_deck(header, cells), "transfer", workdir))
+    top = workdir / "transfer_top.spice"
+    top.write_text(transfer_top())
+    transfer = transfer_figures(workdir, ngspice(transfer_deck(header, cells, top), "transfer", workdir))
     detect = detector(header, netlist, workdir, pad_phasors(switch, transfer))
     return switch, buffer, transfer, detect
 
