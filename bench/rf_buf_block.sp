@@ -15,64 +15,64 @@ xhostn hostp inn vhost host_driver
 xdut inp inn ckp7 ckn7 vddbuf 0 rf_buf
 
 * clock buses as the top level draws them, fed at the row's centre
-rckp0 ckp0 ckp1 1.33
-rckp1 ckp1 ckp2 1.33
-rckp2 ckp2 ckp3 1.33
-rckp3 ckp3 ckp4 1.33
-rckp4 ckp4 ckp5 1.33
-rckp5 ckp5 ckp6 1.33
-rckp6 ckp6 ckp7 1.33
-rckp7 ckp7 ckp8 1.33
-rckp8 ckp8 ckp9 1.33
-rckp9 ckp9 ckp10 1.33
-rckp10 ckp10 ckp11 1.33
-rckp11 ckp11 ckp12 1.33
-rckp12 ckp12 ckp13 1.33
-rckp13 ckp13 ckp14 1.33
-cckp0 ckp0 0 8.4f
-cckp1 ckp1 0 8.4f
-cckp2 ckp2 0 8.4f
-cckp3 ckp3 0 8.4f
-cckp4 ckp4 0 8.4f
-cckp5 ckp5 0 8.4f
-cckp6 ckp6 0 8.4f
-cckp7 ckp7 0 8.4f
-cckp8 ckp8 0 8.4f
-cckp9 ckp9 0 8.4f
-cckp10 ckp10 0 8.4f
-cckp11 ckp11 0 8.4f
-cckp12 ckp12 0 8.4f
-cckp13 ckp13 0 8.4f
-cckp14 ckp14 0 8.4f
-rckn0 ckn0 ckn1 1.33
-rckn1 ckn1 ckn2 1.33
-rckn2 ckn2 ckn3 1.33
-rckn3 ckn3 ckn4 1.33
-rckn4 ckn4 ckn5 1.33
-rckn5 ckn5 ckn6 1.33
-rckn6 ckn6 ckn7 1.33
-rckn7 ckn7 ckn8 1.33
-rckn8 ckn8 ckn9 1.33
-rckn9 ckn9 ckn10 1.33
-rckn10 ckn10 ckn11 1.33
-rckn11 ckn11 ckn12 1.33
-rckn12 ckn12 ckn13 1.33
-rckn13 ckn13 ckn14 1.33
-cckn0 ckn0 0 8.4f
-cckn1 ckn1 0 8.4f
-cckn2 ckn2 0 8.4f
-cckn3 ckn3 0 8.4f
-cckn4 ckn4 0 8.4f
-cckn5 ckn5 0 8.4f
-cckn6 ckn6 0 8.4f
-cckn7 ckn7 0 8.4f
-cckn8 ckn8 0 8.4f
-cckn9 ckn9 0 8.4f
-cckn10 ckn10 0 8.4f
-cckn11 ckn11 0 8.4f
-cckn12 ckn12 0 8.4f
-cckn13 ckn13 0 8.4f
-cckn14 ckn14 0 8.4f
+rckp0 ckp0 ckp1 1.345
+rckp1 ckp1 ckp2 1.345
+rckp2 ckp2 ckp3 1.345
+rckp3 ckp3 ckp4 1.345
+rckp4 ckp4 ckp5 1.345
+rckp5 ckp5 ckp6 1.345
+rckp6 ckp6 ckp7 1.345
+rckp7 ckp7 ckp8 1.345
+rckp8 ckp8 ckp9 1.345
+rckp9 ckp9 ckp10 1.345
+rckp10 ckp10 ckp11 1.345
+rckp11 ckp11 ckp12 1.345
+rckp12 ckp12 ckp13 1.345
+rckp13 ckp13 ckp14 1.345
+cckp0 ckp0 0 8.47f
+cckp1 ckp1 0 8.47f
+cckp2 ckp2 0 8.47f
+cckp3 ckp3 0 8.47f
+cckp4 ckp4 0 8.47f
+cckp5 ckp5 0 8.47f
+cckp6 ckp6 0 8.47f
+cckp7 ckp7 0 8.47f
+cckp8 ckp8 0 8.47f
+cckp9 ckp9 0 8.47f
+cckp10 ckp10 0 8.47f
+cckp11 ckp11 0 8.47f
+cckp12 ckp12 0 8.47f
+cckp13 ckp13 0 8.47f
+cckp14 ckp14 0 8.47f
+rckn0 ckn0 ckn1 1.345
+rckn1 ckn1 ckn2 1.345
+rckn2 ckn2 ckn3 1.345
+rckn3 ckn3 ckn4 1.345
+rckn4 ckn4 ckn5 1.345
+rckn5 ckn5 ckn6 1.345
+rckn6 ckn6 ckn7 1.345
+rckn7 ckn7 ckn8 1.345
+rckn8 ckn8 ckn9 1.345
+rckn9 ckn9 ckn10 1.345
+rckn10 ckn10 ckn11 1.345
+rckn11 ckn11 ckn12 1.345
+rckn12 ckn12 ckn13 1.345
+rckn13 ckn13 ckn14 1.345
+cckn0 ckn0 0 8.47f
+cckn1 ckn1 0 8.47f
+cckn2 ckn2 0 8.47f
+cckn3 ckn3 0 8.47f
+cckn4 ckn4 0 8.47f
+cckn5 ckn5 0 8.47f
+cckn6 ckn6 0 8.47f
+cckn7 ckn7 0 8.47f
+cckn8 ckn8 0 8.47f
+cckn9 ckn9 0 8.47f
+cckn10 ckn10 0 8.47f
+cckn11 ckn11 0 8.47f
+cckn12 ckn12 0 8.47f
+cckn13 ckn13 0 8.47f
+cckn14 ckn14 0 8.47f
 
 * one enabled cell's clock input: the enable gate, the clock inverter behind it and the
 * gates that this inverter drives, as a kit capacitor

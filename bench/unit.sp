@@ -8,7 +8,7 @@ vvddpa vddpa 0 {vdd}
 vhost vhost 0 {vdd}
 
 * carrier from the host's 50 ohm through a kit inverter and the cell's share of the
-* carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and the 8.4 fF of clock
+* carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and the 8.47 fF of clock
 * bus that each cell's section of the top level carries
 vhostp hostp 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 vhostn hostn 0 pulse({vdd} 0 0 50p 50p {period/2-50p} {period})
@@ -20,8 +20,8 @@ xbusp1 ckp drvp vhost vhost sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 a
 xbusp2 ckp drvp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
 xbusn1 ckn drvn vhost vhost sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
 xbusn2 ckn drvn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
-cbusp ckp 0 8.4f
-cbusn ckn 0 8.4f
+cbusp ckp 0 8.47f
+cbusn ckn 0 8.47f
 
 * enable from a kit buffer
 xen vhost 0 0 vhost vhost en sky130_fd_sc_hd__buf_2
@@ -38,7 +38,7 @@ rn lnr mid 300
 vmid mid 0 {vdd/2}
 
 * the share of the pad side at each bottom plate: pad metal 0.2 pF, the summing bus's
-* 20.5 fF a cell and the ESD drains near 0.05 pF, over fifteen cells
+* 20.75 fF a cell and the ESD drains near 0.05 pF, over fifteen cells
 cpadp outp 0 37f
 cpadn outn 0 37f
 

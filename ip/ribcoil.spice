@@ -8,66 +8,66 @@
 * carrier from the row's centre
 XBUF CKP CKN ckp7 ckn7 VDD VSS rf_buf
 
-* clock buses under the row, metal4 3 um wide at 3 um spacing, one section a cell of 85 um:
-* 28.3 squares at 47 mohm/sq, 2.15 fF of area and 6.24 fF of fringe to substrate
-Rckp0 ckp0 ckp1 1.33
-Rckp1 ckp1 ckp2 1.33
-Rckp2 ckp2 ckp3 1.33
-Rckp3 ckp3 ckp4 1.33
-Rckp4 ckp4 ckp5 1.33
-Rckp5 ckp5 ckp6 1.33
-Rckp6 ckp6 ckp7 1.33
-Rckp7 ckp7 ckp8 1.33
-Rckp8 ckp8 ckp9 1.33
-Rckp9 ckp9 ckp10 1.33
-Rckp10 ckp10 ckp11 1.33
-Rckp11 ckp11 ckp12 1.33
-Rckp12 ckp12 ckp13 1.33
-Rckp13 ckp13 ckp14 1.33
-Cckp0 ckp0 VSS 8.4f
-Cckp1 ckp1 VSS 8.4f
-Cckp2 ckp2 VSS 8.4f
-Cckp3 ckp3 VSS 8.4f
-Cckp4 ckp4 VSS 8.4f
-Cckp5 ckp5 VSS 8.4f
-Cckp6 ckp6 VSS 8.4f
-Cckp7 ckp7 VSS 8.4f
-Cckp8 ckp8 VSS 8.4f
-Cckp9 ckp9 VSS 8.4f
-Cckp10 ckp10 VSS 8.4f
-Cckp11 ckp11 VSS 8.4f
-Cckp12 ckp12 VSS 8.4f
-Cckp13 ckp13 VSS 8.4f
-Cckp14 ckp14 VSS 8.4f
-Rckn0 ckn0 ckn1 1.33
-Rckn1 ckn1 ckn2 1.33
-Rckn2 ckn2 ckn3 1.33
-Rckn3 ckn3 ckn4 1.33
-Rckn4 ckn4 ckn5 1.33
-Rckn5 ckn5 ckn6 1.33
-Rckn6 ckn6 ckn7 1.33
-Rckn7 ckn7 ckn8 1.33
-Rckn8 ckn8 ckn9 1.33
-Rckn9 ckn9 ckn10 1.33
-Rckn10 ckn10 ckn11 1.33
-Rckn11 ckn11 ckn12 1.33
-Rckn12 ckn12 ckn13 1.33
-Rckn13 ckn13 ckn14 1.33
-Cckn0 ckn0 VSS 8.4f
-Cckn1 ckn1 VSS 8.4f
-Cckn2 ckn2 VSS 8.4f
-Cckn3 ckn3 VSS 8.4f
-Cckn4 ckn4 VSS 8.4f
-Cckn5 ckn5 VSS 8.4f
-Cckn6 ckn6 VSS 8.4f
-Cckn7 ckn7 VSS 8.4f
-Cckn8 ckn8 VSS 8.4f
-Cckn9 ckn9 VSS 8.4f
-Cckn10 ckn10 VSS 8.4f
-Cckn11 ckn11 VSS 8.4f
-Cckn12 ckn12 VSS 8.4f
-Cckn13 ckn13 VSS 8.4f
-Cckn14 ckn14 VSS 8.4f
+* clock buses under the row, metal4 3 um wide at 3 um spacing, one section a cell of 85.84 um:
+* 28.6 squares at 47 mohm/sq, 2.17 fF of area and 6.30 fF of fringe to substrate
+Rckp0 ckp0 ckp1 1.345
+Rckp1 ckp1 ckp2 1.345
+Rckp2 ckp2 ckp3 1.345
+Rckp3 ckp3 ckp4 1.345
+Rckp4 ckp4 ckp5 1.345
+Rckp5 ckp5 ckp6 1.345
+Rckp6 ckp6 ckp7 1.345
+Rckp7 ckp7 ckp8 1.345
+Rckp8 ckp8 ckp9 1.345
+Rckp9 ckp9 ckp10 1.345
+Rckp10 ckp10 ckp11 1.345
+Rckp11 ckp11 ckp12 1.345
+Rckp12 ckp12 ckp13 1.345
+Rckp13 ckp13 ckp14 1.345
+Cckp0 ckp0 VSS 8.47f
+Cckp1 ckp1 VSS 8.47f
+Cckp2 ckp2 VSS 8.47f
+Cckp3 ckp3 VSS 8.47f
+Cckp4 ckp4 VSS 8.47f
+Cckp5 ckp5 VSS 8.47f
+Cckp6 ckp6 VSS 8.47f
+Cckp7 ckp7 VSS 8.47f
+Cckp8 ckp8 VSS 8.47f
+Cckp9 ckp9 VSS 8.47f
+Cckp10 ckp10 VSS 8.47f
+Cckp11 ckp11 VSS 8.47f
+Cckp12 ckp12 VSS 8.47f
+Cckp13 ckp13 VSS 8.47f
+Cckp14 ckp14 VSS 8.47f
+Rckn0 ckn0 ckn1 1.345
+Rckn1 ckn1 ckn2 1.345
+Rckn2 ckn2 ckn3 1.345
+Rckn3 ckn3 ckn4 1.345
+Rckn4 ckn4 ckn5 1.345
+Rckn5 ckn5 ckn6 1.345
+Rckn6 ckn6 ckn7 1.345
+Rckn7 ckn7 ckn8 1.345
+Rckn8 ckn8 ckn9 1.345
+Rckn9 ckn9 ckn10 1.345
+Rckn10 ckn10 ckn11 1.345
+Rckn11 ckn11 ckn12 1.345
+Rckn12 ckn12 ckn13 1.345
+Rckn13 ckn13 ckn14 1.345
+Cckn0 ckn0 VSS 8.47f
+Cckn1 ckn1 VSS 8.47f
+Cckn2 ckn2 VSS 8.47f
+Cckn3 ckn3 VSS 8.47f
+Cckn4 ckn4 VSS 8.47f
+Cckn5 ckn5 VSS 8.47f
+Cckn6 ckn6 VSS 8.47f
+Cckn7 ckn7 VSS 8.47f
+Cckn8 ckn8 VSS 8.47f
+Cckn9 ckn9 VSS 8.47f
+Cckn10 ckn10 VSS 8.47f
+Cckn11 ckn11 VSS 8.47f
+Cckn12 ckn12 VSS 8.47f
+Cckn13 ckn13 VSS 8.47f
+Cckn14 ckn14 VSS 8.47f
 
 * cell enables, one buffer of the logic's output stage each
 XEN0 LOGIC_THERM0 VSS VSS VDD VDD en0 sky130_fd_sc_hd__buf_2
@@ -105,116 +105,116 @@ XCELL14 ckp14 ckn14 en14 sump14 sumn14 VDD vddpa14 vss14 pa_cell
 
 * supply buses in a channel under the clock buses, fed at the row's centre where the pins,
 * the decap and rf_buf join them, and tied up into each cell on metal5
-* VDDPA on metal5 40 um wide: 2.13 squares a cell at 29 mohm/sq, 21.5 fF of area and 6.6 fF
+* VDDPA on metal5 40 um wide: 2.15 squares a cell at 29 mohm/sq, 21.7 fF of area and 6.7 fF
 * of fringe to substrate
-Rvddpa0 vddpa0 vddpa1 0.0616
-Rvddpa1 vddpa1 vddpa2 0.0616
-Rvddpa2 vddpa2 vddpa3 0.0616
-Rvddpa3 vddpa3 vddpa4 0.0616
-Rvddpa4 vddpa4 vddpa5 0.0616
-Rvddpa5 vddpa5 vddpa6 0.0616
-Rvddpa6 vddpa6 VDDPA 0.0616
-Rvddpa7 VDDPA vddpa8 0.0616
-Rvddpa8 vddpa8 vddpa9 0.0616
-Rvddpa9 vddpa9 vddpa10 0.0616
-Rvddpa10 vddpa10 vddpa11 0.0616
-Rvddpa11 vddpa11 vddpa12 0.0616
-Rvddpa12 vddpa12 vddpa13 0.0616
-Rvddpa13 vddpa13 vddpa14 0.0616
-Cvddpa0 vddpa0 VSS 28.1f
-Cvddpa1 vddpa1 VSS 28.1f
-Cvddpa2 vddpa2 VSS 28.1f
-Cvddpa3 vddpa3 VSS 28.1f
-Cvddpa4 vddpa4 VSS 28.1f
-Cvddpa5 vddpa5 VSS 28.1f
-Cvddpa6 vddpa6 VSS 28.1f
-Cvddpa7 VDDPA VSS 28.1f
-Cvddpa8 vddpa8 VSS 28.1f
-Cvddpa9 vddpa9 VSS 28.1f
-Cvddpa10 vddpa10 VSS 28.1f
-Cvddpa11 vddpa11 VSS 28.1f
-Cvddpa12 vddpa12 VSS 28.1f
-Cvddpa13 vddpa13 VSS 28.1f
-Cvddpa14 vddpa14 VSS 28.1f
-* VSS on metal4 60 um wide: 1.42 squares a cell at 47 mohm/sq; its capacitance is to the
+Rvddpa0 vddpa0 vddpa1 0.0622
+Rvddpa1 vddpa1 vddpa2 0.0622
+Rvddpa2 vddpa2 vddpa3 0.0622
+Rvddpa3 vddpa3 vddpa4 0.0622
+Rvddpa4 vddpa4 vddpa5 0.0622
+Rvddpa5 vddpa5 vddpa6 0.0622
+Rvddpa6 vddpa6 VDDPA 0.0622
+Rvddpa7 VDDPA vddpa8 0.0622
+Rvddpa8 vddpa8 vddpa9 0.0622
+Rvddpa9 vddpa9 vddpa10 0.0622
+Rvddpa10 vddpa10 vddpa11 0.0622
+Rvddpa11 vddpa11 vddpa12 0.0622
+Rvddpa12 vddpa12 vddpa13 0.0622
+Rvddpa13 vddpa13 vddpa14 0.0622
+Cvddpa0 vddpa0 VSS 28.4f
+Cvddpa1 vddpa1 VSS 28.4f
+Cvddpa2 vddpa2 VSS 28.4f
+Cvddpa3 vddpa3 VSS 28.4f
+Cvddpa4 vddpa4 VSS 28.4f
+Cvddpa5 vddpa5 VSS 28.4f
+Cvddpa6 vddpa6 VSS 28.4f
+Cvddpa7 VDDPA VSS 28.4f
+Cvddpa8 vddpa8 VSS 28.4f
+Cvddpa9 vddpa9 VSS 28.4f
+Cvddpa10 vddpa10 VSS 28.4f
+Cvddpa11 vddpa11 VSS 28.4f
+Cvddpa12 vddpa12 VSS 28.4f
+Cvddpa13 vddpa13 VSS 28.4f
+Cvddpa14 vddpa14 VSS 28.4f
+* VSS on metal4 60 um wide: 1.43 squares a cell at 47 mohm/sq; its capacitance is to the
 * substrate, which is VSS itself
-Rvss0 vss0 vss1 0.0666
-Rvss1 vss1 vss2 0.0666
-Rvss2 vss2 vss3 0.0666
-Rvss3 vss3 vss4 0.0666
-Rvss4 vss4 vss5 0.0666
-Rvss5 vss5 vss6 0.0666
-Rvss6 vss6 VSS 0.0666
-Rvss7 VSS vss8 0.0666
-Rvss8 vss8 vss9 0.0666
-Rvss9 vss9 vss10 0.0666
-Rvss10 vss10 vss11 0.0666
-Rvss11 vss11 vss12 0.0666
-Rvss12 vss12 vss13 0.0666
-Rvss13 vss13 vss14 0.0666
+Rvss0 vss0 vss1 0.0672
+Rvss1 vss1 vss2 0.0672
+Rvss2 vss2 vss3 0.0672
+Rvss3 vss3 vss4 0.0672
+Rvss4 vss4 vss5 0.0672
+Rvss5 vss5 vss6 0.0672
+Rvss6 vss6 VSS 0.0672
+Rvss7 VSS vss8 0.0672
+Rvss8 vss8 vss9 0.0672
+Rvss9 vss9 vss10 0.0672
+Rvss10 vss10 vss11 0.0672
+Rvss11 vss11 vss12 0.0672
+Rvss12 vss12 vss13 0.0672
+Rvss13 vss13 vss14 0.0672
 
 * summing buses above the row, metal4 and metal5 stacked 20 um wide, one section a cell of
-* 85 um: 4.25 squares at 47 and 29 mohm/sq in parallel, 14.3 fF of area and 6.2 fF of fringe
-* to substrate. The pads stand at the row's centre, OUTN's strap straight up on metal4 and
+* 85.84 um: 4.29 squares at 47 and 29 mohm/sq in parallel, 14.5 fF of area and 6.3 fF of
+* fringe to substrate. The pads stand at the row's centre, OUTN's strap straight up on metal4 and
 * metal5 (0.63 squares, 40 um wide) and OUTP's under the n bus on metal3 (0.63 squares)
-Rsump0 sump0 sump1 0.0762
-Rsump1 sump1 sump2 0.0762
-Rsump2 sump2 sump3 0.0762
-Rsump3 sump3 sump4 0.0762
-Rsump4 sump4 sump5 0.0762
-Rsump5 sump5 sump6 0.0762
-Rsump6 sump6 sump7 0.0762
-Rsump7 sump7 sump8 0.0762
-Rsump8 sump8 sump9 0.0762
-Rsump9 sump9 sump10 0.0762
-Rsump10 sump10 sump11 0.0762
-Rsump11 sump11 sump12 0.0762
-Rsump12 sump12 sump13 0.0762
-Rsump13 sump13 sump14 0.0762
-Csump0 sump0 VSS 20.5f
-Csump1 sump1 VSS 20.5f
-Csump2 sump2 VSS 20.5f
-Csump3 sump3 VSS 20.5f
-Csump4 sump4 VSS 20.5f
-Csump5 sump5 VSS 20.5f
-Csump6 sump6 VSS 20.5f
-Csump7 sump7 VSS 20.5f
-Csump8 sump8 VSS 20.5f
-Csump9 sump9 VSS 20.5f
-Csump10 sump10 VSS 20.5f
-Csump11 sump11 VSS 20.5f
-Csump12 sump12 VSS 20.5f
-Csump13 sump13 VSS 20.5f
-Csump14 sump14 VSS 20.5f
-Rsumn0 sumn0 sumn1 0.0762
-Rsumn1 sumn1 sumn2 0.0762
-Rsumn2 sumn2 sumn3 0.0762
-Rsumn3 sumn3 sumn4 0.0762
-Rsumn4 sumn4 sumn5 0.0762
-Rsumn5 sumn5 sumn6 0.0762
-Rsumn6 sumn6 sumn7 0.0762
-Rsumn7 sumn7 sumn8 0.0762
-Rsumn8 sumn8 sumn9 0.0762
-Rsumn9 sumn9 sumn10 0.0762
-Rsumn10 sumn10 sumn11 0.0762
-Rsumn11 sumn11 sumn12 0.0762
-Rsumn12 sumn12 sumn13 0.0762
-Rsumn13 sumn13 sumn14 0.0762
-Csumn0 sumn0 VSS 20.5f
-Csumn1 sumn1 VSS 20.5f
-Csumn2 sumn2 VSS 20.5f
-Csumn3 sumn3 VSS 20.5f
-Csumn4 sumn4 VSS 20.5f
-Csumn5 sumn5 VSS 20.5f
-Csumn6 sumn6 VSS 20.5f
-Csumn7 sumn7 VSS 20.5f
-Csumn8 sumn8 VSS 20.5f
-Csumn9 sumn9 VSS 20.5f
-Csumn10 sumn10 VSS 20.5f
-Csumn11 sumn11 VSS 20.5f
-Csumn12 sumn12 VSS 20.5f
-Csumn13 sumn13 VSS 20.5f
-Csumn14 sumn14 VSS 20.5f
+Rsump0 sump0 sump1 0.077
+Rsump1 sump1 sump2 0.077
+Rsump2 sump2 sump3 0.077
+Rsump3 sump3 sump4 0.077
+Rsump4 sump4 sump5 0.077
+Rsump5 sump5 sump6 0.077
+Rsump6 sump6 sump7 0.077
+Rsump7 sump7 sump8 0.077
+Rsump8 sump8 sump9 0.077
+Rsump9 sump9 sump10 0.077
+Rsump10 sump10 sump11 0.077
+Rsump11 sump11 sump12 0.077
+Rsump12 sump12 sump13 0.077
+Rsump13 sump13 sump14 0.077
+Csump0 sump0 VSS 20.75f
+Csump1 sump1 VSS 20.75f
+Csump2 sump2 VSS 20.75f
+Csump3 sump3 VSS 20.75f
+Csump4 sump4 VSS 20.75f
+Csump5 sump5 VSS 20.75f
+Csump6 sump6 VSS 20.75f
+Csump7 sump7 VSS 20.75f
+Csump8 sump8 VSS 20.75f
+Csump9 sump9 VSS 20.75f
+Csump10 sump10 VSS 20.75f
+Csump11 sump11 VSS 20.75f
+Csump12 sump12 VSS 20.75f
+Csump13 sump13 VSS 20.75f
+Csump14 sump14 VSS 20.75f
+Rsumn0 sumn0 sumn1 0.077
+Rsumn1 sumn1 sumn2 0.077
+Rsumn2 sumn2 sumn3 0.077
+Rsumn3 sumn3 sumn4 0.077
+Rsumn4 sumn4 sumn5 0.077
+Rsumn5 sumn5 sumn6 0.077
+Rsumn6 sumn6 sumn7 0.077
+Rsumn7 sumn7 sumn8 0.077
+Rsumn8 sumn8 sumn9 0.077
+Rsumn9 sumn9 sumn10 0.077
+Rsumn10 sumn10 sumn11 0.077
+Rsumn11 sumn11 sumn12 0.077
+Rsumn12 sumn12 sumn13 0.077
+Rsumn13 sumn13 sumn14 0.077
+Csumn0 sumn0 VSS 20.75f
+Csumn1 sumn1 VSS 20.75f
+Csumn2 sumn2 VSS 20.75f
+Csumn3 sumn3 VSS 20.75f
+Csumn4 sumn4 VSS 20.75f
+Csumn5 sumn5 VSS 20.75f
+Csumn6 sumn6 VSS 20.75f
+Csumn7 sumn7 VSS 20.75f
+Csumn8 sumn8 VSS 20.75f
+Csumn9 sumn9 VSS 20.75f
+Csumn10 sumn10 VSS 20.75f
+Csumn11 sumn11 VSS 20.75f
+Csumn12 sumn12 VSS 20.75f
+Csumn13 sumn13 VSS 20.75f
+Csumn14 sumn14 VSS 20.75f
 Rstrapp sump7 OUTP 0.029
 Rstrapn sumn7 OUTN 0.011
 XPADP OUTP VDDPA VSS rf_pad

@@ -304,7 +304,7 @@ ven en 0 {{vdd}}
 
 * carrier from the host's 50 ohm through a kit inverter and the cell's share of the
 * carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and the clock bus's
-* 8.4 fF section of the top level
+* 8.47 fF section of the top level
 vhostp hostp 0 pulse(0 {{vdd}} 0 50p 50p {{period/2-50p}} {{period}})
 vhostn hostn 0 pulse({{vdd}} 0 0 50p 50p {{period/2-50p}} {{period}})
 rhostp hostp hostpr 50
@@ -315,8 +315,8 @@ xbusp1 busp drvp vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.5
 xbusp2 busp drvp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
 xbusn1 busn drvn vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
 xbusn2 busn drvn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
-cbusp busp 0 8.4f
-cbusn busn 0 8.4f
+cbusp busp 0 8.47f
+cbusn busn 0 8.47f
 
 * clock pin currents, for the load that the cells put on rf_buf
 vpinp busp ckp 0
@@ -324,18 +324,18 @@ vpinn busn ckn 0
 
 xdut ckp ckn en outp outn vdd vddpacell vsscell pa_cell
 
-* the cell's share of the supply buses, fifteen times the 0.077 and 0.083 ohm that the
+* the cell's share of the supply buses, fifteen times the 0.077 and 0.084 ohm that the
 * centre-fed ladders of the top level lose their current in
-rrailpa vddpa vddpacell 1.15
-rrailss vss vsscell 1.24
+rrailpa vddpa vddpacell 1.16
+rrailss vss vsscell 1.25
 
-* the cell's share of the summing buses and pad straps (0.124 and 0.106 ohm as the
-* centre-fed ladders lose current in, 20.5 fF a cell), of the pads (0.2 pF of metal and
+* the cell's share of the summing buses and pad straps (0.125 and 0.107 ohm as the
+* centre-fed ladders lose current in, 20.75 fF a cell), of the pads (0.2 pF of metal and
 * 0.05 pF of ESD drains) and of their 1.4 kohm bias, then of the board
-rroutep outp padp 1.86
-rrouten outn padn 1.59
-croutep outp vss 20.5f
-crouten outn vss 20.5f
+rroutep outp padp 1.87
+rrouten outn padn 1.60
+croutep outp vss 20.75f
+crouten outn vss 20.75f
 cpadp padp vss 16.7f
 cpadn padn vss 16.7f
 rbiasp padp mid 21k
@@ -405,11 +405,11 @@ xhostn hostnr 0 0 vhost vhost inn sky130_fd_sc_hd__inv_4
 xbuf inp inn ckp ckn vddbuf 0 rf_buf
 
 * each pin as the charge it draws on an edge, from the switch bench at this corner, and
-* the top level's clock buses, fifteen sections of 8.4 fF
+* the top level's clock buses, fifteen sections of 8.47 fF
 cpinsp ckp 0 {load_ff:.6g}f
 cpinsn ckn 0 {load_ff:.6g}f
-cbusp ckp 0 126f
-cbusn ckn 0 126f
+cbusp ckp 0 127f
+cbusn ckn 0 127f
 
 .tran 1p {stop:.6g} {start:.6g} 2p
 
