@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim layout picture plots test signoff check cal model crossings smoke reset-tb logic flow clean
+.PHONY: all cosim layout picture floorplan plots test signoff check cal model crossings smoke reset-tb logic flow clean
 
 all: cosim layout
 
@@ -28,6 +28,11 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py
+
+# every block's size comes from build/layout and the logic's die from build/flow, so make
+# layout and make flow come first
+floorplan:
+	$(PYTHON) layout/floorplan.py
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
