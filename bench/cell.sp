@@ -20,6 +20,10 @@ xhostn hostnr 0 0 vhost vhost inn sky130_fd_sc_hd__inv_4
 
 xbuf inp inn ckp ckn vddbuf 0 rf_buf
 
+* the top level's clock buses, fifteen sections of 8.47 fF each
+cbusp ckp 0 127f
+cbusn ckn 0 127f
+
 * enable buffers, cell 15 parked
 xen1 vhost 0 0 vdd vdd en1 sky130_fd_sc_hd__buf_2
 xen2 vhost 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_2
