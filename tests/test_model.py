@@ -43,6 +43,14 @@ def test_passive_cell_needs_units():
         model.passive_cell(bodies["pa_cell"])
 
 
+def test_transfer_top_shorts_the_clock_buses():
+    top = model.transfer_top()
+    names = [line.split()[0].lower() for line in top.splitlines() if line.strip()]
+    assert not [name for name in names if name.startswith(("rck", "cck"))]
+    assert "vckp0" in names and "vckn13" in names
+    assert "rsump0" in names and "csump0" in names
+
+
 def test_share_of_board_scales_impedance():
     share = model.share_of_board()
     assert ".subckt network_share BOARDP BOARDN" in share
