@@ -38,9 +38,9 @@ rn lnr mid 300
 vmid mid 0 {vdd/2}
 
 * the share of the pad side at each bottom plate: pad metal 0.2 pF, the summing bus's
-* 20.75 fF a cell and the ESD drains near 0.05 pF, over fifteen cells
-cpadp outp 0 37f
-cpadn outn 0 37f
+* 28 fF a cell and the ESD drains near 0.05 pF, over fifteen cells
+cpadp outp 0 45f
+cpadn outn 0 45f
 
 * settle 8 periods (the unit against 300 ohm is near 0.9 ns), measure over the next 4
 * gear, as in the array bench, because trapezoidal integration rings at the inductive load

@@ -105,118 +105,118 @@ XCELL14 ckp14 ckn14 en14 sump14 sumn14 VDD vddpa14 vss14 pa_cell
 
 * supply buses in a channel under the clock buses, fed at the row's centre where the pins,
 * the decap and rf_buf join them, and tied up into each cell on metal5
-* VDDPA on metal5 40 um wide: 2.15 squares a cell at 29 mohm/sq, 21.7 fF of area and 6.7 fF
+* VDDPA on metal5 60 um wide: 1.43 squares a cell at 29 mohm/sq, 32.6 fF of area and 6.7 fF
 * of fringe to substrate
-Rvddpa0 vddpa0 vddpa1 0.0622
-Rvddpa1 vddpa1 vddpa2 0.0622
-Rvddpa2 vddpa2 vddpa3 0.0622
-Rvddpa3 vddpa3 vddpa4 0.0622
-Rvddpa4 vddpa4 vddpa5 0.0622
-Rvddpa5 vddpa5 vddpa6 0.0622
-Rvddpa6 vddpa6 VDDPA 0.0622
-Rvddpa7 VDDPA vddpa8 0.0622
-Rvddpa8 vddpa8 vddpa9 0.0622
-Rvddpa9 vddpa9 vddpa10 0.0622
-Rvddpa10 vddpa10 vddpa11 0.0622
-Rvddpa11 vddpa11 vddpa12 0.0622
-Rvddpa12 vddpa12 vddpa13 0.0622
-Rvddpa13 vddpa13 vddpa14 0.0622
-Cvddpa0 vddpa0 VSS 28.4f
-Cvddpa1 vddpa1 VSS 28.4f
-Cvddpa2 vddpa2 VSS 28.4f
-Cvddpa3 vddpa3 VSS 28.4f
-Cvddpa4 vddpa4 VSS 28.4f
-Cvddpa5 vddpa5 VSS 28.4f
-Cvddpa6 vddpa6 VSS 28.4f
-Cvddpa7 VDDPA VSS 28.4f
-Cvddpa8 vddpa8 VSS 28.4f
-Cvddpa9 vddpa9 VSS 28.4f
-Cvddpa10 vddpa10 VSS 28.4f
-Cvddpa11 vddpa11 VSS 28.4f
-Cvddpa12 vddpa12 VSS 28.4f
-Cvddpa13 vddpa13 VSS 28.4f
-Cvddpa14 vddpa14 VSS 28.4f
-* VSS on metal4 60 um wide: 1.43 squares a cell at 47 mohm/sq; its capacitance is to the
+Rvddpa0 vddpa0 vddpa1 0.0415
+Rvddpa1 vddpa1 vddpa2 0.0415
+Rvddpa2 vddpa2 vddpa3 0.0415
+Rvddpa3 vddpa3 vddpa4 0.0415
+Rvddpa4 vddpa4 vddpa5 0.0415
+Rvddpa5 vddpa5 vddpa6 0.0415
+Rvddpa6 vddpa6 VDDPA 0.0415
+Rvddpa7 VDDPA vddpa8 0.0415
+Rvddpa8 vddpa8 vddpa9 0.0415
+Rvddpa9 vddpa9 vddpa10 0.0415
+Rvddpa10 vddpa10 vddpa11 0.0415
+Rvddpa11 vddpa11 vddpa12 0.0415
+Rvddpa12 vddpa12 vddpa13 0.0415
+Rvddpa13 vddpa13 vddpa14 0.0415
+Cvddpa0 vddpa0 VSS 39.2f
+Cvddpa1 vddpa1 VSS 39.2f
+Cvddpa2 vddpa2 VSS 39.2f
+Cvddpa3 vddpa3 VSS 39.2f
+Cvddpa4 vddpa4 VSS 39.2f
+Cvddpa5 vddpa5 VSS 39.2f
+Cvddpa6 vddpa6 VSS 39.2f
+Cvddpa7 VDDPA VSS 39.2f
+Cvddpa8 vddpa8 VSS 39.2f
+Cvddpa9 vddpa9 VSS 39.2f
+Cvddpa10 vddpa10 VSS 39.2f
+Cvddpa11 vddpa11 VSS 39.2f
+Cvddpa12 vddpa12 VSS 39.2f
+Cvddpa13 vddpa13 VSS 39.2f
+Cvddpa14 vddpa14 VSS 39.2f
+* VSS on metal4 100 um wide: 0.86 squares a cell at 47 mohm/sq; its capacitance is to the
 * substrate, which is VSS itself
-Rvss0 vss0 vss1 0.0672
-Rvss1 vss1 vss2 0.0672
-Rvss2 vss2 vss3 0.0672
-Rvss3 vss3 vss4 0.0672
-Rvss4 vss4 vss5 0.0672
-Rvss5 vss5 vss6 0.0672
-Rvss6 vss6 VSS 0.0672
-Rvss7 VSS vss8 0.0672
-Rvss8 vss8 vss9 0.0672
-Rvss9 vss9 vss10 0.0672
-Rvss10 vss10 vss11 0.0672
-Rvss11 vss11 vss12 0.0672
-Rvss12 vss12 vss13 0.0672
-Rvss13 vss13 vss14 0.0672
+Rvss0 vss0 vss1 0.0403
+Rvss1 vss1 vss2 0.0403
+Rvss2 vss2 vss3 0.0403
+Rvss3 vss3 vss4 0.0403
+Rvss4 vss4 vss5 0.0403
+Rvss5 vss5 vss6 0.0403
+Rvss6 vss6 VSS 0.0403
+Rvss7 VSS vss8 0.0403
+Rvss8 vss8 vss9 0.0403
+Rvss9 vss9 vss10 0.0403
+Rvss10 vss10 vss11 0.0403
+Rvss11 vss11 vss12 0.0403
+Rvss12 vss12 vss13 0.0403
+Rvss13 vss13 vss14 0.0403
 
-* summing buses above the row, metal4 and metal5 stacked 20 um wide, one section a cell of
-* 85.84 um: 4.29 squares at 47 and 29 mohm/sq in parallel, 14.5 fF of area and 6.3 fF of
+* summing buses above the row, metal4 and metal5 stacked 30 um wide, one section a cell of
+* 85.84 um: 2.86 squares at 47 and 29 mohm/sq in parallel, 21.7 fF of area and 6.3 fF of
 * fringe to substrate. The pads stand at the row's centre, OUTN's strap straight up on metal4 and
-* metal5 (0.63 squares, 40 um wide) and OUTP's under the n bus on metal3 (0.63 squares)
-Rsump0 sump0 sump1 0.077
-Rsump1 sump1 sump2 0.077
-Rsump2 sump2 sump3 0.077
-Rsump3 sump3 sump4 0.077
-Rsump4 sump4 sump5 0.077
-Rsump5 sump5 sump6 0.077
-Rsump6 sump6 sump7 0.077
-Rsump7 sump7 sump8 0.077
-Rsump8 sump8 sump9 0.077
-Rsump9 sump9 sump10 0.077
-Rsump10 sump10 sump11 0.077
-Rsump11 sump11 sump12 0.077
-Rsump12 sump12 sump13 0.077
-Rsump13 sump13 sump14 0.077
-Csump0 sump0 VSS 20.75f
-Csump1 sump1 VSS 20.75f
-Csump2 sump2 VSS 20.75f
-Csump3 sump3 VSS 20.75f
-Csump4 sump4 VSS 20.75f
-Csump5 sump5 VSS 20.75f
-Csump6 sump6 VSS 20.75f
-Csump7 sump7 VSS 20.75f
-Csump8 sump8 VSS 20.75f
-Csump9 sump9 VSS 20.75f
-Csump10 sump10 VSS 20.75f
-Csump11 sump11 VSS 20.75f
-Csump12 sump12 VSS 20.75f
-Csump13 sump13 VSS 20.75f
-Csump14 sump14 VSS 20.75f
-Rsumn0 sumn0 sumn1 0.077
-Rsumn1 sumn1 sumn2 0.077
-Rsumn2 sumn2 sumn3 0.077
-Rsumn3 sumn3 sumn4 0.077
-Rsumn4 sumn4 sumn5 0.077
-Rsumn5 sumn5 sumn6 0.077
-Rsumn6 sumn6 sumn7 0.077
-Rsumn7 sumn7 sumn8 0.077
-Rsumn8 sumn8 sumn9 0.077
-Rsumn9 sumn9 sumn10 0.077
-Rsumn10 sumn10 sumn11 0.077
-Rsumn11 sumn11 sumn12 0.077
-Rsumn12 sumn12 sumn13 0.077
-Rsumn13 sumn13 sumn14 0.077
-Csumn0 sumn0 VSS 20.75f
-Csumn1 sumn1 VSS 20.75f
-Csumn2 sumn2 VSS 20.75f
-Csumn3 sumn3 VSS 20.75f
-Csumn4 sumn4 VSS 20.75f
-Csumn5 sumn5 VSS 20.75f
-Csumn6 sumn6 VSS 20.75f
-Csumn7 sumn7 VSS 20.75f
-Csumn8 sumn8 VSS 20.75f
-Csumn9 sumn9 VSS 20.75f
-Csumn10 sumn10 VSS 20.75f
-Csumn11 sumn11 VSS 20.75f
-Csumn12 sumn12 VSS 20.75f
-Csumn13 sumn13 VSS 20.75f
-Csumn14 sumn14 VSS 20.75f
-Rstrapp sump7 OUTP 0.029
-Rstrapn sumn7 OUTN 0.011
+* metal5 (0.42 squares, 60 um wide) and OUTP's under the n bus on metal3 (0.42 squares)
+Rsump0 sump0 sump1 0.0513
+Rsump1 sump1 sump2 0.0513
+Rsump2 sump2 sump3 0.0513
+Rsump3 sump3 sump4 0.0513
+Rsump4 sump4 sump5 0.0513
+Rsump5 sump5 sump6 0.0513
+Rsump6 sump6 sump7 0.0513
+Rsump7 sump7 sump8 0.0513
+Rsump8 sump8 sump9 0.0513
+Rsump9 sump9 sump10 0.0513
+Rsump10 sump10 sump11 0.0513
+Rsump11 sump11 sump12 0.0513
+Rsump12 sump12 sump13 0.0513
+Rsump13 sump13 sump14 0.0513
+Csump0 sump0 VSS 28f
+Csump1 sump1 VSS 28f
+Csump2 sump2 VSS 28f
+Csump3 sump3 VSS 28f
+Csump4 sump4 VSS 28f
+Csump5 sump5 VSS 28f
+Csump6 sump6 VSS 28f
+Csump7 sump7 VSS 28f
+Csump8 sump8 VSS 28f
+Csump9 sump9 VSS 28f
+Csump10 sump10 VSS 28f
+Csump11 sump11 VSS 28f
+Csump12 sump12 VSS 28f
+Csump13 sump13 VSS 28f
+Csump14 sump14 VSS 28f
+Rsumn0 sumn0 sumn1 0.0513
+Rsumn1 sumn1 sumn2 0.0513
+Rsumn2 sumn2 sumn3 0.0513
+Rsumn3 sumn3 sumn4 0.0513
+Rsumn4 sumn4 sumn5 0.0513
+Rsumn5 sumn5 sumn6 0.0513
+Rsumn6 sumn6 sumn7 0.0513
+Rsumn7 sumn7 sumn8 0.0513
+Rsumn8 sumn8 sumn9 0.0513
+Rsumn9 sumn9 sumn10 0.0513
+Rsumn10 sumn10 sumn11 0.0513
+Rsumn11 sumn11 sumn12 0.0513
+Rsumn12 sumn12 sumn13 0.0513
+Rsumn13 sumn13 sumn14 0.0513
+Csumn0 sumn0 VSS 28f
+Csumn1 sumn1 VSS 28f
+Csumn2 sumn2 VSS 28f
+Csumn3 sumn3 VSS 28f
+Csumn4 sumn4 VSS 28f
+Csumn5 sumn5 VSS 28f
+Csumn6 sumn6 VSS 28f
+Csumn7 sumn7 VSS 28f
+Csumn8 sumn8 VSS 28f
+Csumn9 sumn9 VSS 28f
+Csumn10 sumn10 VSS 28f
+Csumn11 sumn11 VSS 28f
+Csumn12 sumn12 VSS 28f
+Csumn13 sumn13 VSS 28f
+Csumn14 sumn14 VSS 28f
+Rstrapp sump7 OUTP 0.0196
+Rstrapn sumn7 OUTN 0.0075
 XPADP OUTP VDDPA VSS rf_pad
 XPADN OUTN VDDPA VSS rf_pad
 

@@ -21,10 +21,10 @@ PAD_UM = 80.0
 GAP_UM = 5.0
 
 # bus widths as ip/ribcoil.spice writes their ladders
-SUM_WIDTH_UM = 20.0
+SUM_WIDTH_UM = 30.0
 CLOCK_WIDTH_UM = 3.0
-VSS_WIDTH_UM = 60.0
-VDDPA_WIDTH_UM = 40.0
+VSS_WIDTH_UM = 100.0
+VDDPA_WIDTH_UM = 60.0
 STRAP_LENGTH_UM = 25.0
 
 # a strip between the two halves of the decap carries the supply pins up to the buses

@@ -324,18 +324,18 @@ vpinn busn ckn 0
 
 xdut ckp ckn en outp outn vdd vddpacell vsscell pa_cell
 
-* the cell's share of the supply buses, fifteen times the 0.077 and 0.084 ohm that the
+* the cell's share of the supply buses, fifteen times the 0.052 and 0.050 ohm that the
 * centre-fed ladders of the top level lose their current in
-rrailpa vddpa vddpacell 1.16
-rrailss vss vsscell 1.25
+rrailpa vddpa vddpacell 0.774
+rrailss vss vsscell 0.753
 
-* the cell's share of the summing buses and pad straps (0.125 and 0.107 ohm as the
-* centre-fed ladders lose current in, 20.75 fF a cell), of the pads (0.2 pF of metal and
+* the cell's share of the summing buses and pad straps (0.083 and 0.071 ohm as the
+* centre-fed ladders lose current in, 28 fF a cell), of the pads (0.2 pF of metal and
 * 0.05 pF of ESD drains) and of their 1.4 kohm bias, then of the board
-rroutep outp padp 1.87
-rrouten outn padn 1.60
-croutep outp vss 20.75f
-crouten outn vss 20.75f
+rroutep outp padp 1.25
+rrouten outn padn 1.07
+croutep outp vss 28f
+crouten outn vss 28f
 cpadp padp vss 16.7f
 cpadn padn vss 16.7f
 rbiasp padp mid 21k
