@@ -131,7 +131,7 @@ def plan(size, plates):
     block("det", det_x, y_pad, det_w, det_h, "#a1d99b")
     block("cmp", det_x - GAP_UM - cmp_w, y_pad, cmp_w, cmp_h, "#74c476")
     logic_w, logic_h = size["logic"]
-    block("ribcoil_cal", centre + 2 * GAP_UM + PAD_UM, y_pad, logic_w, logic_h, "#dadaeb")
+    block("logic", centre + 2 * GAP_UM + PAD_UM, y_pad, logic_w, logic_h, "#dadaeb")
     top = y_pad + max(PAD_UM, det_h, cmp_h, logic_h)
 
     # clock buses and rf_buf under the row
@@ -179,7 +179,9 @@ def draw(blocks, wires, outline, output):
             axes.text(x + 8, y + h / 2, name, fontsize=6, va="center")
     for name, x, y, w, h, colour in blocks:
         axes.add_patch(Rectangle((x, y), w, h, facecolor=colour, edgecolor="black", linewidth=0.3))
-        if name:
+        if name and w < 40:
+            axes.text(x + w + 4, y + h / 2, name, fontsize=6, va="center")
+        elif name:
             axes.text(x + w / 2, y + h / 2, name, fontsize=6, ha="center", va="center")
     axes.text(x0 + width - 8, y0 - 25, "CKP, CKN under the row", fontsize=6, ha="right")
     axes.set_xlim(x0 - 20, x0 + width + 20)
