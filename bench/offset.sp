@@ -7,9 +7,10 @@ Vdd vdd 0 {vdd}
 .param swing_scale=0.863
 .csparam swing_scale={swing_scale}
 
-* trip_mv as this bench printed it at ss_cold with no samples. record it again after
-* any change to det, cmp or the stimulus
-.param trip_nominal_mv=-0.1953125
+* trip_mv as this bench printed it at ss_cold with no samples, on the drawn det and the
+* cmp schematic. record it again after any change to det, cmp or the stimulus; the
+* det_cmp_offset_nominal row fails when it is stale
+.param trip_nominal_mv=-0.8203125
 .csparam trip_nominal_mv={trip_nominal_mv}
 
 * reset, and one early strobe during reset as in the loop
