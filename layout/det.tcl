@@ -256,9 +256,10 @@ foreach {x1 x2} [list 1.0 $vdd_right $vss_left [expr {$x_vss + 0.5}]] {
 }
 drop VSS $x_vss 0.75
 
-# MIM capacitor with its bottom plate's lower edge at yb, top plate taken down at xt and the
-# bottom plate at xb. Mirrored, the generator's bottom-plate metal4 strip is on the left.
-# The top plate's via3 lands 1.4 um below the cap, because capm.11 keeps other metal3 1.34 um away.
+# mim capacitor with its bottom plate's lower edge at yb, top plate taken down at xt and the
+# bottom plate at xb; mirrored, the generator's bottom-plate metal4 strip is on the left.
+# the top plate's via3 lands 1.2 um below the cap, because capm.11 keeps other metal3
+# 1.34 um from capm
 proc mim {name side x yb net bottom_net {mirrored 0}} {
     device sky130_fd_pr__cap_mim_m3_1 $name $x [expr {$yb + $side / 2.0 + 0.2}] w $side l $side
     if {$mirrored} {
@@ -311,7 +312,7 @@ via34 $xm [expr {$yb - 1.5}]
 via23 $xm [expr {$yb - 1.5}]
 drop div $xm [expr {$yb - 1.5}]
 
-# PAD leaves XC1's bottom plate upwards, away from div
+# pad leaves XC1's bottom plate upwards, away from div
 set pad_x [expr {$x1 + 2.0}]
 rect metal3 [expr {$pad_x - 1.0}] [expr {$yb + 17.4}] [expr {$pad_x + 1.0}] $top_edge
 set x [expr {$x2 + 7 + 0.93 + 2.5}]
@@ -532,7 +533,8 @@ drc catchup
 drc check
 puts "det drc [drc count total]"
 
-# Magic's own extraction; signoff extracts the layout again for LVS and simulation
+# magic's own extraction, for the build check; signoff extracts the layout again for lvs
+# and simulation
 flatten det_flat
 load det_flat
 extract all
