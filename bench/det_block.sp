@@ -1,7 +1,44 @@
 ribcoil det_block: drawn detector alone, loaded by the comparator's preamplifier
 
 Vdd vdd 0 {vdd}
-.include bench/padwave.spice
+* pad stimulus as in bench/padwave.spice
+* code step from na to na+nb cells at tstep; the trial's nb is chosen so that the
+* pad swing lands on the detector's threshold at every supply; at 1.62 V that asks
+* for more than fifteen units, which a block bench may do
+.param period={1/990e6} edge=70p cunit=2.9p
+.param target=0.745
+.param na=2 nb={2*target*15/vdd - na}
+.param tstep=10n trelease=50n
+.csparam vsupply={vdd}
+.csparam target={target}
+
+* array: group a runs from the start, centred on 0 V so that it adds no step at t = 0
+Va swa 0 PULSE({-vdd/2} {vdd/2} 0 {edge} {edge} {period/2-edge} {period})
+Vripple swa swar SIN(0 {0.03*vdd} 990e6 0 0 40)
+Ra swar sa 2
+Ca sa pad {na*cunit}
+
+* group b parked at 0 V until the code step, then switching 0 to vdd
+Vb swb 0 PULSE(0 {vdd} {tstep} {edge} {edge} {period/2-edge} {period})
+Rb swb sb 2
+Cb sb pad {nb*cunit}
+
+* parked cells
+Cpark pad 0 {max(15-na-nb, 0.5)*cunit}
+
+* the pad cell's clamps, bias and metal written out from cells/rf_pad.spice, since rf_pad
+* is another block and this bench holds the drawn det alone
+XMN1 pad 0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=11.6 as=13.05 pd=50.32 ps=55.8
+XMP1 pad vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=11.6 as=13.05 pd=50.32 ps=55.8
+XR1 vdd pad 0 sky130_fd_pr__res_high_po w=1 l=7.5
+XR2 pad 0 0 sky130_fd_pr__res_high_po w=1 l=7.5
+Cpadmetal pad 0 0.2p
+
+* host reference, 0.600 V +-1% at the pin
+.param vref=0.6
+Vref vrefhost 0 {vref}
+Rref vrefhost vref 1k
+Cref vref 0 1p
 
 * reset from a kit buffer, as in the loop
 Vrst rstin 0 PULSE({vdd} 0 {trelease} 100p 100p 1u 2u)
