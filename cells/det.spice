@@ -14,7 +14,7 @@ XRC div VREF VSS sky130_fd_pr__res_high_po_1p41 l=5
 
 * threshold tap, the only trim of the calibration target, in units of 4.775 um. one unit
 * moves the drawn det's threshold by 16.8 mV (0.195 dB) at tt. upper arm from vref, lower
-* arm to vss. 45/43 puts the extracted det bench within 3 mV of the schematic's 0.744 V.
+* arm to vss. 46/42 puts the extracted det bench within 7 mV of the schematic's 0.744 V.
 * the trip swing falls by about 2.5 V for each volt of tap and is not linear in the ratio
 XRT1_1 VREF tu1 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT1_2 tu1 tu2 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
@@ -60,7 +60,8 @@ XRT1_41 tu40 tu41 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT1_42 tu41 tu42 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT1_43 tu42 tu43 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT1_44 tu43 tu44 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
-XRT1_45 tu44 tap VSS sky130_fd_pr__res_high_po_0p69 l=4.775
+XRT1_45 tu44 tu45 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
+XRT1_46 tu45 tap VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT2_1 tap tl1 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT2_2 tl1 tl2 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT2_3 tl2 tl3 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
@@ -102,8 +103,7 @@ XRT2_38 tl37 tl38 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT2_39 tl38 tl39 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT2_40 tl39 tl40 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRT2_41 tl40 tl41 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
-XRT2_42 tl41 tl42 VSS sky130_fd_pr__res_high_po_0p69 l=4.775
-XRT2_43 tl42 VSS VSS sky130_fd_pr__res_high_po_0p69 l=4.775
+XRT2_42 tl41 VSS VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRTD1 VSS VSS VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XRTD2 VSS VSS VSS sky130_fd_pr__res_high_po_0p69 l=4.775
 XCT tap VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -1,6 +1,6 @@
 # threshold tap in equal units of res_high_po_0p69, upper and lower arm
-set tap_upper 45
-set tap_lower 43
+set tap_upper 46
+set tap_lower 42
 set tap_unit 4.775
 
 # bias mirror fingers left to right between the end dummies: B for XMB, U for XMU, R for XMRU
@@ -290,7 +290,7 @@ proc mim {name side x yb net bottom_net {mirrored 0}} {
 
 set yb $band_bottom
 set x 1.0
-foreach {name side net} {XCF1 30 VREF XCF2 30 VREF XCH 20 hraw XCRO 7 REPL XCT 5 tap XCHM 5 hmid XCHL 5 hlow} {
+foreach {name side net} {XCF1 30 VREF XCF2 30 VREF XCH 20 hraw XCRO 7 REPL XCT 5 tap} {
     set x [expr {$x + $side / 2.0 + 0.93}]
     mim $name $side $x $yb $net VSS
     set x [expr {$x + $side / 2.0 + 0.93 + 2.0}]
@@ -333,6 +333,38 @@ via12 [expr {$x + 1.1}] [expr {$yr - 5.145}]
 drop VSS [expr {$x + 1.1}] [expr {$yr - 5.145}]
 set x [expr {$x + 1.6 + 1.5}]
 
+# hold filter resistors, XRH1 and XRH2 joined at the top, XRH3 fed from XRH2 around the side
+set x [expr {$x + 1.2}]
+set yh [expr {$ring_bottom + 5.0 + 2.76}]
+resistor 0p35 XRH $x $yh 10 nx 2 viagb 100
+set pad_h [expr {5.0 + 0.9975}]
+rect metal1 [expr {$x - 0.54}] [expr {$yh + $pad_h - 0.6}] [expr {$x + 2.05}] [expr {$yh + $pad_h + 0.6}]
+exit_down hraw [expr {$x - 0.415}] [expr {$yh - $pad_h}] $exit_y
+exit_down hmid [expr {$x + 1.9}] [expr {$yh + $pad_h}] $exit_y
+
+set x3 [expr {$x + 4.6}]
+set yh3 [expr {$ring_bottom + 3.0 + 2.76}]
+resistor 0p35 XRH3 $x3 $yh3 6 viagb 100
+set pad_3 [expr {3.0 + 0.9975}]
+set xl [expr {$x + 2.7}]
+rect metal1 [expr {$x + 0.29}] [expr {$yh - $pad_h - 0.15}] [expr {$xl + 0.15}] [expr {$yh - $pad_h + 0.15}]
+rect metal1 [expr {$xl - 0.15}] [expr {$yh - $pad_h - 0.15}] [expr {$xl + 0.15}] [expr {$yh3 + $pad_3 + 0.15}]
+rect metal1 [expr {$xl - 0.15}] [expr {$yh3 + $pad_3 - 0.15}] [expr {$x3 + 0.125}] [expr {$yh3 + $pad_3 + 0.15}]
+exit_down hlow $xl [expr {$yh - $pad_h}] $exit_y
+exit_down HOLD $x3 [expr {$yh3 - $pad_3}] $exit_y
+
+# both filter rings on VSS
+rect metal1 $x $ring_bottom $x3 [expr {$ring_bottom + 0.23}]
+via12 [expr {$x + 0.95}] [expr {$ring_bottom + 0.115}]
+drop VSS [expr {$x + 0.95}] [expr {$ring_bottom + 0.115}]
+
+# filter capacitors beside their resistors, so that hmid and hlow stay short
+set x [expr {$x3 + 2.0}]
+foreach {name side net} {XCHM 5 hmid XCHL 5 hlow} {
+    set x [expr {$x + $side / 2.0 + 0.93}]
+    mim $name $side $x $yb $net VSS
+    set x [expr {$x + $side / 2.0 + 0.93 + 2.0}]
+}
 # threshold tap: the two arms interleaved unit by unit, a dummy at each end, and the tap at
 # the left end. Upper-arm units join over metal1 tracks beyond their contacts, lower-arm
 # units over metal2 at the contacts, so that neither crosses the other.
@@ -441,29 +473,7 @@ via12 $xbias [expr {$ybias - $bias_high - 0.595}]
 drop VSS $xbias [expr {$ybias - $bias_high - 0.595}]
 set x [expr {$xbias + 1.5 * 0.83 + 1.3}]
 
-# hold filter resistors, XRH1 and XRH2 joined at the top, XRH3 fed from XRH2 around the side
-set x [expr {$x + 2.0}]
-set yh [expr {$ring_bottom + 5.0 + 2.76}]
-resistor 0p35 XRH $x $yh 10 nx 2 viagb 100
-set pad_h [expr {5.0 + 0.9975}]
-rect metal1 [expr {$x - 0.54}] [expr {$yh + $pad_h - 0.6}] [expr {$x + 2.05}] [expr {$yh + $pad_h + 0.6}]
-exit_down hraw [expr {$x - 0.415}] [expr {$yh - $pad_h}] $exit_y
-exit_down hmid [expr {$x + 1.9}] [expr {$yh + $pad_h}] $exit_y
-
-set x3 [expr {$x + 4.6}]
-set yh3 [expr {$ring_bottom + 3.0 + 2.76}]
-resistor 0p35 XRH3 $x3 $yh3 6 viagb 100
-set pad_3 [expr {3.0 + 0.9975}]
-set xl [expr {$x + 2.7}]
-rect metal1 [expr {$x + 0.29}] [expr {$yh - $pad_h - 0.15}] [expr {$xl + 0.15}] [expr {$yh - $pad_h + 0.15}]
-rect metal1 [expr {$xl - 0.15}] [expr {$yh - $pad_h - 0.15}] [expr {$xl + 0.15}] [expr {$yh3 + $pad_3 + 0.15}]
-rect metal1 [expr {$xl - 0.15}] [expr {$yh3 + $pad_3 - 0.15}] [expr {$x3 + 0.125}] [expr {$yh3 + $pad_3 + 0.15}]
-exit_down hlow $xl [expr {$yh - $pad_h}] $exit_y
-exit_down HOLD $x3 [expr {$yh3 - $pad_3}] $exit_y
-
-# the filter rings reach VSS through the bias resistor's ring
-rect metal1 $xbias $ring_bottom $x3 [expr {$ring_bottom + 0.23}]
-set right_edge [expr {$x3 + 2.0}]
+set right_edge $x
 
 # channel tracks over the span of their drops
 foreach net $track_order {
