@@ -18,7 +18,7 @@ cosim:
 
 # one Magic script a drawn block; each empties its own folder build/layout/CELL first and
 # writes the extracted netlist last, so a missing netlist means that it stopped
-DRAWN := pa_cell
+DRAWN := pa_cell cmp
 
 layout:
 	for cell in $(DRAWN); do \
