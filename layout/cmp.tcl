@@ -765,7 +765,6 @@ foreach key [lsort [array names extent]] {
     }
 }
 
-if {[info exists env(CMP_DEBUG)]} {source $env(CMP_DEBUG)}
 select top cell
 puts [format "cmp %.2f x %.2f um" [expr {$x_right - $x_left}] $top_edge]
 writeall force
