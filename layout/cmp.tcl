@@ -59,6 +59,13 @@ set rows {
 set gap 0.6
 set track_pitch 0.8
 
+# track orders, from the bottom, in the channels where the latch's pairs run. each net of
+# a pair sees its mirror image's neighbours, and a blank track (-) stands opposite a net
+# that has no twin, so that wiring loads the two sides equally
+set order_of(3) {VDD nb - ap an}
+set order_of(5) {CLK - xn ap an xp - VSS}
+set order_of(6) {OUT qb q sn sp - xn outn outp xp - CLK}
+
 # start from an empty folder, so that no cell of an earlier run is loaded
 file delete -force build/layout/cmp
 file mkdir build/layout/cmp
@@ -332,20 +339,35 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set left [lsearch -all -inline -not -exact $left $net]
     }
     set nets($c) $order
+    set slots($c) $order
+    if {[info exists order_of($c)]} {
+        foreach edge $edges {
+            lassign $edge lower upper
+            if {[lsearch -exact $order_of($c) $lower] > [lsearch -exact $order_of($c) $upper]} {
+                error "channel $c: $lower must lie under $upper"
+            }
+        }
+        if {[lsort [lsearch -all -inline -not -exact $order_of($c) -]] ne [lsort $order]} {
+            error "channel $c holds $order"
+        }
+        set slots($c) $order_of($c)
+    }
 }
 
 # heights: channel, row, channel, ... from y = 0
 set y 0
 for {set c 0} {$c <= $nrows} {incr c} {
-    set ntracks [llength $nets($c)]
     set base $y
     if {[lindex $rail($c) 1] eq "bottom"} {
         set rail_y($c) [list [expr {$y + 0.15}] [expr {$y + 0.65}]]
         set base [expr {$y + 0.65}]
     }
+    set ntracks [llength $slots($c)]
     set k 0
-    foreach net $nets($c) {
-        set track($c,$net) [expr {$base + 0.6 + $k * $track_pitch}]
+    foreach net $slots($c) {
+        if {$net ne "-"} {
+            set track($c,$net) [expr {$base + 0.6 + $k * $track_pitch}]
+        }
         incr k
     }
     set y [expr {$base + 0.6 + max(0, $ntracks - 1) * $track_pitch + 0.6}]
