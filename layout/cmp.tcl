@@ -145,7 +145,7 @@ foreach name [array names dev] {
     select clear
 }
 
-# pack each row outwards from the axis; devices right of the axis are mirrored
+# pack each row outwards from the axis; devices right of it take their pins in mirror image
 set index 0
 foreach {type centre left right} $rows {
     set members {}
