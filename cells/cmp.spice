@@ -21,9 +21,8 @@ XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 
 * preamp, gain about 6, cascoded so the latch kick cannot reach hold and repl.
 * the capacitance at an and ap sets its lag near that of a two-period mean of hold;
-* retune it together with the detector's hold filter. the drawn wiring gives about
-* 12.5 fF a side, which takes the place of the 2.75 um mims that the schematic had,
-* so the schematic alone lags less than the extraction.
+* retune it together with the detector's hold filter. the drawn wiring adds about
+* 12.5 fF a side to the mims, so the schematic alone lags less than the extraction
 * input pair 32 um2 a side for matching, drawn as two halves a side in common centroid
 * between two dummies
 XMT ptail nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
@@ -44,6 +43,8 @@ XRL2A VDD rl21 VSS sky130_fd_pr__res_high_po_0p69 l=9.9
 XRL2B rl21 rl22 VSS sky130_fd_pr__res_high_po_0p69 l=9.9
 XRL2C rl22 rl23 VSS sky130_fd_pr__res_high_po_0p69 l=9.9
 XRL2D rl23 ap VSS sky130_fd_pr__res_high_po_0p69 l=9.9
+XCA1 an VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCA2 ap VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 
 * tail and input pair, inverted by the preamp
 XM0 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=5.2 ps=10.3

@@ -99,6 +99,39 @@ Unit bench clock
 Dead time doubled at the slow corners
    Most of the capacitance that extraction adds to the driver sits in the devices' own metal1 along the gates (pdelp 4.7 fF, prepp 13.8 fF, pgatep 38.5 fF, ngatep 21.2 fF), not in the routing, and compacting the channel moved almost nothing. The weak delay devices were sized for the schematic, so on the extraction the dead time went from 66 to 86 ps to 94 to 139 ps at ss_cold, and the ``unit`` bench lost 0.76 dB of fundamental there against 0.22 dB at tt. The weak nfet went from 0.65 to 0.8 um and the weak pfet from 0.7 to 0.85 um.
 
+Carrier buffer skew from the host
+   On ``rf_buf``'s block bench (tt, schematic) the host's kit inverters bring 18.7 ps of skew between INP and INN, and with the cross-coupled pair at 2 and 1 um up to 18.2 ps of it reached the ends of the clock buses at ss_hot. The pair's correction also moves with temperature: at 4 and 2 um it overshot to 9.9 ps at ss_cold, at 6 and 3 um to 13.8 ps. At half the input inverters' strength (3 and 1.5 um) the extracted buffer holds at most 9.7 ps (``signoff/rf_buf.toml``, row ``clock_skew``, 12 ps).
+
+via3 under the kit's cut size
+   The carrier buffer's via3 was first drawn 0.2 um square, under the kit's 0.32 um contact, so the GDS that Magic writes had no cut there. LVS reported a floating latch gate while DRC passed. The vias are drawn at 0.32 um.
+
+Tap track coupled to the follower nodes
+   On the extracted ``det`` at tt the tap drifted about 5 mV after the detector's release, coupled from the hraw and div tracks beside it in the channel. The tap track now runs between VSS and VREF.
+
+Tap segment too coarse
+   With units of 5.25 um, one segment moved the extracted ``det`` bench's threshold by 18.5 mV (0.214 dB) at tt, over the 0.2 dB line. The tap is 88 units of 4.775 um, 16.8 mV (0.195 dB) a segment.
+
+Hold filter loaded by its own wiring
+   On the extracted ``det`` the hmid and hlow tracks spanned about 170 um and added about 30 fF to each 54 fF filter capacitor, and ``detcmp`` at ff_cold read 1.44 mV of chain offset. The filter capacitors now stand beside their resistors (about 9 fF of wiring).
+
+Comparator preamplifier slowed by its wiring
+   On the extracted ``cmp`` (det schematic) ``cmp_decision_neg`` failed at ss_hot with a chain offset of -1.69 mV, because about 12.5 fF of drawn wiring at an and ap added to the 2.75 um output MIMs and slowed the preamplifier past the hold filter's lag. The MIMs were removed and the wiring (10.4 fF a side) took their place.
+
+Comparator offset from its track order
+   The first channel router placed outp next to sp and xp next to CLK, which loaded outp with 13.59 fF against 13.17 fF on outn, and the extracted ``cmp`` alone read -0.61 to -0.98 mV. Fixed, mirrored track orders with blank tracks opposite nets that have no twin give 13.63 and 13.62 fF and +0.11 to +0.17 mV (``signoff/cmp.toml``, row ``cmp_offset``).
+
+Split gate fingers
+   The kit's generator contacts short fingers on alternate sides, which left one finger of the comparator's tail device open in LVS. A poly bar joins the fingers on the contacted side. A via2 spacing error where two stubs of one net landed 0.11 um apart was mended by letting stubs within 0.6 um share a via.
+
+Floorplan and wire loads
+------------------------
+
+Routing loss over its budget
+   The first floorplan's centre-fed ladders (summing buses 20 um, VSS 60 um, VDDPA 40 um, pad straps 40 um) lost 1.28 mW at tt in ``pa_full`` (extracted pa_cell and rf_buf), VSS 0.44 mW and the summing buses 0.52 mW of it, against the 1 mW that the budget holds for the routing and the supply bond wires together. Summing buses of 30 um on metal4 and metal5, VSS of 100 um on metal4, VDDPA of 60 um on metal5 and pad straps of 60 um bring the ladders to 0.84 mW, and the coil row rose by 0.019 dB. With the supply bond wires' DC loss (about 0.22 mW, a hand figure) the line stands near 1.06 mW, slightly over the budget, and was left there because the coil and efficiency rows hold.
+
+Transfer bench and the clock ladders
+   The model's transfer bench drives the switch nodes through the cells' clock pins with pa_cell reduced to its capacitors, so the clock ladders would have stood in series with the units. That bench shorts them.
+
 Detector and comparator
 -----------------------
 

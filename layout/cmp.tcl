@@ -45,13 +45,19 @@ set resistors {
     XRB   0p35 14 9.72  VDD nb
 }
 
+# output capacitors: name, side (um), top plate, bottom plate
+set capacitors {
+    XCA1  2.4 an VSS
+    XCA2  2.4 ap VSS
+}
+
 # rows from the bottom: type, centre device, devices from the axis to the left, and to the right
 # the n side of the latch is on the left, so its preamp half (INN, cp, ap) is there too
 set rows {
     n   XMT   {}                                  {XMB}
     n   {}    {XMA2A XMA1A XMDA}                  {XMA2B XMA1B XMDB}
     n   {}    {XMC2}                              {XMC1}
-    r   XRB   {XRL2}                              {XRL1}
+    r   XRB   {XCA2 XRL2}                         {XCA1 XRL1}
     n   XM0   {XM1}                               {XM2}
     n   {}    {XM3 XMB1 XM12 XM11}                {XM4 XMB3 XM16 XM15 XM19}
     p   {}    {XM5 XM7 XM9 XMB2 XM14 XM13}        {XM6 XM8 XM10 XMB4 XM18 XM17 XM20}
@@ -62,7 +68,7 @@ set track_pitch 0.8
 # track orders, from the bottom, in the channels where the latch's pairs run. each net of
 # a pair sees its mirror image's neighbours, and a blank track (-) stands opposite a net
 # that has no twin, so that wiring loads the two sides equally
-set order_of(3) {VDD nb - ap an}
+set order_of(3) {VDD nb - ap an - VSS}
 set order_of(5) {CLK - xn ap an xp - VSS}
 set order_of(6) {OUT qb q sn sp - xn outn outp xp - CLK}
 
@@ -136,6 +142,14 @@ foreach {name type segments l a b} $resistors {
     magic::gencell sky130::sky130_fd_pr__res_high_po_${type} $name {*}$params
     set width [expr {$type eq "0p35" ? 0.35 : 0.69}]
     set dev($name) [dict create kind res segments $segments pitch [expr {$width + 0.48}] a $a b $b]
+}
+foreach {name side top bottom} $capacitors {
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $side
+    dict set params l $side
+    apart
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    set dev($name) [dict create kind cap top $top bottom $bottom]
 }
 foreach name [array names dev] {
     select cell $name
@@ -236,6 +250,22 @@ foreach name [array names dev] {
             dict set dev($name) xb $xb
             pin [dict get $dev($name) a] $r $xa above
             pin [dict get $dev($name) b] $r $xb above
+        }
+        cap {
+            # the kit's cell has its bottom-plate contact column on one side; it is turned to face outwards
+            set w [dict get $dev($name) width]
+            set left [expr {$xc - $w / 2.0}]
+            if {$flip} {
+                set xtop [expr {$left + 1.575}]
+                set xbot [expr {$left + 4.35}]
+            } else {
+                set xtop [expr {$left + $w - 1.575}]
+                set xbot [expr {$left + $w - 4.35}]
+            }
+            dict set dev($name) xtop $xtop
+            dict set dev($name) xbot $xbot
+            pin [dict get $dev($name) top] $r $xtop above metal4
+            pin [dict get $dev($name) bottom] $r $xbot above metal4
         }
     }
 }
@@ -389,6 +419,8 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set h [dict get $dev($name) height]
         if {$type eq "p"} {
             dict set dev($name) yc [expr {$y + $height - $h / 2.0}]
+        } elseif {[dict get $dev($name) kind] eq "cap"} {
+            dict set dev($name) yc [expr {$y + 0.8 + $h / 2.0}]
         } else {
             dict set dev($name) yc [expr {$y + $h / 2.0}]
         }
@@ -399,7 +431,14 @@ for {set c 0} {$c <= $nrows} {incr c} {
 set top_edge $y
 
 # risers on metal4 for the nets in more than one channel, each near the middle of its pins
-# and clear of the others
+# and clear of the others and of the capacitors
+set keepout {}
+foreach name [array names dev] {
+    if {[dict get $dev($name) kind] eq "cap"} {
+        set half [expr {[dict get $dev($name) width] / 2.0 + 0.6}]
+        lappend keepout [list [expr {[dict get $dev($name) xc] - $half}] [expr {[dict get $dev($name) xc] + $half}]]
+    }
+}
 set risers {}
 set riser_nets {}
 for {set c 0} {$c <= $nrows} {incr c} {
@@ -430,6 +469,11 @@ foreach net $riser_nets {
     foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 12 -12 14 -14 16 -16 18 -18 20 -20 24 -24 28 -28} {
         set x [expr {$start + $step * 0.4}]
         set clear [expr {$x > $x_left + 2 && $x < $x_right - 2}]
+        foreach range $keepout {
+            if {$x > [lindex $range 0] && $x < [lindex $range 1]} {
+                set clear 0
+            }
+        }
         foreach other $risers {
             lassign $other on ox oy1 oy2
             if {abs($x - $ox) < 0.8 && $y1 < $oy2 + 0.5 && $y2 > $oy1 - 0.5} {
@@ -459,6 +503,9 @@ for {set c 0} {$c <= $nrows} {incr c} {
 # place the devices
 foreach name [array names dev] {
     select cell $name
+    if {[dict get $dev($name) kind] eq "cap" && ![dict get $dev($name) flip]} {
+        sideways
+    }
     lassign [box values] x1 y1 x2 y2
     move to [expr {[u [dict get $dev($name) xc]] - ($x2 - $x1) / 2}] \
         [expr {[u [dict get $dev($name) yc]] - ($y2 - $y1) / 2}]
@@ -596,8 +643,14 @@ proc track_via {x y} {
     lappend landed($y) $x
     via23 $x $y
 }
-proc stub {x y1 y2} {
-    rect metal2 [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.16}] [expr {max($y1, $y2) + 0.2}]
+proc stub {layer x y1 y2} {
+    set low [expr {min($y1, $y2) - 0.2}]
+    set high [expr {max($y1, $y2) + 0.2}]
+    if {$layer eq "metal2"} {
+        rect metal2 [expr {$x - 0.16}] $low [expr {$x + 0.16}] $high
+    } else {
+        rect metal4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    }
 }
 foreach name [array names dev] {
     set r [dict get $dev($name) rindex]
@@ -609,13 +662,13 @@ foreach name [array names dev] {
             set type [dict get $dev($name) type]
             set gc [expr {$type eq "nfet" ? $r + 1 : $r}]
             set net [dict get $dev($name) g]
-            stub [dict get $dev($name) xg] [dict get $dev($name) ymid_g] $track($gc,$net)
+            stub metal2 [dict get $dev($name) xg] [dict get $dev($name) ymid_g] $track($gc,$net)
             track_via [dict get $dev($name) xg] $track($gc,$net)
             foreach term {d s} {
                 set net [dict get $dev($name) $term]
                 set c [expr {[dict get $dev($name) dir$term] eq "up" ? $r + 1 : $r}]
                 set x [dict get $dev($name) x$term]
-                stub $x [dict get $dev($name) ymid_$term] $track($c,$net)
+                stub metal2 $x [dict get $dev($name) ymid_$term] $track($c,$net)
                 track_via $x $track($c,$net)
             }
         }
@@ -623,8 +676,17 @@ foreach name [array names dev] {
             foreach term {a b} {
                 set net [dict get $dev($name) $term]
                 set x [dict get $dev($name) x$term]
-                stub $x [dict get $dev($name) yend] $track($r,$net)
+                stub metal2 $x [dict get $dev($name) yend] $track($r,$net)
                 track_via $x $track($r,$net)
+            }
+        }
+        cap {
+            set h [dict get $dev($name) height]
+            set yb [expr {[dict get $dev($name) yc] - $h / 2.0}]
+            foreach term {top bottom} x [list [dict get $dev($name) xtop] [dict get $dev($name) xbot]] start {0.6 0.3} {
+                set net [dict get $dev($name) $term]
+                stub metal4 $x [expr {$yb + $start}] $track($r,$net)
+                via34 $x $track($r,$net)
             }
         }
     }
