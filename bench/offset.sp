@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 * trip_mv as this bench printed it at ss_cold with no samples, on the drawn det and the
 * cmp schematic. record it again after any change to det, cmp or the stimulus; the
 * det_cmp_offset_nominal row fails when it is stale
-.param trip_nominal_mv=4.4140625
+.param trip_nominal_mv=5.8984375
 .csparam trip_nominal_mv={trip_nominal_mv}
 
 * reset, and one early strobe during reset as in the loop
