@@ -171,6 +171,9 @@ Preamplifier pair and the decision rows
 Offset left by the latch
    Resizing the detector alone left a worst sample of -7.77 mV (σ 2.35 mV) on ``offset`` at ss_cold. A fit of each sample's offset against its devices' threshold shifts showed the 0.15 um latch nfets (1.3 mV σ) and the preamplifier pair (1.05 mV) as large as the followers. Latch nfets of 0.3 um and a 32 um preamplifier pair gave σ 1.70 mV and a worst sample of -5.16 mV.
 
+Chain offset over the corners
+   With det and cmp both extracted (rf_buf and pa_cell too), ``detcmp`` read a chain offset of +1.69, +1.19, +0.94 and +1.94 mV at tt, ss_cold, ss_hot and ff_cold without mismatch, so ``cmp_decision_pos`` failed at three corners. The offset is the difference between what the comparator sees at the strobe and the two-period mean of HOLD - REPL, about the hold node's drift at the strobe times the difference between that mean's 1 ns centroid and the preamplifier's lag. HOLD drifts fastest at ff_cold, where the kit's low resistor and capacitor corners also make the preamplifier fastest, and slowest at ss_hot, where its lag is longest. Three attempts were made. First, the preamplifier's 2.75 um output MIMs were removed when the extracted cmp alone lagged too much against the schematic det (ss_hot -1.69 mV), which left the extracted pair positive. Second, the detector's hold-filter capacitors were moved beside their resistors, which took ff_cold from 1.44 to 1.06 mV with the schematic cmp. Third, capacitance at an and ap was swept on the extracted netlists of both blocks: 0, 1.5, 2 and 2.75 um MIMs added to the netlist gave ss_hot +0.94, +0.19, -0.31 and -1.19 mV and ff_cold +1.94, +1.56, +1.31 and +0.94 mV, and drawn MIMs of 2.75 and 2.4 um gave ss_hot -1.56 and -1.06 mV against ff_cold +0.69 and +0.94 mV. The offset moves about 0.15 mV/fF at ss_hot and 0.07 mV/fF at ff_cold, so the two corners stay about 2 mV apart, and the window of capacitance in which both lie inside 1 mV is narrower than the drawn wiring's own uncertainty. The 2.4 um MIMs are kept (tt +0.31, ss_cold -0.19, ss_hot -1.06, ff_cold +0.94 mV, ``signoff sim`` of commit "cmp: 2.4 um output MIMs drawn again"), and ``cmp_decision_neg`` stays pending at ss_hot. A remedy would have to make the lag track the drift over the corners, for example a preamplifier load whose time constant does not follow the resistor and capacitor corners, or a shorter drift at the strobe, and was not tried.
+
 Calibration bench
 -----------------
 
