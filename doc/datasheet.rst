@@ -15,6 +15,60 @@ At every rising edge of EN a 4-bit successive-approximation search picks the num
 
 The off-chip network, the coil, the package and the host's drivers are bench models and are not part of the IP.
 
+Layout
+------
+
+The unit cell, the carrier buffer, the detector and the comparator are drawn in Magic by one script each in ``layout/`` and built by ``make layout``. The pads with their ESD clamps and bias resistors (``rf_pad``) and the decoupling (``decap``) are schematics, so every whole-circuit figure comes from the four extractions with those two blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching as drawn
+   * - pa_cell
+     - 85.8 x 71.5
+     - two half-bridges mirrored about the cell's axis, unit MIMs as four 18.8 um squares in identical surroundings, weak delay devices as single fingers
+   * - rf_buf
+     - 27.2 x 18.0
+     - the two paths mirrored, the cross-coupled pair on the axis, the bus drivers at the edge that meets the clock buses
+   * - det
+     - 313.5 x 64.4
+     - followers as halves in their own wells (dummy, replica, peak, peak, replica, dummy), bias mirror of 12 interleaved 6/6 unit fingers with end dummies, divider MIMs mirrored about a short divider node, threshold tap of 88 interleaved 4.775 um units (46 over 42) with end dummies
+   * - cmp
+     - 39.2 x 87.8
+     - input pair in common centroid between dummies, cascodes, loads and latch mirrored, channel tracks in mirrored order so that outn and outp carry equal wiring
+
+The fifteen cells stand in one row of 1287.6 um at the drawn 85.84 um pitch. rf_buf, the pads and the supply pins sit at the row's centre, the summing buses run above the row with det and cmp beside OUTP's strap, and the clock buses, the VSS and VDDPA rails and the decoupling lie below it. The macro measures 1287.6 x 851.3 um (1.10 mm²), drawn by ``make floorplan`` (``layout/floorplan.py``) from the built blocks and the logic's die from the flow.
+
+.. image:: img/floorplan.png
+
+The level above (``ip/ribcoil.spice``) writes every bus along the row as a ladder of one R and C section a cell, with sheet resistances and wire capacitances from the kit's Magic technology file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus
+     - Metal, width
+     - R a section (ohm)
+     - C a section (fF)
+   * - summing, each side
+     - metal4 and metal5, 30 um
+     - 0.0513
+     - 28
+   * - CKP, CKN, fed from the centre
+     - metal4, 3 um
+     - 1.345
+     - 8.47
+   * - VDDPA
+     - metal5, 60 um
+     - 0.0415
+     - 39.2
+   * - VSS
+     - metal4, 100 um
+     - 0.0403
+     -
+
 Pins
 ----
 

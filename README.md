@@ -14,37 +14,13 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
 
 ## Results
 
-Figures from `signoff sim` runs, one bench at a time, of the commit "Weak delay devices widened for the drawn cell's loading" (the circuit rows, which the CI run of the commit "extract: strobe figures take HOLD - REPL from the trials" printed again), and of the commit "Merge branch 'model'" (pa_full again with the same figures, and the model and logic rows; the flow row at "flow: each run works in its own folder"). The circuit rows have the extracted unit cell in all fifteen places of the whole circuit (the project's own extraction, see `layout/pa_cell.tcl`). The other blocks (rf_buf, rf_pad, det, cmp, decap) are not drawn yet and are simulated as schematics, so signoff's own table marks these rows as schematic. The model takes its parameters from block benches on the same netlists at each corner. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). `doc/datasheet.rst` has the full tables and curves.
+Four of the six blocks are drawn in Magic and extracted: the unit cell (`pa_cell`, 85.8 by 71.5 um), the carrier buffer (`rf_buf`, 27.2 by 18.0 um), the detector (`det`, 313.5 by 64.4 um) and the comparator (`cmp`, 39.2 by 87.8 um). The pads with their ESD and bias (`rf_pad`) and the decoupling (`decap`) stay schematics. The level above takes its wire loads from the floorplan below: every bus along the row is a ladder of one R and C section a cell, fed from the row's centre. The macro measures 1287.6 by 851.3 um (1.10 mm²).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| Coil power at full code (dBm) | 17 at tt, 15 at every corner | 17.22 | 15.80 | 15.90 | 18.25 | pa_full, extracted cell |
-| Efficiency at full code (%) | 35 or more | 40.9 | 39.2 | 38.8 | 41.4 | pa_full, extracted cell |
-| Supply power at full code (mW) | 200 or less at tt | 128.9 | 96.9 | 100.1 | 161.6 | pa_full, extracted cell |
-| Lowest node (V) | -0.5 or more | -0.28 | -0.17 | -0.16 | -0.39 | pa_full, extracted cell |
-| Highest node above supply (V) | 0.5 or less | 0.25 | 0.19 | 0.11 | 0.40 | pa_full, extracted cell |
-| Tank capacitor peak (V) | 14 to 16 at tt | 14.54 | 12.34 | 12.48 | 16.37 | pa_full, extracted cell |
-| Third harmonic at the coil (dBc, stretch) | -30 or less at tt | -49.0 | -52.8 | -51.1 | -48.2 | pa_full, extracted cell |
-| Calibrated coil power (dBm) | 12.5 to 15.5 | 14.53 | 14.07 | 14.75 | 13.81 | cal, extracted cell, logic in d_cosim |
-| Calibrated code | | 11 | 12 | 13 | 9 | cal |
-| Trip point read as coil power (dBm) | | 14.53 | 14.60 | 14.75 | 14.53 | cal |
-| Enable to DONE (ns) | 400 or less | 312.7 | 312.7 | 312.7 | 312.7 | cal |
-| Network load error at 990 MHz (%) | 5 or less | 3.00 | 3.84 | 3.81 | 3.81 | network, AC |
-| Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | 5.16 | | | offset, schematic |
-| Model against transistors, full-code coil power (dB) | 0.5 or less | 0.008 | 0.001 | 0.011 | 0.012 | model_agree, model and extracted cell |
-| Model against transistors, full-code pad swing (%) | 5 or less (project) | 1.8 | 2.0 | 4.6 | 2.0 | model_agree, model and extracted cell |
-| Model smallest step between codes (dB) | 0.01 or more | 0.599 | 0.599 | 0.599 | 0.599 | model |
-| Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.53, 11 | 14.56, 13 | 14.66, 13 | 13.83, 9 | model |
-| Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | 14.47 to 15.13 | | | model_spread |
-| Logic testbench failures, unknown outputs | 0 | 0, 0 | | | | logic, Icarus |
-| Route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 3.92, 0.12 | | | | flow, sky130hd ss and ff Liberty, 5% derate |
-| R_p (ohm) | 52.4 to 52.6 | 52.52 | | | | sizing |
-| W_opt against numeric minimum (%) | 1 or less | 1e-6 | | | | sizing |
-| Switch pair resistance against a/W (%) | 1 or less | 0.002 | | | | sizing |
+![floorplan](doc/img/floorplan.png)
 
-The efficiency stretch row (45% at tt after extraction) is not reached (40.9%). The switches are 2.6 times W_opt (1080 um of nfet a side over the array, a pair resistance of 2.14 ohm), which trades the typical coil margin (0.22 dB) against the efficiency at the slow corners. With the host's VREF at 0.594 and 0.606 V, cal at tt ends at code 10 (13.68 dBm) and code 11 (14.53 dBm). The drawn cell is 85 by 72 um and passes DRC and LVS.
+The figures come from the CI run named in `doc/datasheet.rst`, with the four drawn blocks extracted in every whole-circuit bench (signoff's own table still marks these rows as schematic, because `rf_pad` and `decap` are schematics). The model takes its parameters from block benches on the same netlists at each corner. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
-![pa_cell layout](doc/img/pa_cell.png)
+RESULTS_TABLE
 
 Rows that are not met, and every part of the specification not built yet, stand in `signoff/pending`.
 
