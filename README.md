@@ -32,7 +32,7 @@ The tools come with the machine: ngspice 45 with Verilator for `d_cosim`, Icarus
 python3 -m pip install -r requirements.txt && make
 ```
 
-builds the calibration logic's `d_cosim` library from source (`build/cosim/ribcoil_cal_cosim.so`) and draws and extracts the unit cell in Magic (`build/layout/pa_cell/`).
+builds the calibration logic's `d_cosim` library from source (`build/cosim/ribcoil_cal_cosim.so`) and draws and extracts the four drawn blocks in Magic (`build/layout/CELL/`).
 
 ```
 make cal
@@ -44,7 +44,7 @@ runs the whole circuit from EN rising at tt, with the logic acting, and prints t
 make check
 ```
 
-runs the tests exactly as CI does: the unit tests, then `signoff run` on every configuration in `signoff/` (`ribcoil.toml` for the whole circuit, `pa_cell.toml` for the drawn cell alone), then prints `signoff/pending`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+runs the tests exactly as CI does: the unit tests, then `signoff run` on every configuration in `signoff/` (`ribcoil.toml` for the whole circuit, and `pa_cell.toml`, `rf_buf.toml`, `det.toml` and `cmp.toml` for each drawn block alone), then prints `signoff/pending`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Pins
 
@@ -73,10 +73,10 @@ EN must stay low until the supplies, VREF, CLK and the carrier are valid, and mu
 | `model/` | the real-number SystemVerilog model of the code-to-amplitude loop |
 | `flow/` | the OpenROAD flow script for `ribcoil_cal`, its configuration and constraints |
 | `bench/` | one ngspice deck a bench, `board.spice` with the package, matching network, coil and host drivers, and `crossings.toml` with the crossing corners |
-| `layout/` | `pa_cell.tcl`, the Magic script that draws and extracts the unit cell, and `picture.py` |
+| `layout/` | one Magic script a drawn block (`pa_cell.tcl`, `rf_buf.tcl`, `det.tcl`, `cmp.tcl`), `floorplan.py` for the macro's floorplan, and `picture.py` |
 | `ribcoil/` | the sizing script, the harmonic and efficiency extractor, and the model's parameter benches |
-| `signoff/` | `ribcoil.toml` and `pa_cell.toml`, the copied locked limits and corners, and `pending` |
+| `signoff/` | `ribcoil.toml` and one configuration a drawn block, the copied locked limits and corners, and `pending` |
 | `tests/` | unit tests, `cases/` (the `d_cosim` smoke deck), `faults/` (planted bugs) |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, `plots.py` and `img/` |
 
-`make logic` runs the logic's testbench around the model and its reset testbench in Icarus, `make flow` takes `ribcoil_cal` through OpenROAD (about 2 minutes), `make model` runs the model's sweep and calibration at tt, and `make plots` redraws the datasheet's curves from the CI run's folder. `make smoke` runs the logic alone through `d_cosim` with kit cells on every pin. `make crossings` runs the short benches, `pa_full` and `cal` at the crossings of the specification's ranges (about an hour of CPU), and `make picture` redraws `doc/img/pa_cell.png` with the `klayout` module of `$PYTHON_EXE`. None of them gates CI.
+`make logic` runs the logic's testbench around the model and its reset testbench in Icarus, `make flow` takes `ribcoil_cal` through OpenROAD (about 2 minutes), `make model` runs the model's sweep and calibration at tt, and `make plots` redraws the datasheet's curves from the CI run's folder. `make smoke` runs the logic alone through `d_cosim` with kit cells on every pin. `make crossings` runs the short benches, `pa_full` and `cal` at the crossings of the specification's ranges, and `cal` with six mismatch samples at ff, 1.62 V and -20 C (about two hours of CPU), `make picture` redraws `doc/img/pa_cell.png` with the `klayout` module of `$PYTHON_EXE`, and `make floorplan` redraws `doc/img/floorplan.png` after `make layout` and `make flow` and prints the macro's area and bus lengths. None of them gates CI.
