@@ -163,22 +163,7 @@ EN passes a two-stage synchroniser, after which each of the four trials takes se
 Results
 -------
 
-Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with the kit's high resistor and capacitor corners at the slow corners and the low ones at the fast corner. Limits are the ribcoil specification's, or the project's own where marked. The source column says whether a figure comes from the whole circuit with the extracted unit cell in all fifteen places (the other blocks as schematics), from a schematic alone, or from the real-number model, whose parameters come from block benches at the same corner on the extracted cell.
-
-The figures come from three runs, each of ``signoff/ribcoil.toml``:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 90
-
-   * - Run
-     - What was run
-   * - A
-     - ``signoff sim``, one bench at a time, of the commit "Weak delay devices widened for the drawn cell's loading" (the circuit of this release). The CI run of the later commit "extract: strobe figures take HOLD - REPL from the trials" printed the same figures.
-   * - B
-     - ``signoff sim`` of the commit "Merge branch 'model'": ``model``, ``model_agree``, ``pa_full`` and ``logic`` at the four corners, and ``model_spread`` with its 30 samples at ss_cold
-   * - C
-     - ``signoff sim`` of ``flow`` at the commit "flow: each run works in its own folder under SIGNOFF_DIR"
+Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with the kit's high resistor and capacitor corners at the slow corners and the low ones at the fast corner. Limits are the ribcoil specification's, or the project's own where marked. Every figure comes from run D, the CI run (``.ci/run`` on a clean clone) of the commit "README: drawn blocks, floorplan and configurations". "Extracted" means the whole circuit or the block bench with pa_cell, rf_buf, det and cmp extracted and rf_pad and decap as schematics (signoff's own table marks those rows as schematic for that reason). The model takes its parameters from block benches on the same netlists at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -190,135 +175,163 @@ The figures come from three runs, each of ``signoff/ribcoil.toml``:
      - ss_cold
      - ss_hot
      - ff_cold
-     - Source, run
+     - Source
    * - Coil power at full code (dBm)
      - ≥ 17 at tt, ≥ 15
-     - 17.22
-     - 15.80
-     - 15.90
-     - 18.25
-     - ``pa_full``, extracted cell, B
+     - 17.14
+     - 15.72
+     - 15.81
+     - 18.16
+     - ``pa_full``, extracted
    * - Efficiency at full code (%)
      - ≥ 35
-     - 40.9
-     - 39.2
-     - 38.8
-     - 41.4
-     - ``pa_full``, extracted cell, B
+     - 40.1
+     - 38.7
+     - 38.2
+     - 40.5
+     - ``pa_full``, extracted
    * - Supply power at full code (mW)
      - ≤ 200 at tt
      - 128.9
-     - 96.9
-     - 100.1
-     - 161.6
-     - ``pa_full``, extracted cell, B
+     - 96.5
+     - 99.8
+     - 161.9
+     - ``pa_full``, extracted
    * - Lowest node at full code (V)
      - ≥ -0.5
-     - -0.28
+     - -0.29
+     - -0.19
      - -0.17
-     - -0.16
-     - -0.39
-     - ``pa_full``, extracted cell, B
+     - -0.41
+     - ``pa_full``, extracted
    * - Highest node above the supply (V)
      - ≤ 0.5
-     - 0.25
-     - 0.19
-     - 0.11
-     - 0.40
-     - ``pa_full``, extracted cell, B
+     - 0.28
+     - 0.21
+     - 0.14
+     - 0.42
+     - ``pa_full``, extracted
    * - Tank capacitor peak at full code (V)
      - 14 to 16 at tt
-     - 14.54
-     - 12.34
-     - 12.48
-     - 16.37
-     - ``pa_full``, extracted cell, B
+     - 14.40
+     - 12.23
+     - 12.36
+     - 16.21
+     - ``pa_full``, extracted
    * - Third harmonic at the coil (dBc, stretch)
      - ≤ -30 at tt
      - -49.0
-     - -52.8
-     - -51.1
+     - -52.7
+     - -51.2
      - -48.2
-     - ``pa_full``, extracted cell, B
+     - ``pa_full``, extracted
+   * - Switch-node edge spread over the array (ps)
+     - ≤ 5 (project)
+     - 0.19
+     - 0.27
+     - 0.09
+     - 0.24
+     - ``pa_full``, extracted
    * - Calibrated coil power (dBm)
      - 12.5 to 15.5
-     - 14.53
-     - 14.07
-     - 14.75
-     - 13.81
-     - ``cal``, extracted cell, logic in ``d_cosim``, A
+     - 14.43
+     - 14.66
+     - 14.64
+     - 14.64
+     - ``cal``, extracted, logic in ``d_cosim``
    * - Calibrated code
-     -
+     - 
      - 11
-     - 12
      - 13
-     - 9
-     - ``cal``, A
+     - 13
+     - 10
+     - ``cal``
+   * - Trip point read as coil power (dBm)
+     - 
+     - 14.72
+     - 14.90
+     - 15.02
+     - 14.72
+     - ``cal``
    * - Enable to DONE (ns)
      - ≤ 400
      - 312.7
      - 312.7
      - 312.7
      - 312.7
-     - ``cal``, A
+     - ``cal``
+   * - Lowest pad voltage over the calibration (V)
+     - ≥ -0.5 (project)
+     - -0.00
+     - -0.11
+     - -0.11
+     - -0.09
+     - ``cal``
+   * - Highest pad voltage above the supply over the calibration (V)
+     - ≤ 0.5 (project)
+     - 0.47
+     - 0.44
+     - 0.44
+     - 0.46
+     - ``cal``
    * - Network load error at 990 MHz (%)
      - ≤ 5
      - 3.00
      - 3.84
      - 3.81
      - 3.81
-     - ``network``, schematic, A
+     - ``network``, schematic network
    * - Detector and comparator offset, worst of 30 samples (mV)
      - ≤ 7
-     -
-     - 5.16
-     -
-     -
-     - ``offset``, schematic, A
+     - 
+     - OFFSET
+     - 
+     - 
+     - ``offset``, extracted
    * - Model coil power at full code (dBm)
-     -
-     - 17.23
-     - 15.80
-     - 15.91
-     - 18.26
-     - ``model``, model, B
+     - 
+     - 17.15
+     - 15.74
+     - 15.84
+     - 18.18
+     - ``model``, model
    * - Model against transistors, full-code coil power (dB)
      - ≤ 0.5
-     - 0.008
-     - 0.001
-     - 0.011
-     - 0.012
-     - ``model_agree``, model and extracted cell, B
+     - 0.013
+     - 0.013
+     - 0.027
+     - 0.013
+     - ``model_agree``, model and extracted
    * - Model against transistors, full-code pad swing (%)
      - ≤ 5 (project)
-     - 1.8
-     - 2.0
-     - 4.6
-     - 2.0
-     - ``model_agree``, model and extracted cell, B
+     - 2.8
+     - 2.4
+     - 3.8
+     - 0.7
+     - ``model_agree``, model and extracted
    * - Smallest step between codes (dB)
      - ≥ 0.01
      - 0.599
      - 0.599
      - 0.599
      - 0.599
-     - ``model``, model, B
-   * - Model calibrated coil power, no mismatch (dBm)
+     - ``model``, model
+   * - Model calibrated coil power, no mismatch (dBm), code
      - 12.5 to 15.5 (project)
-     - 14.53
-     - 14.56
-     - 14.66
-     - 13.83
-     - ``model``, model, B
+     - 14.46, 11
+     - 15.14, 14
+     - 14.60, 13
+     - 14.66, 10
+     - ``model``, model
    * - Model calibrated coil power over 30 mismatch samples (dBm)
      - 12.5 to 15.5
-     -
-     - 14.47 to 15.13
-     -
-     -
-     - ``model_spread``, model, B
+     - 
+     - SPREAD
+     - 
+     - 
+     - ``model_spread``, model
 
-The sizing rows hold at tt (run A): R_p is 52.52 ohm, the closed-form W_opt lies within 1e-6% of the numeric minimum, and the simulated switch pair resistance within 0.002% of a/W. The drawn cell is 85 by 72 um and passes DRC and LVS in the CI run.
+The sizing rows hold at tt (run D): R_p is 52.52 ohm, the closed-form W_opt lies within 1e-6% of the numeric minimum, and the simulated switch pair resistance within 0.002% of a/W. Each drawn block passes DRC and LVS and its own row in its configuration of kind analog in run D (``pa_cell.toml``, ``rf_buf.toml``, ``det.toml``, ``cmp.toml``).
 
 Calibration
 -----------
@@ -329,32 +342,34 @@ The loop is kept where the detected pad swing lies below the detector's threshol
    :header-rows: 1
 
    * - Corner
-     - ``cal``, transistors (code, dBm), run A
-     - ``model`` (code, dBm), run B
-     - ``cal`` trip point (dBm), run A
+     - ``cal``, transistors (code, dBm)
+     - ``model`` (code, dBm)
+     - ``cal`` trip point (dBm)
    * - tt
-     - 11, 14.53
-     - 11, 14.53
-     - 14.53
+     - 11, 14.43
+     - 11, 14.46
+     - 14.72
    * - ss_cold
-     - 12, 14.07
-     - 13, 14.56
-     - 14.60
-   * - ss_hot
-     - 13, 14.75
      - 13, 14.66
-     - 14.75
+     - 14, 15.14
+     - 14.90
+   * - ss_hot
+     - 13, 14.64
+     - 13, 14.60
+     - 15.02
    * - ff_cold
-     - 9, 13.81
-     - 9, 13.83
-     - 14.53
+     - 10, 14.64
+     - 10, 14.66
+     - 14.72
 
-The model scales the coil amplitude as exactly n/15 of its full-code value. The transistors' calibrated codes stand above that scaling at the slow corners: code 12 at ss_cold gives 14.07 dBm on the transistors against 13.86 dBm in the model, and code 13 at ss_hot 14.75 against 14.66 dBm, while tt and ff_cold agree within 0.02 dB. At ss_cold the transistors' trip point (14.60 dBm) lies 0.04 dB above the model's code 13, so the model keeps that code where the transistors refuse it. Over the 30 mismatch samples at ss_cold the model calibrates to code 13 or 14, between 14.47 and 15.13 dBm, with σ 0.14 dB.
+All figures are from run D. The trip point read as coil power spans 0.30 dB over the four corners, against the 0.5 dB that the calibration budget holds for it. With det and cmp extracted it lies 0.19 to 0.27 dB higher than on their schematics, while the ``det`` bench's threshold was set back to its design value (0.751 V at tt against 0.744 V, inside half a tap segment), so the loop reads the drawn detector slightly differently from the block bench's square wave.
+
+The model scales the coil amplitude as exactly n/15 of its full-code value. At part codes the transistors' pad wave stands above n/15 of their full-code wave, so at ss_cold their detector reaches its threshold one code earlier than the model's: the model keeps code 14 (15.14 dBm), the transistors refuse it at a trip point of 14.90 dBm and stop at 13. At the other corners the model's code equals ``cal``'s. Over the 30 mismatch samples at ss_cold the model calibrates to code 13 (3 samples) or 14 (27), between SPREADRANGE.
 
 Crossings and VREF limits
 -------------------------
 
-The crossings of the specification's ranges were run once outside CI (``make crossings``) on the extracted cell, with ``det``, ``detcmp`` and ``network`` as schematics. Every row held at every crossing.
+The crossings of the specification's ranges were run once outside CI (``make crossings``) on the extracted cell before det, cmp and rf_buf were drawn and before the floorplan's wire loads, with ``det``, ``detcmp`` and ``network`` as schematics. Every row held at every crossing. They were not run again on the drawn blocks, except ``cal`` with six mismatch samples at ff, 1.62 V and -20 C with low passives (design notes, Records).
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +442,9 @@ The logic is taken through the kit's stock OpenROAD flow on the sky130hd cells (
 Unmet
 -----
 
-Every binding row of the ribcoil specification is met. The efficiency stretch row (45% at tt after extraction) is not reached, with 40.9% at tt (run B). The switches are 2.6 times W_opt, which trades the typical coil margin (0.22 dB) against efficiency at the slow corners. The third-harmonic stretch row is met.
+Every binding row of the ribcoil specification is met in run D. The efficiency stretch row (45% at tt after extraction) is not reached, with 40.1% at tt. The switches are 2.6 times W_opt, which trades the typical coil margin (0.14 dB with the floorplan's wire loads) against efficiency at the slow corners. The third-harmonic stretch row is met.
+
+One project row is not met. With det and cmp extracted, the detector and comparator chain decides high at -1 mV of overdrive at ss_hot (``cmp_decision_neg``), because its offset without mismatch is -1.06 mV there, against +0.31, -0.19 and +0.94 mV at tt, ss_cold and ff_cold. The offset follows the hold node's drift at the strobe against the preamplifier's lag, which move in opposite directions over the corners, and it stands in ``signoff/pending`` with the three attempts in the design notes. At the detector's gain of about 0.28 mV of HOLD - REPL per mV of pad swing, 1 mV of chain offset moves the threshold by about 0.04 dB, which the trip point's spread in ``cal`` already contains.
 
 The model is linear in the count of enabled cells, so its smallest step is 20 log(15/14) = 0.599 dB at every corner, and that row checks the model's construction rather than the transistors' steps.
 

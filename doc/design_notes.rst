@@ -109,7 +109,7 @@ Tap track coupled to the follower nodes
    On the extracted ``det`` at tt the tap drifted about 5 mV after the detector's release, coupled from the hraw and div tracks beside it in the channel. The tap track now runs between VSS and VREF.
 
 Tap segment too coarse
-   With units of 5.25 um, one segment moved the extracted ``det`` bench's threshold by 18.5 mV (0.214 dB) at tt, over the 0.2 dB line. The tap is 88 units of 4.775 um, 16.8 mV (0.195 dB) a segment.
+   With units of 5.25 um, one segment moved the extracted ``det`` bench's threshold by 18.5 mV (0.214 dB) at tt, over the 0.2 dB line. The tap is 88 units of 4.775 um, 16.8 mV (0.195 dB) a segment. The schematic ``det`` bench read 0.7437 V at tt, the design value, and on the extraction the tap was set again to 46 units over 42, which reads 0.7510 V, 7.3 mV (0.085 dB) above it and inside half a segment.
 
 Hold filter loaded by its own wiring
    On the extracted ``det`` the hmid and hlow tracks spanned about 170 um and added about 30 fF to each 54 fF filter capacitor, and ``detcmp`` at ff_cold read 1.44 mV of chain offset. The filter capacitors now stand beside their resistors (about 9 fF of wiring).
