@@ -284,7 +284,7 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
    * - Detector and comparator offset, worst of 30 samples (mV)
      - ≤ 7
      - 
-     - OFFSET
+     - -4.84
      - 
      - 
      - ``offset``, extracted
@@ -326,7 +326,7 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
    * - Model calibrated coil power over 30 mismatch samples (dBm)
      - 12.5 to 15.5
      - 
-     - SPREAD
+     - 14.52 to 15.22
      - 
      - 
      - ``model_spread``, model
@@ -364,12 +364,12 @@ The loop is kept where the detected pad swing lies below the detector's threshol
 
 All figures are from run D. The trip point read as coil power spans 0.30 dB over the four corners, against the 0.5 dB that the calibration budget holds for it. With det and cmp extracted it lies 0.19 to 0.27 dB higher than on their schematics, while the ``det`` bench's threshold was set back to its design value (0.751 V at tt against 0.744 V, inside half a tap segment), so the loop reads the drawn detector slightly differently from the block bench's square wave.
 
-The model scales the coil amplitude as exactly n/15 of its full-code value. At part codes the transistors' pad wave stands above n/15 of their full-code wave, so at ss_cold their detector reaches its threshold one code earlier than the model's: the model keeps code 14 (15.14 dBm), the transistors refuse it at a trip point of 14.90 dBm and stop at 13. At the other corners the model's code equals ``cal``'s. Over the 30 mismatch samples at ss_cold the model calibrates to code 13 (3 samples) or 14 (27), between SPREADRANGE.
+The model scales the coil amplitude as exactly n/15 of its full-code value. At part codes the transistors' pad wave stands above n/15 of their full-code wave, so at ss_cold their detector reaches its threshold one code earlier than the model's: the model keeps code 14 (15.14 dBm), the transistors refuse it at a trip point of 14.90 dBm and stop at 13. At the other corners the model's code equals ``cal``'s. Over the 30 mismatch samples at ss_cold the model calibrates to code 13 (3 samples) or 14 (27), between 14.52 and 15.22 dBm.
 
 Crossings and VREF limits
 -------------------------
 
-The crossings of the specification's ranges were run once outside CI (``make crossings``) on the extracted cell before det, cmp and rf_buf were drawn and before the floorplan's wire loads, with ``det``, ``detcmp`` and ``network`` as schematics. Every row held at every crossing. They were not run again on the drawn blocks, except ``cal`` with six mismatch samples at ff, 1.62 V and -20 C with low passives (design notes, Records).
+The crossings of the specification's ranges were run once outside CI (``make crossings``) on the extracted cell before det, cmp and rf_buf were drawn and before the floorplan's wire loads, with ``det``, ``detcmp`` and ``network`` as schematics. Every row held at every crossing. They were not run again on the drawn blocks. ``cal`` with six mismatch samples at ff, 1.62 V and -20 C with low passives, which ``make crossings`` now runs, was recorded before the blocks were drawn (design notes, "Transient stopped at a clock corner").
 
 .. list-table::
    :header-rows: 1
@@ -419,19 +419,19 @@ The logic is taken through the kit's stock OpenROAD flow on the sky130hd cells (
      - Run
    * - Testbench failures
      - 0
-     - ``logic``, B
+     - ``logic``, D
    * - Unknown outputs, both testbenches
      - 0
-     - ``logic``, B
+     - ``logic``, D
    * - Route violations
      - 0
-     - ``flow``, C
+     - ``flow``, D
    * - Worst setup slack, slow and fast (ns)
      - 3.92
-     - ``flow``, C
+     - ``flow``, D
    * - Worst hold slack, slow and fast (ns)
      - 0.12
-     - ``flow``, C
+     - ``flow``, D
    * - Standard cells
      - 185, 1695 um²
      - ``flow``, C
@@ -451,7 +451,7 @@ The model is linear in the count of enabled cells, so its smallest step is 20 lo
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` (``make plots``) from runs B: the model's sweep of the 16 codes at each corner, with the transistors' full-code figures as circles, and the calibrated power of the 30 mismatch samples.
+The curves are drawn by ``doc/plots.py`` (``make plots``) from run B, of the circuit before det, cmp and rf_buf were drawn, and were not redrawn from run D: the model's sweep of the 16 codes at each corner, with the transistors' full-code figures as circles, and the calibrated power of the 30 mismatch samples.
 
 .. image:: img/coil_vs_code.png
 

@@ -237,6 +237,9 @@ Loss split at tt
 Mismatch
    ``offset`` at ss_cold with 30 fixed-seed samples (schematic) gave a worst combined detector and comparator offset of -5.16 mV at HOLD - REPL (range -5.16 to +2.42 mV, σ 1.70 mV) against the 7 mV line, down from -14.73 mV with the first circuit's devices. The bench subtracts the trip that it prints at ss_cold without mismatch (-0.195 mV), which must be recorded again after any change to det, cmp or the bench's stimulus.
 
+Mismatch with det and cmp drawn
+   ``offset`` at ss_cold with 30 fixed-seed samples, det and cmp extracted (CI run of the commit "README: drawn blocks, floorplan and configurations"), gave a worst offset of -4.84 mV at HOLD - REPL (range -4.84 to +3.52 mV, σ 2.07 mV) against the 7 mV line. The nominal trip without mismatch moved from -0.195 mV on the schematics to +5.90 mV on the extractions, because the drawn detector's threshold no longer sits on the bench's stimulus, and ``det_cmp_offset_nominal`` now holds the recorded constant.
+
 Maximum step of cal
    ``cal`` at tt on the schematic (3.2 W_opt switches, first detector) with a 5 ps maximum step gave code 11, 14.4405 dBm and 312.70 ns, and with 10 ps code 11, 14.4276 dBm and 312.70 ns, 0.013 dB apart. cal runs at 10 ps.
 
@@ -298,6 +301,64 @@ VREF limits
    ``cal`` at tt with the host's VREF source at 0.594 V ended at code 10 and 13.68 dBm (trip point 14.43 dBm), and at 0.606 V at code 11 and 14.53 dBm (trip point 14.61 dBm), 0.18 dB apart. The detector's tap current (about 3 uA) through the host's 1 kohm holds the pin about 3 mV below the source. ``det_threshold_vref`` prints the block-bench threshold at both limits at every corner in CI.
 
 CPU minutes
+   With det, cmp and rf_buf drawn and the floorplan's ladders, the CI run of the commit "README: drawn blocks, floorplan and configurations" (8 cores, this machine) took 41 minutes of wall time to the end of ``ribcoil.toml``'s faults, where it stopped on the ``tap_digits`` fault (its first slip drove the model's detector out of its bracket, a crash and no catch; the fault now draws 32 units for 42). Minutes a run, as the time between each run's deck and its log:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench (drawn blocks)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - cal
+        - 13.7
+        - 13.5
+        - 13.7
+        - 15.8
+      * - pa_full
+        - 8.5
+        - 7.9
+        - 8.4
+        - 8.2
+      * - model_agree
+        - 8.3
+        - 9.2
+        - 9.3
+        - 8.2
+      * - model
+        - 2.3
+        - 2.4
+        - 2.5
+        - 2.3
+      * - cell
+        - 1.6
+        - 1.9
+        - 1.9
+        - 1.7
+      * - detcmp
+        - 1.8
+        - 1.8
+        - 1.8
+        - 1.7
+      * - det (each of three VREF points)
+        - 0.6
+        - 0.6
+        - 0.6
+        - 0.6
+      * - offset (30 samples)
+        -
+        - 32.9 in all
+        -
+        -
+      * - model_spread (30 samples)
+        -
+        - 65.7 in all
+        -
+        -
+
+   ``flow`` took 1.2 minutes, ``logic`` and ``network`` seconds, and the four analog configurations (DRC, LVS, extraction, their rows and faults) about two minutes each.
+
    From the CI run (``.ci/run`` on a clean clone, 8 cores, 10 min 12 s of wall time and 68 CPU minutes), as the time between each run's deck and its log. Each ngspice run has one thread.
 
    .. list-table::

@@ -36,15 +36,15 @@ The figures come from the CI run of the commit "README: drawn blocks, floorplan 
 | Enable to DONE (ns) | 400 or less | 312.7 | 312.7 | 312.7 | 312.7 | cal |
 | Pads over the whole calibration, lowest / highest above supply (V) | -0.5 / 0.5 (project) | -0.00 / 0.47 | -0.11 / 0.44 | -0.11 / 0.44 | -0.09 / 0.46 | cal |
 | Network load error at 990 MHz (%) | 5 or less | 3.00 | 3.84 | 3.81 | 3.81 | network, AC |
-| Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | OFFSET | | | offset |
+| Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | -4.84 (range -4.84 to +3.52, σ 2.07) | | | offset |
 | Chain offset without mismatch (mV), decisions at ±1 mV | within 1 (project) | +0.31 | -0.19 | -1.06, missed | +0.94 | detcmp |
 | Model against transistors, full-code coil power (dB) | 0.5 or less | 0.013 | 0.013 | 0.027 | 0.013 | model_agree |
 | Model against transistors, full-code pad swing (%) | 5 or less (project) | 2.8 | 2.4 | 3.8 | 0.7 | model_agree |
 | Model smallest step between codes (dB) | 0.01 or more | 0.599 | 0.599 | 0.599 | 0.599 | model |
 | Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.46, 11 | 15.14, 14 | 14.60, 13 | 14.66, 10 | model |
-| Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | SPREAD | | | model_spread |
+| Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | 14.52 to 15.22 | | | model_spread |
 | Logic testbench failures, unknown outputs | 0 | 0, 0 | | | | logic, Icarus |
-| Route violations, worst setup and hold slack (ns) | 0, 0 or more | FLOW | | | | flow, sky130hd ss and ff Liberty, 5% derate |
+| Route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 3.92, 0.12 | | | | flow, sky130hd ss and ff Liberty, 5% derate |
 | R_p (ohm) | 52.4 to 52.6 | 52.52 | | | | sizing |
 | W_opt against numeric minimum (%) | 1 or less | 1e-6 | | | | sizing |
 | Switch pair resistance against a/W (%) | 1 or less | 0.002 | | | | sizing |
