@@ -24,6 +24,7 @@ XLcode0 code0 0 0 hostvdd hostvdd code0_load sky130_fd_sc_hd__inv_1
 XLcode1 code1 0 0 hostvdd hostvdd code1_load sky130_fd_sc_hd__inv_1
 XLcode2 code2 0 0 hostvdd hostvdd code2_load sky130_fd_sc_hd__inv_1
 XLcode3 code3 0 0 hostvdd hostvdd code3_load sky130_fd_sc_hd__inv_1
+XLlow low 0 0 hostvdd hostvdd low_load sky130_fd_sc_hd__inv_1
 
 * pads to coil
 XPKG outp outn boardp boardn rf_package

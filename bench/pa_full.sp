@@ -7,7 +7,7 @@ ribcoil pa_full: full code, from the arrays' running average
 XIP ckp ckn outp outn vref vddpa vdd vss
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vss logic_cmp vss vss vss vss vss
-+ done code0 code1 code2 code3 ribcoil
++ vss done code0 code1 code2 code3 low ribcoil
 
 * start every unit with no dc across it
 .ic v(outp)={vdd/2} v(outn)={vdd/2}

@@ -3,7 +3,7 @@
 + LOGIC_THERM0 LOGIC_THERM1 LOGIC_THERM2 LOGIC_THERM3 LOGIC_THERM4 LOGIC_THERM5 LOGIC_THERM6 LOGIC_THERM7
 + LOGIC_THERM8 LOGIC_THERM9 LOGIC_THERM10 LOGIC_THERM11 LOGIC_THERM12 LOGIC_THERM13 LOGIC_THERM14
 + LOGIC_DETRST LOGIC_CMPCLK LOGIC_CMP LOGIC_DONE LOGIC_CODE0 LOGIC_CODE1 LOGIC_CODE2 LOGIC_CODE3
-+ DONE CODE0 CODE1 CODE2 CODE3
++ LOGIC_LOW DONE CODE0 CODE1 CODE2 CODE3 LOW
 
 * carrier from the row's centre
 XBUF CKP CKN ckp7 ckn7 VDD VSS rf_buf
@@ -236,6 +236,7 @@ XCODE0 LOGIC_CODE0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
 XCODE1 LOGIC_CODE1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
 XCODE2 LOGIC_CODE2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
 XCODE3 LOGIC_CODE3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_2
+XLOW LOGIC_LOW VSS VSS VDD VDD LOW sky130_fd_sc_hd__buf_2
 
 XDECAP VDD VDDPA VSS decap
 .ends ribcoil

@@ -3,7 +3,11 @@
 module ribcoil_model (
     input  logic       clk,
     input  logic       en,
+    input  logic       man,
+    input  logic [3:0] code_in,
+    input  logic [2:0] trim,
     output logic       done,
+    output logic       low,
     output logic [3:0] code,
     output real        coil_dbm,
     output real        pad_swing_v
@@ -15,7 +19,7 @@ module ribcoil_model (
     logic        cmp;
 
     ribcoil_cal logic_core (
-        .clk, .en, .cmp, .therm, .code, .det_rst, .cmp_clk, .done
+        .clk, .en, .cmp, .man, .code_in, .trim, .therm, .code, .det_rst, .cmp_clk, .done, .low
     );
 
     ribcoil_loop loop (

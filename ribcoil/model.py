@@ -449,7 +449,7 @@ Cref vref 0 1p
 XIP swp swn outp outn vref vddpa vdd vss
 + {enables}
 + vdd vss logic_cmp vss vss vss vss vss
-+ done code0 code1 code2 code3 ribcoil
++ vss done code0 code1 code2 code3 low ribcoil
 XPKG outp outn boardp boardn rf_package
 XNET boardp boardn network
 Vsp swp 0 dc {{vdd/2}} ac 0.5

@@ -2,11 +2,15 @@ module ribcoil_cal (
     input  logic        clk,
     input  logic        en,
     input  logic        cmp,
+    input  logic        man,
+    input  logic [3:0]  code_in,
+    input  logic [2:0]  trim,
     output logic [14:0] therm,
     output logic [3:0]  code,
     output logic        det_rst,
     output logic        cmp_clk,
-    output logic        done
+    output logic        done,
+    output logic        low
 );
 
     localparam logic [2:0] LAST_SETTLE = 3'd3;
@@ -105,5 +109,7 @@ module ribcoil_cal (
     // det_rst is held as its inverse so that every register clears to zero. Verilator
     // starts from zero before en has any edge, and that must already be the reset state.
     assign det_rst = ~released;
+
+    assign low = 1'b0;
 
 endmodule

@@ -5,11 +5,15 @@ module ribcoil_cal_reset_tb;
     logic        clk = 1'b0;
     logic        en = 1'bx;
     logic        cmp = 1'b0;
+    logic        man = 1'b0;
+    logic [3:0]  code_in = '0;
+    logic [2:0]  trim = '0;
     logic [14:0] therm;
     logic [3:0]  code;
     logic        det_rst;
     logic        cmp_clk;
     logic        done;
+    logic        low;
 
     int unknown_outputs = 0;
     int failures = 0;

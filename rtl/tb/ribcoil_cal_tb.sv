@@ -15,7 +15,11 @@ module ribcoil_cal_tb;
 
     logic       clk = 1'b0;
     logic       en = 1'bx;
+    logic       man = 1'b0;
+    logic [3:0] code_in = '0;
+    logic [2:0] trim = '0;
     logic       done;
+    logic       low;
     logic [3:0] code;
     real        coil_dbm;
     real        pad_swing_v;

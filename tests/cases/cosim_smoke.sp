@@ -17,22 +17,34 @@ xen en_host 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 cclk clk 0 5f
 cen en 0 5f
 
+* automatic mode: MAN low, CODE_IN and TRIM zero
+vmodes modes_host 0 {vdd}
+xman modes_host 0 0 vdd vdd man sky130_fd_sc_hd__inv_2
+xci0 modes_host 0 0 vdd vdd code_in0 sky130_fd_sc_hd__inv_2
+xci1 modes_host 0 0 vdd vdd code_in1 sky130_fd_sc_hd__inv_2
+xci2 modes_host 0 0 vdd vdd code_in2 sky130_fd_sc_hd__inv_2
+xci3 modes_host 0 0 vdd vdd code_in3 sky130_fd_sc_hd__inv_2
+xtr0 modes_host 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_2
+xtr1 modes_host 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_2
+xtr2 modes_host 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_2
+
 * input bridges
-ain [cmp en clk] [cmp_d en_d clk_d] bridge_in
+ain [trim2 trim1 trim0 code_in3 code_in2 code_in1 code_in0 man cmp en clk]
++ [trim2_d trim1_d trim0_d code_in3_d code_in2_d code_in1_d code_in0_d man_d cmp_d en_d clk_d] bridge_in
 .model bridge_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * logic
-acal [cmp_d en_d clk_d]
-+ [done_d cmp_clk_d det_rst_d code3_d code2_d code1_d code0_d
+acal [trim2_d trim1_d trim0_d code_in3_d code_in2_d code_in1_d code_in0_d man_d cmp_d en_d clk_d]
++ [low_d done_d cmp_clk_d det_rst_d code3_d code2_d code1_d code0_d
 +  therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d
 +  therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d] cal_logic
 .model cal_logic d_cosim (simulation="../cosim/ribcoil_cal_cosim.so" delay=100p)
 
 * output bridges
-aout [done_d cmp_clk_d det_rst_d code3_d code2_d code1_d code0_d
+aout [low_d done_d cmp_clk_d det_rst_d code3_d code2_d code1_d code0_d
 +  therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d
 +  therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d]
-+ [done_l cmp_clk_l det_rst_l code3_l code2_l code1_l code0_l
++ [low_l done_l cmp_clk_l det_rst_l code3_l code2_l code1_l code0_l
 +  therm14_l therm13_l therm12_l therm11_l therm10_l therm9_l therm8_l therm7_l
 +  therm6_l therm5_l therm4_l therm3_l therm2_l therm1_l therm0_l] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
@@ -43,6 +55,7 @@ xbuf in 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
 cload out 0 10f
 .ends
 xdone done_l done vdd driver
+xlow low_l low vdd driver
 xcmp_clk cmp_clk_l cmp_clk vdd driver
 xdet_rst det_rst_l det_rst vdd driver
 xcode3 code3_l code3 vdd driver
