@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim layout picture floorplan plots test signoff check cal model crossings smoke reset-tb logic flow clean
+.PHONY: all cosim layout picture floorplan plots test signoff check cal model crossings modes smoke reset-tb logic flow clean
 
 all: cosim layout
 
@@ -85,6 +85,10 @@ crossings: all
 		--corner sf_cold,fs_cold,sf_hot,fs_hot --out build/crossings/cell
 	signoff sim bench/crossings.toml cal -j 4 --samples 6 --seed 2 \
 		--corner ff_cold_low --out build/crossings/cal_mismatch
+
+# MAN from parked cells to code 15 and TRIM from -4 to +3 after DONE, at ff_cold, outside CI
+modes: all
+	signoff sim bench/modes.toml man_ramp trim_ramp -j 2 --corner ff_cold --out build/modes
 
 clean:
 	rm -rf $(BUILD)
