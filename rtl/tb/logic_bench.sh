@@ -18,20 +18,26 @@ for bench in ribcoil_cal_tb ribcoil_cal_reset_tb; do
 done
 
 # figures
+# a bench that stopped before its summary leaves both figures out, so that its rows
+# read no value rather than a count that looks clean
 failures=0
 unknown_outputs=0
+complete=1
 for bench in ribcoil_cal_tb ribcoil_cal_reset_tb; do
     for figure in failures unknown_outputs; do
         value=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$work/$bench.log")
-        if [ -z "$value" ]; then
-            echo "$bench printed no $figure" >&2
+        if [ "$(printf '%s\n' "$value" | grep -c .)" -ne 1 ]; then
+            echo "$bench printed no single $figure" >&2
             status=1
+            complete=0
             continue
         fi
         eval "$figure=\$(( $figure + value ))"
     done
 done
 
-echo "failures = $failures"
-echo "unknown_outputs = $unknown_outputs"
+if [ "$complete" = 1 ]; then
+    echo "failures = $failures"
+    echo "unknown_outputs = $unknown_outputs"
+fi
 exit $status
