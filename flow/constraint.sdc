@@ -14,6 +14,7 @@ set_max_transition 1.0 [current_design]
 set_input_delay -clock clk -max 4.0 [get_ports cmp]
 set_input_delay -clock clk -min 1.0 [get_ports cmp]
 
+# every output, low included, comes straight from a flop
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
@@ -21,6 +22,12 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # so only its delay to the reset pins is bounded
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+# man, code_in and trim are host pins with no relation to clk. Each passes two flops, and
+# code_in and trim are taken only when two samples agree, so a skew between bits is
+# harmless and only their delay to the first flops is bounded, as for en
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports {man code_in[*] trim[*]}]
+set_false_path -hold -from [get_ports {man code_in[*] trim[*]}]
 
 # derates
 set_timing_derate -early 0.95
