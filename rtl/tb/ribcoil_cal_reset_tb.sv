@@ -26,7 +26,6 @@ module ribcoil_cal_reset_tb;
     int strobes = 0;
     bit watching = 1'b0;
     int limit_code = 15;
-    int limits[4] = '{0, 1, 10, 15};
     realtime strobe_rise = 0.0;
     realtime done_rise = 0.0;
 
@@ -205,11 +204,12 @@ module ribcoil_cal_reset_tb;
 
         // every trim at four limits, both ends held
         for (int step = -4; step < 4; step++)
-            foreach (limits[l]) begin
-                run_mode(limits[l], step, -1);
-                park(3);
-                unknown_pins(3);
-            end
+            for (int limit = 0; limit < 16; limit++)
+                if (limit < 2 || limit == 10 || limit == 15) begin
+                    run_mode(limit, step, -1);
+                    park(3);
+                    unknown_pins(3);
+                end
 
         // every manual code, with a trim that must not apply
         for (int count = 0; count < 16; count++) begin

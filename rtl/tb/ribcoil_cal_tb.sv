@@ -291,10 +291,10 @@ module ribcoil_cal_tb;
     task automatic after_edge(input int at_edge);
         if (edge_count > at_edge) begin
             fail("host pin", $sformatf("edge %0d has passed at %0t", at_edge, $realtime));
-            return;
+        end else begin
+            wait (edge_count == at_edge);
+            #3;
         end
-        wait (edge_count == at_edge);
-        #3;
     endtask
 
     // walk
