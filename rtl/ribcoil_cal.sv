@@ -24,7 +24,7 @@ module ribcoil_cal (
     typedef enum logic [1:0] {
         IDLE,
         SEARCH,
-        RAMP,
+        APPLY,
         FINISHED
     } state_t;
 
@@ -133,7 +133,7 @@ module ribcoil_cal (
                 manual_next = man_sync;
                 wait_count_next = '0;
                 if (man_sync) begin
-                    state_next = RAMP;
+                    state_next = APPLY;
                 end else begin
                     state_next = SEARCH;
                     phase_next = '0;
@@ -148,10 +148,9 @@ module ribcoil_cal (
                 if (phase != STROBE) begin
                     phase_next = phase + 3'd1;
                 end else if (trial_bit == 4'b0001) begin
-                    state_next = RAMP;
+                    state_next = APPLY;
                     trial_bit_next = '0;
                     code_next = kept;
-                    calibrated_next = kept;
                 end else begin
                     phase_next = '0;
                     trial_bit_next = trial_bit >> 1;
@@ -165,13 +164,17 @@ module ribcoil_cal (
                 if (code == target) begin
                     state_next = FINISHED;
                 end else begin
-                    state_next = RAMP;
+                    state_next = APPLY;
                     if (wait_count == LAST_WAIT) begin
                         code_next = code < target ? code + 4'd1 : code - 4'd1;
                         wait_count_next = '0;
                     end
                 end
         endcase
+
+        // the search's result before trim
+        if (state == SEARCH && state_next == APPLY)
+            calibrated_next = code_next;
 
         released_next = state_next == SEARCH && phase_next > LAST_SETTLE;
         strobe_next = state_next == SEARCH && phase_next == STROBE;
