@@ -73,9 +73,9 @@ module ribcoil_cal (
     // host pins
     // man, code_in and trim pass two flops each. A new code_in or trim is taken once two
     // successive synchronised samples agree, so a one-clock glitch or a skew between bits
-    // is never applied. The first sample after enable is taken at once, together with man.
-    // These flops leave reset as en rises, so the pins must be steady from one clock
-    // before en rises until the state machine's first clock.
+    // is never applied. The first sample after enable is taken at once, together with man,
+    // from flops that leave reset as en rises, so the host sets these pins before en rises
+    // and holds them for three clock periods.
     logic       man_meta, man_sync;
     logic [3:0] code_in_meta, code_in_sync, code_in_last, code_in_taken;
     logic [2:0] trim_meta, trim_sync, trim_last, trim_taken;
