@@ -14,9 +14,8 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # floorplan
-# the die spans three straps of the met4 and met5 grid. The mode pins' synchronisers and
-# the trim table grew the logic to about 4700 um2 of cells, which 80 um a side at a
-# density of 0.9 cannot place and 85 um at 0.8 closes with only 0.36 ns of setup slack
+# the mode logic takes about 4700 um2 of cells, which this die holds at a density of 0.7.
+# A denser placement lengthens the path from the trim table to the thermometer flops.
 export DIE_AREA = 0 0 90 90
 export CORE_AREA = 5.52 5.44 84.64 84.32
 export PLACE_DENSITY = 0.7
