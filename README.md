@@ -7,7 +7,8 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
                                      ▲  2 switches and 2 MIM     │ rf_pad                 tank C, L-section   9.3 nH, 1.8 ohm
                                      │  units a cell            │
  CLK (100 MHz), EN ──► ribcoil_cal ──┘ EN[14:0]   cmp ◄── det ◄─┘ capacitive divider, peak follower, replica on VREF
-                       SAR, sequencer ──► DET_RST, CMP_CLK, DONE, CODE[3:0]
+ MAN, CODE_IN[3:0],    SAR, trim table, ramps, sequencer ──► DET_RST, CMP_CLK, DONE, CODE[3:0], LOW
+ TRIM[2:0] ──────────►
  VREF ───────────────────────────────────────────────────► det
  VDDPA (switches), VDD (drivers, sense, logic), VSS through bond wires; decap on chip
 ```
@@ -83,16 +84,22 @@ runs the tests exactly as CI does: the unit tests, then `signoff run` on every c
 |---|---|---|
 | CKP, CKN | in | 990 MHz differential carrier, rail to rail |
 | CLK | in | 100 MHz calibration clock |
-| EN | in | high starts a calibration; low resets the logic and parks every cell |
+| EN | in | high starts a calibration, or a manual ramp when MAN is high; low resets the logic and parks every cell |
+| MAN | in | sampled as EN rises: high skips the search and ramps the array to CODE_IN |
+| CODE_IN[3:0] | in | the code applied in manual mode; a change after DONE ramps to the new code |
+| TRIM[2:0] | in | two's complement, -4 to +3, about 1 dB a step: the applied code is the calibrated code times 10^(TRIM/20), rounded and held to 0..15 (ignored in manual mode); a change after DONE ramps to the new code without a new search |
 | VREF | in | calibration reference from the host's bandgap buffer, 0.600 V ±1% (0.594 to 0.606 V) at the pin. A 15 ohm poly resistor behind the pin damps the chip-to-board resonance. |
 | OUTP, OUTN | pad | switched-capacitor outputs to the matching network, two bond wires each |
-| DONE | out | high when calibration has finished |
-| CODE[3:0] | out | enabled cell count |
+| DONE | out | high when the calibration or a ramp has finished; low while a ramp runs |
+| CODE[3:0] | out | enabled cell count, after TRIM |
+| LOW | out | high with DONE when the search kept every trial: no carrier, or a supply under about 1.3 to 1.4 V. An open network is not flagged, because its pads still swing |
 | VDDPA | supply | switch supply, 1.62 to 1.98 V |
 | VDD | supply | drivers, sense blocks and logic, same voltage as VDDPA |
 | VSS | ground | |
 
-EN must stay low until the supplies, VREF, CLK and the carrier are valid, and must be taken low and high again after a loss of the carrier. Without carrier the pads do not swing, every trial reads below the threshold, and the search ends at code 15.
+EN must stay low until the supplies, VREF, CLK and the carrier are valid, and must be taken low and high again after a loss of the carrier. Without carrier the pads do not swing, every trial reads below the threshold, and the search ends at code 15 with LOW high. MAN, CODE_IN and TRIM are synchronised to CLK, and a new CODE_IN or TRIM is taken once two successive samples agree. They must be steady from one CLK period before EN rises until three periods after it.
+
+Every code change that MAN, CODE_IN or TRIM makes is a ramp of one cell each 10 CLK periods, so the pads' common mode, which their bias pulls back in about 66 ns, never moves by more than one cell at a time. The search keeps its own steps.
 
 ## Files
 
