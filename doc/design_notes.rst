@@ -213,6 +213,21 @@ Logic and flow
 Concurrent flows in one folder
    ``signoff sim`` with several corners starts a command bench once for each corner even with ``no_corners``, and the flow script worked in ``build/flow``, so four flows ran in one folder and three of them stopped on a missing log. The script now works under ``$SIGNOFF_DIR``.
 
+Mode logic over the die
+   With MAN, CODE_IN, TRIM and LOW the logic grew from about 1240 to about 3300 um² of cells (tt mapping), mostly from 40 more flops and the trim table, and the flow stopped in global placement at 128.7% utilisation on the 70 um die. 80 um at a placement density of 0.9 failed detailed placement in clock-tree synthesis, and 85 um at 0.8 closed with 0.36 ns of setup slack. The die is 90 um at 0.7, which closes with 0.60 ns of setup slack and 0.11 ns of hold slack over the slow and fast Liberty with the 5% derate (``flow/run.sh``). The worst path runs from the calibrated code through the trim table, the comparison, the one-cell step and the thermometer. The macro grows to 1287.6 by 853.5 um.
+
+A planted fault that no longer applied
+   Renaming the state after the search and adding a line inside the hunk of ``lsb_always_kept`` would have left that patch unable to apply. The state keeps its name APPLY, and the search's result is taken from ``code_next`` outside the hunk, so the patch still means a search that ends one code high.
+
+Testbench waits on an edge already passed
+   A case that waited for an edge count the logic had already reached hung the testbench, partly because the edge counter restarts on EN's rise in the same time step. The helper task records a failure instead of waiting, and EN is raised 1 ps after its counters are cleared.
+
+Bench script printed figures after a crash
+   ``rtl/tb/logic_bench.sh`` printed ``failures = 0`` when a testbench stopped before its summary. It now prints no figure unless both testbenches report exactly once, so a crash fails the row.
+
+Icarus 12 and the reset testbench
+   Icarus 12 rejects ``return`` in a task and an array initialiser, which the reset testbench had. Both were rewritten, and it runs in Icarus 12 and 13. The model's testbench still needs Icarus 13 for its array initialisers.
+
 Tools
 -----
 
