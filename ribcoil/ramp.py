@@ -14,17 +14,28 @@ SETTLED_PERIODS = 20
 # the last strobe's falling edge and the final apply share a clock edge, and the code pins
 # follow it through the logic's output drivers
 RAMP_GUARD_S = 5e-9
+CODE_HOLD_S = 2e-9
 
 
 def code_changes(time, pins, vdd):
-    """Times and values of the applied code, read from CODE[3:0] wherever every pin is clear."""
+    """Times and values of the applied code, read from CODE[3:0] wherever every pin is clear.
+
+    The pins' buffers skew a multi-bit change by tens of ps, so a value counts only once it
+    has held for CODE_HOLD_S.
+    """
     clear = np.all([(pin > 0.7 * vdd) | (pin < 0.3 * vdd) for pin in pins], axis=0)
     values = sum((pin > vdd / 2).astype(int) << bit for bit, pin in enumerate(pins))
     known = np.nonzero(clear)[0]
     if not len(known):
         raise extract.RawError("CODE[3:0] is never clear")
-    moves = known[1:][np.diff(values[known]) != 0]
-    return time[moves], values[moves], int(values[known[-1]])
+    starts = np.concatenate([[0], np.nonzero(np.diff(values[known]))[0] + 1])
+    ends = np.concatenate([starts[1:], [len(known)]])
+    held = [(time[known[start]], int(values[known[start]])) for start, end in zip(starts, ends)
+            if time[known[end - 1]] - time[known[start]] >= CODE_HOLD_S or end == len(known)]
+    moves = [(when, value) for index, (when, value) in enumerate(held)
+             if index and value != held[index - 1][1]]
+    return (np.array([when for when, _ in moves]), np.array([value for _, value in moves], dtype=int),
+            held[-1][1])
 
 
 def ramp_figures(vectors, vdd, periods=SETTLED_PERIODS):

@@ -94,3 +94,12 @@ def test_truncated_file_fails(tmp_path):
     path.write_bytes(data[:len(data) - 100])
     with pytest.raises(extract.RawError, match="truncated"):
         ramp.ramp_figures(extract.read_raw(path), VDD)
+
+
+def test_skewed_pins_count_one_move(tmp_path):
+    # 7 to 8 with the low bits falling 30 ps after the high bit rises reads 15 for 30 ps
+    codes = [(30e-9, 7), (130e-9, 15), (130.03e-9, 8), (230e-9, 9)]
+    figures = figures_of(tmp_path, mode_run(codes))
+    assert figures["ramp_moves"] == 3
+    assert figures["ramp_largest_step"] == 7
+    assert figures["ramp_spacing_min_ns"] == pytest.approx(100, abs=0.05)
