@@ -315,6 +315,36 @@ Trip point over the corners
 VREF limits
    ``cal`` at tt with the host's VREF source at 0.594 V ended at code 10 and 13.68 dBm (trip point 14.43 dBm), and at 0.606 V at code 11 and 14.53 dBm (trip point 14.61 dBm), 0.18 dB apart. The detector's tap current (about 3 uA) through the host's 1 kohm holds the pin about 3 mV below the source. ``det_threshold_vref`` prints the block-bench threshold at both limits at every corner in CI.
 
+Mode ramps through d_cosim
+   ``make modes`` (``signoff sim bench/modes.toml man_ramp trim_ramp --corner ff_cold``) was run once outside CI, on the four drawn blocks as extracted before the parked-cell link was added to pa_cell, with the logic of commit "ribcoil_cal: manual mode, trim table, ramps of one cell each 10 clocks, synchronised host pins and LOW" (the merged logic renames one state and behaves the same). ``ribcoil.ramp`` read the raw files.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (ff_cold)
+        - Code path
+        - DONE after EN (ns)
+        - Ramp steps, largest, spacing
+        - Pads lowest, highest over supply (V)
+        - Switch nodes and buses lowest (V)
+        - CPU (min)
+      * - MAN, CODE_IN = 15
+        - 0 to 15
+        - 1532.7
+        - 15, 1 cell, 100.0 ns
+        - -0.39, +0.48
+        - -0.90
+        - 67
+      * - TRIM -4, then +3 at 802.5 ns
+        - search 8, 12, 10, 11, 10; ramp to 6; ramp to 14
+        - 712.7 and 1552.7
+        - 12, 1 cell, 100.0 ns
+        - -0.34, +0.46
+        - -0.91
+        - 73
+
+   In the TRIM run DONE fell at 850.3 ns, 47.8 ns after the host's change (the synchroniser and the two agreeing samples, then the first step on the same edge), and rose again one period after the last step. The pads' highest point in that run (+0.46 V) comes during the search's own steps before 320 ns, and the ramps stay within -0.34 V and +0.38 V. In the manual run the pads reach +0.48 V over the supply near code 15, 0.02 V inside the project row. The lowest nodes are the parked cells' switch nodes, which this cell still let fall below -0.5 V at every carrier edge (the entry on parked switch nodes below).
+
 CPU minutes
    With det, cmp and rf_buf drawn and the floorplan's ladders, the CI run of the commit "README: drawn blocks, floorplan and configurations" (8 cores, this machine) took 41 minutes of wall time to the end of ``ribcoil.toml``'s faults, where it stopped on the ``tap_digits`` fault (its first slip drove the model's detector out of its bracket, a crash and no catch; the fault now draws 32 units for 42). Minutes a run, as the time between each run's deck and its log:
 
