@@ -53,6 +53,24 @@ XIP ckp ckn outp outn vref vddpa vdd vss
 * so the last 20 periods before 390 ns carry its settled power
 .tran 2p 390n 0 10p
 .control
+
+* supplies and the nodes that move, for the figures at the calibrated code
+save v(supplypa) v(supplydrv) i(vpa) i(vdrv)
+save v(vdd) v(vddpa) v(vss)
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  foreach net sp sn ngatep ngaten pgatep pgaten prenp prenn prepp prepn ndelp ndeln pdelp pdeln ckbp ckbn ndp ndn stackp stackn
+    save v(xip.xcell{$cell}.{$net})
+  end
+  foreach ladder sump sumn ckp ckn en
+    save v(xip.{$ladder}{$cell})
+  end
+end
+foreach cell 0 1 2 3 4 5 6 8 9 10 11 12 13 14
+  save v(xip.vddpa{$cell}) v(xip.vss{$cell})
+end
+save v(xip.xbuf.midp) v(xip.xbuf.midn) v(xip.xbuf.drvp) v(xip.xbuf.drvn)
+save v(xip.xdet.div) v(xip.vref_in) v(xip.xdecap.damp) v(xip.xdecap.damppa)
+
 run
 write cal.raw
 let vhalf = 0.5 * v(hostvdd)[0]

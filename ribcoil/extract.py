@@ -13,6 +13,14 @@ COIL_OHM = 1.8
 CELLS = 15
 SWITCH_NODE = re.compile(r"^v\(xip\.xcell(\d+)\.s([pn])\)$")
 
+# nodes that move, as the step and cal benches save them
+CELL_NETS = ("sp", "sn", "ngatep", "ngaten", "pgatep", "pgaten", "prenp", "prenn", "prepp", "prepn",
+             "ndelp", "ndeln", "pdelp", "pdeln", "ckbp", "ckbn", "ndp", "ndn", "stackp", "stackn")
+CELL_LADDERS = ("sump", "sumn", "ckp", "ckn", "en")
+RAIL_LADDERS = ("vddpa", "vss")
+FEED_CELL = 7
+RAILS = ("v(vdd)", "v(vddpa)", "v(vss)")
+
 # calibration trials
 TRIAL_PERIODS = 10
 SETTLE_SKIP_S = 3 / CARRIER_HZ
@@ -164,6 +172,73 @@ def on_chip(name):
         name.startswith("v(xip.") or name in ("v(outp)", "v(outn)"))
 
 
+def moving_nodes():
+    """Names of the nodes that the step and cal benches must save."""
+    names = ["v(outp)", "v(outn)", *RAILS]
+    for cell in range(CELLS):
+        names += [f"v(xip.xcell{cell}.{net})" for net in CELL_NETS]
+        names += [f"v(xip.{ladder}{cell})" for ladder in CELL_LADDERS]
+        # the row's centre cell sits on the rails themselves
+        if cell != FEED_CELL:
+            names += [f"v(xip.{ladder}{cell})" for ladder in RAIL_LADDERS]
+    return names
+
+
+def node_extremes(vectors, start=None):
+    """Lowest and highest of every saved on-chip node from start on, each as (volts, node, seconds).
+
+    Every node of moving_nodes() must be in the raw file.
+    """
+    missing = [name for name in moving_nodes() if name not in vectors]
+    if missing:
+        raise RawError(f"{len(missing)} nodes that move are not in the raw file, {missing[0]} first")
+    time = vector(vectors, "time").real
+    inside = np.ones(len(time), bool) if start is None else time >= start - 1e-15
+    if np.count_nonzero(inside) < 2:
+        raise RawError("no points in the window of the node extremes")
+    names = [name for name in vectors if on_chip(name) or name in RAILS]
+    lowest = (math.inf, None, None)
+    highest = (-math.inf, None, None)
+    for name in names:
+        values = vectors[name].real[inside]
+        low, high = int(np.argmin(values)), int(np.argmax(values))
+        if values[low] < lowest[0]:
+            lowest = (float(values[low]), name, float(time[inside][low]))
+        if values[high] > highest[0]:
+            highest = (float(values[high]), name, float(time[inside][high]))
+    return lowest, highest
+
+
+def report_extremes(lowest, highest):
+    print(f"extract: lowest node {lowest[1]} at {lowest[2] * 1e9:.3f} ns, "
+          f"highest {highest[1]} at {highest[2] * 1e9:.3f} ns", file=sys.stderr)
+
+
+def supply_figures(vectors, periods):
+    """VDDPA, VDD and total supply power in milliwatts over the last whole periods."""
+    time = vector(vectors, "time").real
+    # source currents flow into the positive terminal, so delivered power is -v*i
+    supply_pa = -mean_power(time, vector(vectors, "v(supplypa)").real, vector(vectors, "i(vpa)").real, periods)
+    supply_drv = -mean_power(time, vector(vectors, "v(supplydrv)").real, vector(vectors, "i(vdrv)").real, periods)
+    supply = supply_pa + supply_drv
+    if supply <= 0:
+        raise RawError(f"supply power {supply} W is not positive")
+    return {"ppa_mw": supply_pa * 1e3, "pdrv_mw": supply_drv * 1e3, "psupply_mw": supply * 1e3}
+
+
+def switching_cells(vectors, vdd, start, stop):
+    """Count of cells whose p switch node rises over 3/4 of the supply between start and stop.
+
+    A parked switch node is pulled about the ground by its unit's edge current and stays
+    well under that level.
+    """
+    time = vector(vectors, "time").real
+    span = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if np.count_nonzero(span) < 2:
+        raise RawError(f"no points between {start:.4g} s and {stop:.4g} s")
+    return sum(int(np.max(vectors[name].real[span]) > 0.75 * vdd) for name in switch_nodes(vectors)["p"])
+
+
 def coil_current(vectors):
     return (vector(vectors, "v(xnet.coila)") - vector(vectors, "v(boardn)")).real / COIL_OHM
 
@@ -219,12 +294,7 @@ def full_code_figures(vectors, vdd, periods):
     third = harmonic(time, coil, 3, periods)
     coil_watts = 0.5 * abs(first) ** 2 * COIL_OHM
 
-    # source currents flow into the positive terminal, so delivered power is -v*i
-    supply_pa = -mean_power(time, vector(vectors, "v(supplypa)").real, vector(vectors, "i(vpa)").real, periods)
-    supply_drv = -mean_power(time, vector(vectors, "v(supplydrv)").real, vector(vectors, "i(vdrv)").real, periods)
-    supply = supply_pa + supply_drv
-    if supply <= 0:
-        raise RawError(f"supply power {supply} W is not positive")
+    supplies = supply_figures(vectors, periods)
 
     nodes = [name for name in vectors if on_chip(name)]
     if not nodes:
@@ -239,10 +309,8 @@ def full_code_figures(vectors, vdd, periods):
         "coil_dbm": dbm(coil_watts),
         "coil_mw": coil_watts * 1e3,
         "h3_dbc": 20 * math.log10(max(abs(third), 1e-30) / abs(first)),
-        "ppa_mw": supply_pa * 1e3,
-        "pdrv_mw": supply_drv * 1e3,
-        "psupply_mw": supply * 1e3,
-        "eff_pct": 100 * coil_watts / supply,
+        **supplies,
+        "eff_pct": 100 * coil_watts / (supplies["psupply_mw"] * 1e-3),
         "vmin_v": lowest,
         "vover_v": highest - vdd,
         "vtank_v": float(np.max(np.abs(tank[inside]))),
@@ -447,6 +515,47 @@ def trip_bracket(trials):
     return figures
 
 
+def step_figures(vectors, vdd, periods):
+    """Pad and node extremes over the whole record of the step bench.
+
+    The record must hold a code step: more cells switch in its last periods than in its first.
+    """
+    time = vector(vectors, "time").real
+    span = periods / CARRIER_HZ
+    if time[-1] - time[0] < 2 * span:
+        raise RawError(f"record of {time[-1] - time[0]:.3g} s is shorter than twice {periods} periods")
+    before = switching_cells(vectors, vdd, time[0], time[0] + span)
+    after = switching_cells(vectors, vdd, time[-1] - span, time[-1])
+    if after <= before:
+        raise RawError(f"no code step in the record: {before} cells switch at its start and {after} at its end")
+
+    pads = np.concatenate([vector(vectors, "v(outp)").real, vector(vectors, "v(outn)").real])
+    lowest, highest = node_extremes(vectors)
+    report_extremes(lowest, highest)
+    return {
+        "code_before": before,
+        "code_after": after,
+        "pad_min_v": float(np.min(pads)),
+        "pad_over_v": float(np.max(pads)) - vdd,
+        "node_min_v": lowest[0],
+        "node_over_v": highest[0] - vdd,
+    }
+
+
+def calibrated_code_figures(vectors, vdd, periods):
+    """Supply power, efficiency and node extremes over the last periods, at the calibrated code."""
+    time = vector(vectors, "time").real
+    first = harmonic(time, coil_current(vectors), 1, periods)
+    coil_watts = 0.5 * abs(first) ** 2 * COIL_OHM
+    figures = supply_figures(vectors, periods)
+    figures["eff_pct"] = 100 * coil_watts / (figures["psupply_mw"] * 1e-3)
+    lowest, highest = node_extremes(vectors, start=time[-1] - periods / CARRIER_HZ)
+    report_extremes(lowest, highest)
+    figures["node_min_v"] = lowest[0]
+    figures["node_over_v"] = highest[0] - vdd
+    return figures
+
+
 def calibration_figures(vectors, vdd, periods):
     time = vector(vectors, "time").real
     first = harmonic(time, coil_current(vectors), 1, periods)
@@ -494,7 +603,7 @@ def main(argv=None):
     parser.add_argument("raw", help="ngspice raw file of the measurement window")
     parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
     parser.add_argument("--periods", type=int, default=40)
-    parser.add_argument("--mode", choices=("full", "cal"), default="full")
+    parser.add_argument("--mode", choices=("full", "cal", "step"), default="full")
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -505,8 +614,14 @@ def main(argv=None):
     if not os.path.isabs(raw) and "SIGNOFF_DIR" in os.environ:
         raw = os.path.join(os.environ["SIGNOFF_DIR"], raw)
     try:
-        measure = full_code_figures if args.mode == "full" else calibration_figures
-        figures = measure(read_raw(raw), vdd, args.periods)
+        vectors = read_raw(raw)
+        if args.mode == "full":
+            figures = full_code_figures(vectors, vdd, args.periods)
+        elif args.mode == "step":
+            figures = step_figures(vectors, vdd, args.periods)
+        else:
+            figures = calibration_figures(vectors, vdd, args.periods)
+            figures.update(calibrated_code_figures(vectors, vdd, args.periods))
     except RawError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

@@ -507,3 +507,141 @@ def test_envelope_of_a_steady_carrier():
     assert centres[0] == pytest.approx(2e-9 + 1 / F0, rel=1e-2)
     with pytest.raises(extract.RawError):
         extract.envelope(time, values, 2e-9, 3.5e-9)
+
+
+STEP_S = 20e-9
+
+
+def moving_wave(stop=40e-9, step=STEP_S, before=14, after=15, coil=FIRST_A, pa_amps=0.05, drv_amps=0.02):
+    """Every node that moves, the switch nodes of the enabled cells swinging rail to rail.
+
+    Cells at or above the code are parked: their switch nodes sit at ground with small dips.
+    The code changes from before to after at step.
+    """
+    rng = np.random.default_rng(5)
+    steps = rng.uniform(8e-12, 12e-12, int(stop / 8e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    phase = 2 * np.pi * F0 * time
+    wave = {"time": time}
+    for name in extract.moving_nodes():
+        wave[name] = 0.9 + 0.5 * np.sin(phase)
+    wave["v(vss)"] = 0.0 * time
+    for cell in range(extract.CELLS):
+        enabled = np.where(time >= step, cell < after, cell < before)
+        for side, sign in (("p", 1.0), ("n", -1.0)):
+            swing = 0.9 - 0.9 * np.tanh(sign * 20 * np.sin(phase))
+            wave[f"v(xip.xcell{cell}.s{side})"] = np.where(enabled, swing, 0.2 * np.sin(phase))
+    wave["v(xnet.coila)"] = coil * extract.COIL_OHM * np.sin(phase + 0.3)
+    wave["v(boardn)"] = 0.0 * time
+    wave["v(supplypa)"] = 1.8 + 0.0 * time
+    wave["v(supplydrv)"] = 1.8 + 0.0 * time
+    wave["i(vpa)"] = -(pa_amps + 0.03 * np.sin(2 * phase))
+    wave["i(vdrv)"] = -(drv_amps + 0.01 * np.sin(phase))
+    return wave
+
+
+def spike(wave, name, at, level):
+    """Hold a node at level for 60 ps about the moment at."""
+    wave[name] = np.where(np.abs(wave["time"] - at) < 30e-12, level, wave[name])
+
+
+def test_step_reads_the_code_and_the_extremes(tmp_path):
+    wave = moving_wave()
+    spike(wave, "v(xip.xcell14.sp)", 12e-9, -0.75)
+    spike(wave, "v(xip.xcell3.ngaten)", 30e-9, 2.35)
+    spike(wave, "v(outn)", 25e-9, -0.4)
+    spike(wave, "v(outp)", 22e-9, 2.1)
+    write_raw(tmp_path / "step.raw", wave)
+    figures = extract.step_figures(extract.read_raw(tmp_path / "step.raw"), 1.8, 5)
+    assert (figures["code_before"], figures["code_after"]) == (14, 15)
+    assert figures["pad_min_v"] == pytest.approx(-0.4, abs=1e-9)
+    assert figures["pad_over_v"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["node_min_v"] == pytest.approx(-0.75, abs=1e-9)
+    assert figures["node_over_v"] == pytest.approx(0.55, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_node_extremes_pick_the_worst_node_in_both_orders(tmp_path, order):
+    wave = moving_wave()
+    first, last = "v(xip.xcell0.ndp)", "v(xip.vss14)"
+    deep, shallow = (-0.9, -0.6) if order > 0 else (-0.6, -0.9)
+    spike(wave, first, 15e-9, deep)
+    spike(wave, last, 33e-9, shallow)
+    spike(wave, first, 5e-9, 1.8 - shallow)
+    spike(wave, last, 8e-9, 1.8 - deep)
+    write_raw(tmp_path / "step.raw", wave)
+    lowest, highest = extract.node_extremes(extract.read_raw(tmp_path / "step.raw"))
+    assert lowest[1] == (first if order > 0 else last)
+    assert lowest[0] == pytest.approx(-0.9, abs=1e-9)
+    assert lowest[2] == pytest.approx(15e-9 if order > 0 else 33e-9, abs=0.05e-9)
+    assert highest[1] == (last if order > 0 else first)
+    assert highest[0] == pytest.approx(2.7, abs=1e-9)
+
+
+def test_step_without_a_code_change_fails(tmp_path):
+    write_raw(tmp_path / "step.raw", moving_wave(after=14))
+    with pytest.raises(extract.RawError, match="no code step"):
+        extract.step_figures(extract.read_raw(tmp_path / "step.raw"), 1.8, 5)
+
+
+def test_step_record_too_short_fails(tmp_path):
+    write_raw(tmp_path / "step.raw", moving_wave(stop=8e-9, step=4e-9))
+    with pytest.raises(extract.RawError, match="shorter"):
+        extract.step_figures(extract.read_raw(tmp_path / "step.raw"), 1.8, 5)
+
+
+@pytest.mark.parametrize("name", ["v(xip.xcell9.stackn)", "v(xip.sumn14)", "v(xip.vddpa6)", "v(vdd)"])
+def test_step_without_a_node_fails(tmp_path, name):
+    wave = moving_wave()
+    del wave[name]
+    write_raw(tmp_path / "step.raw", wave)
+    with pytest.raises(extract.RawError, match="not in the raw file"):
+        extract.step_figures(extract.read_raw(tmp_path / "step.raw"), 1.8, 5)
+
+
+def test_step_main_prints_figures_and_fails_on_a_truncated_file(tmp_path, capsys):
+    path = tmp_path / "step.raw"
+    write_raw(path, moving_wave())
+    assert extract.main([str(path), "--mode", "step", "--periods", "5", "--vdd", "1.8"]) == 0
+    printed = capsys.readouterr().out
+    assert "code_after = 15" in printed and "node_min_v = " in printed
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 4000])
+    assert extract.main([str(path), "--mode", "step", "--periods", "5", "--vdd", "1.8"]) == 1
+    assert extract.main([str(tmp_path / "absent.raw"), "--mode", "step", "--vdd", "1.8"]) == 1
+
+
+def test_calibrated_code_power_and_efficiency(tmp_path):
+    write_raw(tmp_path / "cal.raw", moving_wave(before=11, after=11, pa_amps=0.05, drv_amps=0.02))
+    figures = extract.calibrated_code_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 20)
+    assert figures["ppa_mw"] == pytest.approx(90.0, rel=1e-3)
+    assert figures["pdrv_mw"] == pytest.approx(36.0, rel=1e-3)
+    assert figures["psupply_mw"] == pytest.approx(126.0, rel=1e-3)
+    watts = 0.5 * FIRST_A ** 2 * extract.COIL_OHM
+    assert figures["eff_pct"] == pytest.approx(100 * watts / 0.126, rel=1e-3)
+
+
+def test_calibrated_code_extremes_only_in_the_last_periods(tmp_path):
+    wave = moving_wave(before=11, after=11)
+    # the window is the last 20 periods, from about 19.8 ns
+    spike(wave, "v(xip.xcell12.sn)", 10e-9, -1.2)
+    spike(wave, "v(xip.xcell12.sn)", 35e-9, -0.65)
+    spike(wave, "v(xip.ckp4)", 18e-9, 2.8)
+    spike(wave, "v(xip.ckp4)", 25e-9, 2.0)
+    write_raw(tmp_path / "cal.raw", wave)
+    figures = extract.calibrated_code_figures(extract.read_raw(tmp_path / "cal.raw"), 1.8, 20)
+    assert figures["node_min_v"] == pytest.approx(-0.65, abs=1e-9)
+    assert figures["node_over_v"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_calibrated_code_with_wrong_supply_sign_or_missing_vector_fails(tmp_path):
+    write_raw(tmp_path / "sign.raw", moving_wave(pa_amps=-0.05, drv_amps=-0.02))
+    with pytest.raises(extract.RawError, match="not positive"):
+        extract.calibrated_code_figures(extract.read_raw(tmp_path / "sign.raw"), 1.8, 20)
+    for name in ("i(vpa)", "v(xip.xcell0.pgatep)"):
+        wave = moving_wave()
+        del wave[name]
+        write_raw(tmp_path / "short.raw", wave)
+        with pytest.raises(extract.RawError):
+            extract.calibrated_code_figures(extract.read_raw(tmp_path / "short.raw"), 1.8, 20)
