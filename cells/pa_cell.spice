@@ -62,6 +62,14 @@ XMSP2 sp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=20.88 as=20
 XMSN1 sn pgaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=162 nf=36 ad=46.98 as=46.98 pd=182.88 ps=182.88
 XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=20.88 as=20.88 pd=81.28 ps=81.28
 
+* park link: a parked cell joins its two switch nodes, so that the edge current of one side's
+* unit returns through the other side's unit and not through the low-side switches alone,
+* which would take the parked nodes below -0.5 V at code 14. The odd finger count makes the
+* mirror image of the sp stripes the sn stripes. The inverter sits in the switch row, on VDDPA.
+XMPK1 park EN VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPK2 park EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLK sp park sn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=121.5 nf=27 ad=35.235 as=35.235 pd=137.16 ps=137.16
+
 * unit capacitors, top plate on the switch node
 * each unit is four parallel 18.8 um squares, because the kit's generator stops at 30 um
 XCP1 sp OUTP sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8

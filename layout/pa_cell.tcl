@@ -121,7 +121,7 @@ proc mos {name type x edge side {both 0}} {
     }
     set ym [expr {($yb + $yt) / 2.0}]
 
-    set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    set params [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] [lindex [array get ::contacts $name] 1]]
     dict set params w [format %.3f $wf]
     dict set params l $l
     dict set params nf $nf
@@ -436,6 +436,83 @@ foreach side {-1 1} {
 # enable shared by both halves
 rect metal3 [expr {-$pin(EN) - 0.2}] 0 [expr {$pin(EN) + 0.2}] 0.4
 
+# park link between the switch nodes, on the axis in the n switch row, and its inverter on
+# EN to its right. The link's odd finger count mirrors its sp stripes onto its sn stripes.
+foreach {name w nf} {XMLK 121.5 27 XMPK2 2 1 XMPK1 1 1} {
+    set W($name) $w
+    set NF($name) $nf
+    set L($name) 0.15
+}
+set vss_in [expr {[lindex $vss_rail 0] + 0.3}]
+set vddpa_in [expr {[lindex $vddpa_rail 1] - 0.3}]
+set pitch_lk [pitch $L(XMLK)]
+# the contacts of each stripe cover only the half that its strap takes, so that the sp and
+# sn stripes do not face each other in metal1 over the whole finger
+set contacts(XMLK) {viasrc -45 viadrn +45}
+set lk [mos XMLK nfet [expr {-($NF(XMLK) / 2.0 - 1) * $pitch_lk}] [expr {$nsw_bot + $wsw_n}] top 1]
+tie $lk bottom $vss_in
+
+# link gate bars joined on the right
+set lk_spine [expr {[dict get $lk xn] + 1.2}]
+lassign [dict get $lk bars] topbar botbar
+foreach bar [list $topbar $botbar] {
+    rect metal1 [expr {[dict get $lk f0] - 0.145}] [lindex $bar 0] [expr {$lk_spine + 0.2}] [lindex $bar 1]
+}
+rect metal1 [expr {$lk_spine - 0.2}] [lindex $botbar 0] [expr {$lk_spine + 0.2}] [lindex $topbar 1]
+
+# odd stripes to sp on a metal4 bar over the upper half and even ones to sn over the lower
+# half, each bar joining its own switch's drain strap
+set sw_inner [expr {[lindex [dict get $nsw odd] 0] + 0.55}]
+foreach {parity x1 x2} [list odd [expr {-$sw_inner}] [lindex [dict get $lk odd] 2] \
+        even [lindex [dict get $lk even] 0] $sw_inner] {
+    lassign [dict get $lk $parity] sx1 sy1 sx2 sy2
+    rect via2 [expr {$sx1 + 0.05}] [expr {$sy1 + 0.05}] [expr {$sx2 - 0.05}] [expr {$sy2 - 0.05}]
+    rect metal3 $sx1 $sy1 $sx2 $sy2
+    rect via3 [expr {$sx1 + 0.1}] [expr {$sy1 + 0.1}] [expr {$sx2 - 0.1}] [expr {$sy2 - 0.1}]
+    rect metal4 $x1 $sy1 $x2 $sy2
+}
+lassign [dict get $lk even] sx1 sy1 sx2 sy2
+rect metal4 [lindex [dict get $nsw odd] 0] $sy1 $sw_inner [lindex [dict get $nsw odd] 3]
+
+# inverter: nfet on VSS low in the row, pfet on VDDPA high in the row
+set xinv_n [expr {$lk_spine + 2.8}]
+set xinv_p [expr {$xinv_n + 3.0}]
+set inv_n [mos XMPK2 nfet [expr {$xinv_n + 0.5 * [pitch 0.15]}] [expr {$nsw_bot + 2.0}] top]
+set inv_p [mos XMPK1 pfet [expr {$xinv_p + 0.5 * [pitch 0.15]}] [expr {$nsw_bot + 3.5}] bottom]
+tie $inv_n bottom $vss_in
+tie $inv_p top $vddpa_in
+link [dict get $inv_n even] $vss_in
+link [dict get $inv_p odd] $vddpa_in
+
+# inverter gates, joined between the devices, and EN up the axis into them
+set xgate [expr {($xinv_n + $xinv_p) / 2.0}]
+set nbar [lindex [dict get $inv_n bars] 0]
+set pbar [lindex [dict get $inv_p bars] 0]
+rect metal1 [expr {[dict get $inv_n f0] - 0.145}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $nbar 1]
+rect metal1 [expr {$xgate - 0.2}] [lindex $pbar 0] [expr {[dict get $inv_p fn] + 0.145}] [lindex $pbar 1]
+rect metal1 [expr {$xgate - 0.2}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $pbar 1]
+set ygate [expr {([lindex $nbar 1] + [lindex $pbar 0]) / 2.0}]
+via12 $xgate $ygate
+via23 $xgate $ygate
+set yjog [expr {$nsw_bot - 0.6}]
+rect metal3 -0.2 0.2 0.2 [expr {$yjog + 0.2}]
+rect metal3 -0.2 [expr {$yjog - 0.2}] [expr {$xgate + 0.2}] [expr {$yjog + 0.2}]
+rect metal3 [expr {$xgate - 0.2}] [expr {$yjog - 0.2}] [expr {$xgate + 0.2}] $ygate
+
+# inverter output: drains joined on metal2, and metal3 to the link's gate
+lassign [dict get $inv_n odd] dx1 dy1 dx2 dy2
+lassign [dict get $inv_p even] px1 py1 px2 py2
+set ydrain [expr {$py1 + 0.3}]
+rect metal2 $dx1 $dy1 $dx2 [expr {$ydrain + 0.2}]
+rect metal2 $dx1 [expr {$ydrain - 0.2}] $px2 [expr {$ydrain + 0.2}]
+set xdrain [expr {($dx1 + $dx2) / 2.0}]
+set ypark [expr {$nsw_bot + 1.0}]
+rect metal2 [expr {$xdrain - 0.16}] [expr {$ypark - 0.23}] [expr {$xdrain + 0.16}] [expr {$ypark + 0.23}]
+via23 $xdrain $ypark
+via12 $lk_spine $ypark
+via23 $lk_spine $ypark
+rect metal3 [expr {$lk_spine - 0.2}] [expr {$ypark - 0.2}] [expr {$xdrain + 0.2}] [expr {$ypark + 0.2}]
+
 # ports, in the schematic's order
 set ports [list \
     CKP   metal3 [expr {-$pin(CK)}] 0.2 \
@@ -466,6 +543,11 @@ foreach {net layer x y} $names {
         label $net$suffix c $layer
     }
 }
+
+# park gate, labelled for the benches
+set xlabel [expr {($lk_spine + $xdrain) / 2.0}]
+rect metal3 [expr {$xlabel - 0.15}] [expr {$ypark - 0.15}] [expr {$xlabel + 0.15}] [expr {$ypark + 0.15}]
+label park c metal3
 
 select top cell
 puts [format "pa_cell %.2f x %.2f um" [expr {2 * $half_w}] $top_edge]
