@@ -37,6 +37,21 @@ module ribcoil_loop (
     real coil_re = 0.0;
     real coil_im = 0.0;
 
+    // switch-node phasors of the enabled and the parked cells at part_count, from the
+    // part-code switch bench, in the same form as switch_*; part_count 0 loads none
+    int  part_count = 0;
+    real enabled_re[HARMONICS];
+    real enabled_im[HARMONICS];
+    real parked_re[HARMONICS];
+    real parked_im[HARMONICS];
+
+    // departure from n/15 at each count, as a share of the swing and in dB of coil power
+    real part_swing[CELLS + 1];
+    real part_coil_db[CELLS + 1];
+
+    real wave_re[HARMONICS];
+    real wave_im[HARMONICS];
+
     // supply
     real buffer_mw = 0.0;
     real static_mw = 0.0;
@@ -58,7 +73,8 @@ module ribcoil_loop (
     real step_ns;
     real detected_v;
 
-    // pad wave and coil power at full code
+    // pad wave and coil power from the arrays' switch-node wave in wave_*, since Icarus
+    // passes no arrays to functions
 
     function automatic real pad_wave_v(input real phase);
         real sum;
@@ -68,15 +84,15 @@ module ribcoil_loop (
         sum = 0.0;
         for (int h = 0; h < HARMONICS; h++) begin
             order = h + 1;
-            re = switch_re[h] * pad_re[h] - switch_im[h] * pad_im[h];
-            im = switch_re[h] * pad_im[h] + switch_im[h] * pad_re[h];
+            re = wave_re[h] * pad_re[h] - wave_im[h] * pad_im[h];
+            im = wave_re[h] * pad_im[h] + wave_im[h] * pad_re[h];
             sum += re * $cos(order * phase) - im * $sin(order * phase);
         end
         return sum;
     endfunction
 
     // the detector reads mean - min, as the threshold is defined on its block bench
-    function automatic real full_code_pad_swing_v();
+    function automatic real wave_swing_v();
         real value;
         real mean;
         real lowest;
@@ -91,6 +107,14 @@ module ribcoil_loop (
         return mean - lowest;
     endfunction
 
+    function automatic real full_code_pad_swing_v();
+        for (int h = 0; h < HARMONICS; h++) begin
+            wave_re[h] = switch_re[h];
+            wave_im[h] = switch_im[h];
+        end
+        return wave_swing_v();
+    endfunction
+
     function automatic real full_code_coil_from_phasors_mw();
         real re;
         real im;
@@ -99,25 +123,75 @@ module ribcoil_loop (
         return 0.5 * (re * re + im * im) * COIL_OHM * 1.0e3;
     endfunction
 
+    // part code
+    // With S the full-code phasors, E and P the enabled and parked cells' phasors at the part
+    // count m and s = n/15, the array's switch-node wave at m is
+    //   A = (m/15) E + (1 - m/15) P
+    // and the pad wave and coil current are A through the same transfers as S. The parked
+    // cells draw edge current in proportion to the bus step (s) and their share (1 - s), and
+    // it flows in the enabled ones, so the departure from n/15 goes as s (1 - s) and, as a
+    // share of n/15, as 1 - s:
+    //   part_swing[n] = (swing(A) / ((m/15) swing(S)) - 1) (1 - s) / (1 - m/15)
+    //   part_coil_db[n] = 20 log10(1 + (|A1| / ((m/15) |S1|) - 1) (1 - s) / (1 - m/15))
+    // The departure is carried as a share and not as a wave, because a straight line between
+    // the two waves blends edges of two timings and fills the dip that the detector reads.
+    function automatic void apply_part_code();
+        real share;
+        real along;
+        real swing_rise;
+        real coil_rise;
+        real part_swing_v;
+
+        for (int count = 0; count <= CELLS; count++) begin
+            part_swing[count] = 0.0;
+            part_coil_db[count] = 0.0;
+        end
+        if (part_count <= 0)
+            return;
+        if (part_count >= CELLS)
+            $fatal(1, "part_count %0d is not a part code", part_count);
+
+        share = part_count * 1.0 / CELLS;
+        for (int h = 0; h < HARMONICS; h++) begin
+            wave_re[h] = share * enabled_re[h] + (1.0 - share) * parked_re[h];
+            wave_im[h] = share * enabled_im[h] + (1.0 - share) * parked_im[h];
+        end
+        coil_rise = $sqrt(wave_re[0] ** 2 + wave_im[0] ** 2)
+            / (share * $sqrt(switch_re[0] ** 2 + switch_im[0] ** 2)) - 1.0;
+        part_swing_v = wave_swing_v();
+        swing_rise = part_swing_v / (share * full_code_pad_swing_v()) - 1.0;
+
+        for (int count = 1; count < CELLS; count++) begin
+            along = (CELLS - count) * 1.0 / (CELLS - part_count);
+            part_swing[count] = swing_rise * along;
+            part_coil_db[count] = 20.0 * $log10(1.0 + coil_rise * along);
+        end
+    endfunction
+
     // pad_gain and full_code_coil_mw take the synthesised wave, so that the loop's
-    // equations below stay linear in the count of enabled cells
+    // equations below stay linear in the count of enabled cells but for the part-code term
     function automatic void apply_phasors();
         pad_gain = full_code_pad_swing_v() / vdd;
         full_code_coil_mw = full_code_coil_from_phasors_mw();
+        apply_part_code();
     endfunction
 
     // code to amplitude
 
     function automatic real settled_swing_v(input int count);
-        if (!carrier)
+        if (!carrier || count <= 0)
             return 0.0;
-        return pad_gain * vdd * count / CELLS;
+        if (count > CELLS)
+            count = CELLS;
+        return pad_gain * vdd * count / CELLS * (1.0 + part_swing[count]);
     endfunction
 
     function automatic real coil_power_dbm(input int count);
-        if (!carrier || count == 0)
+        if (!carrier || count <= 0)
             return -200.0;
-        return 10.0 * $log10(full_code_coil_mw * (count * 1.0 / CELLS) ** 2);
+        if (count > CELLS)
+            count = CELLS;
+        return 10.0 * $log10(full_code_coil_mw * (count * 1.0 / CELLS) ** 2) + part_coil_db[count];
     endfunction
 
     // supply power

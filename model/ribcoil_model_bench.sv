@@ -50,6 +50,15 @@ module ribcoil_model_bench;
                     dut.loop.pad_im[index] = second;
                 end
                 "input_siemens": dut.loop.input_siemens[index] = first;
+                "part_count": dut.loop.part_count = $rtoi(first);
+                "enabled": begin
+                    dut.loop.enabled_re[index] = first;
+                    dut.loop.enabled_im[index] = second;
+                end
+                "parked": begin
+                    dut.loop.parked_re[index] = first;
+                    dut.loop.parked_im[index] = second;
+                end
                 "coil": begin
                     dut.loop.coil_re = first;
                     dut.loop.coil_im = second;
@@ -87,6 +96,7 @@ module ribcoil_model_bench;
 
     initial begin
         string   path;
+        int      probe;
         real     smallest;
         real     rise;
         realtime enabled;
@@ -110,6 +120,12 @@ module ribcoil_model_bench;
         $display("pad_swing_v = %0.6f", dut.loop.settled_swing_v(CELLS));
         $display("psupply_mw = %0.6f", dut.loop.supply_mw(CELLS));
         $display("eff_pct = %0.6f", dut.loop.efficiency_pct(CELLS));
+        if ($value$plusargs("probe=%d", probe)) begin
+            $display("probe_coil_dbm = %0.6f", dut.loop.coil_power_dbm(probe));
+            $display("probe_pad_swing_v = %0.6f", dut.loop.settled_swing_v(probe));
+            $display("probe_psupply_mw = %0.6f", dut.loop.supply_mw(probe));
+            $display("probe_eff_pct = %0.6f", dut.loop.efficiency_pct(probe));
+        end
 
         // calibration, en rising between clock edges
         repeat (3) @(posedge clk);

@@ -42,8 +42,19 @@ COUPLING_HZ = 70e6
 DETECTOR_SCALES = (0.4, 0.6, 0.8, 1.0, 1.2)
 WAVE_POINTS = 1440
 
-# p pad extremes over the full-code run's kept window, as extract reads it
+# part-code switch bench: 4 enabled cells and 1 parked one stand for code 12 in a third of
+# the board, where the slow corners calibrate. Its phasors move by 0.0003 dB from 60 to 90
+# periods at tt, so it stops at 60
+PART_ENABLED = 4
+PART_PARKED = 1
+PART_CODE = CELLS * PART_ENABLED // (PART_ENABLED + PART_PARKED)
+PART_PERIODS = 60
+
+# p pad extremes over the whole-circuit runs' kept window, as extract reads it; the code of
+# bench/part_code.sp
 AGREE_PERIODS = 40
+AGREE_CODE = 12
+PARKED_NODE = re.compile(r"^v\(xip\.xcell(\d+)\.s[pn]\)$")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
@@ -230,10 +241,10 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
-def share_of_board():
-    """The package, network and coil of bench/board.spice at fifteen times their impedance.
+def share_of_board(cells=1):
+    """The package, network and coil of bench/board.spice at 15/cells times their impedance.
 
-    One cell sees exactly this when all fifteen switch together.
+    A group of cells sees exactly this when all fifteen switch together.
     """
     bodies, _ = subcircuits((ROOT / "bench/board.spice").read_text())
     lines = []
@@ -248,9 +259,9 @@ def share_of_board():
                 continue
             kind = tokens[0][0].lower()
             if kind in "rl" and len(tokens) == 4:
-                lines.append(f"{' '.join(tokens[:3])} {CELLS * spice_number(tokens[3]):.9g}")
+                lines.append(f"{' '.join(tokens[:3])} {CELLS * spice_number(tokens[3]) / cells:.9g}")
             elif kind == "c" and len(tokens) == 4:
-                lines.append(f"{' '.join(tokens[:3])} {spice_number(tokens[3]) / CELLS:.9g}")
+                lines.append(f"{' '.join(tokens[:3])} {spice_number(tokens[3]) * cells / CELLS:.9g}")
             elif kind == "x":
                 lines.append(f"{' '.join(tokens[:-1])} {tokens[-1]}_share")
             else:
@@ -259,8 +270,8 @@ def share_of_board():
     return "\n".join(lines)
 
 
-def share_of_decap(netlist):
-    """The on-chip decoupling with every capacitor and resistor a fifteenth as wide."""
+def share_of_decap(netlist, cells=1):
+    """The on-chip decoupling with every capacitor and resistor cells/15 as wide."""
     bodies, _ = subcircuits(Path(netlist).read_text())
     if "decap" not in bodies:
         raise ModelError("the netlist has no subcircuit decap")
@@ -274,7 +285,7 @@ def share_of_decap(netlist):
         if tokens[0][0].lower() != "x" or not passive or len(widths) != 1:
             raise ModelError(f"decap: cannot take a share of {line.strip()!r}")
         width = spice_number(tokens[widths[0]][2:])
-        tokens[widths[0]] = f"w={width / CELLS:.6g}"
+        tokens[widths[0]] = f"w={width * cells / CELLS:.6g}"
         lines.append(" ".join(tokens))
     lines.append(".ends decap_share")
     return "\n".join(lines)
@@ -282,17 +293,40 @@ def share_of_decap(netlist):
 
 # block benches
 
-def switch_deck(header, netlist):
-    stop = SWITCH_PERIODS * PERIOD_S
-    start = (SWITCH_PERIODS - SWITCH_KEPT - 0.1) * PERIOD_S
-    return f"""ribcoil model: one pa_cell into its share of the pads, package, network and coil
+def switch_deck(header, netlist, enabled=1, parked=0, name="switch", periods=SWITCH_PERIODS):
+    """Enabled and parked cells side by side into their share of the board, decap and buses.
+
+    With one enabled cell alone this is the full-code switch bench; with parked cells beside
+    the enabled ones it stands for code 15 * enabled / (enabled + parked).
+    """
+    cells = enabled + parked
+    if enabled < 1 or parked < 0:
+        raise ModelError(f"a switch bench needs an enabled cell ({enabled} enabled, {parked} parked)")
+    stop = periods * PERIOD_S
+    start = (periods - SWITCH_KEPT - 0.1) * PERIOD_S
+    drivers = []
+    for index in range(cells):
+        drivers += [
+            f"xdrvp{index} hostpr 0 0 vhost vhost drvp sky130_fd_sc_hd__inv_2",
+            f"xdrvn{index} hostnr 0 0 vhost vhost drvn sky130_fd_sc_hd__inv_2",
+            f"xbusp{index}p busp drvp vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32",
+            f"xbusp{index}n busp drvp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44",
+            f"xbusn{index}p busn drvn vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32",
+            f"xbusn{index}n busn drvn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44",
+        ]
+    array = [f"xcell{index} ckp ckn {'en' if index < enabled else '0'} outp outn vdd vddpacell vsscell pa_cell"
+             for index in range(cells)]
+    starts = " ".join(f"v(xcell{index}.s{side})={'{vdd/2}' if index < enabled else '0'}"
+                      for index in range(cells) for side in "pn")
+    nodes = " ".join(f"v(xcell{index}.sp) v(xcell{index}.sn)" for index in range(cells))
+    return f"""ribcoil model: {enabled} enabled and {parked} parked pa_cell into their share of the pads, package, network and coil
 .include {header}
 .include {netlist}
-{share_of_board()}
-{share_of_decap(netlist)}
+{share_of_board(cells)}
+{share_of_decap(netlist, cells)}
 .param period={PERIOD_S:.9g}
 
-* supplies through the cell's share of their bond wires and of the decoupling; the bus
+* supplies through the cells' share of their bond wires and of the decoupling; the bus
 * drivers on their own
 vvddpa supplypa 0 {{vdd}}
 vvdd supplydrv 0 {{vdd}}
@@ -302,66 +336,65 @@ vvddbus vddbus 0 {{vdd}}
 vhost vhost 0 {{vdd}}
 ven en 0 {{vdd}}
 
-* carrier from the host's 50 ohm through a kit inverter and the cell's share of the
+* carrier from the host's 50 ohm through kit inverters and each cell's share of the
 * carrier buffer's bus drivers: one fifteenth of their 28 and 14 um, and the clock bus's
 * 8.47 fF section of the top level
 vhostp hostp 0 pulse(0 {{vdd}} 0 50p 50p {{period/2-50p}} {{period}})
 vhostn hostn 0 pulse({{vdd}} 0 0 50p 50p {{period/2-50p}} {{period}})
 rhostp hostp hostpr 50
 rhostn hostn hostnr 50
-xdrvp hostpr 0 0 vhost vhost drvp sky130_fd_sc_hd__inv_2
-xdrvn hostnr 0 0 vhost vhost drvn sky130_fd_sc_hd__inv_2
-xbusp1 busp drvp vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
-xbusp2 busp drvp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
-xbusn1 busn drvn vddbus vddbus sky130_fd_pr__pfet_01v8 L=0.15 W=1.87 nf=1 ad=0.54 as=0.54 pd=4.32 ps=4.32
-xbusn2 busn drvn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.93 nf=1 ad=0.27 as=0.27 pd=2.44 ps=2.44
-cbusp busp 0 8.47f
-cbusn busn 0 8.47f
+{chr(10).join(drivers)}
+cbusp busp 0 {8.47 * cells:.6g}f
+cbusn busn 0 {8.47 * cells:.6g}f
 
 * clock pin currents, for the load that the cells put on rf_buf
 vpinp busp ckp 0
 vpinn busn ckn 0
 
-xdut ckp ckn en outp outn vdd vddpacell vsscell pa_cell
+{chr(10).join(array)}
 
-* the cell's share of the supply buses, fifteen times the 0.052 and 0.050 ohm that the
+* the cells' share of the supply buses, fifteen times the 0.052 and 0.050 ohm that the
 * centre-fed ladders of the top level lose their current in
-rrailpa vddpa vddpacell 0.774
-rrailss vss vsscell 0.753
+rrailpa vddpa vddpacell {0.774 / cells:.6g}
+rrailss vss vsscell {0.753 / cells:.6g}
 
-* the cell's share of the summing buses and pad straps (0.083 and 0.071 ohm as the
+* the cells' share of the summing buses and pad straps (0.083 and 0.071 ohm as the
 * centre-fed ladders lose current in, 28 fF a cell), of the pads (0.2 pF of metal and
 * 0.05 pF of ESD drains) and of their 1.4 kohm bias, then of the board
-rroutep outp padp 1.25
-rrouten outn padn 1.07
-croutep outp vss 28f
-crouten outn vss 28f
-cpadp padp vss 16.7f
-cpadn padn vss 16.7f
-rbiasp padp mid 21k
-rbiasn padn mid 21k
+rroutep outp padp {1.25 / cells:.6g}
+rrouten outn padn {1.07 / cells:.6g}
+croutep outp vss {28 * cells:.6g}f
+crouten outn vss {28 * cells:.6g}f
+cpadp padp vss {16.7 * cells:.6g}f
+cpadn padn vss {16.7 * cells:.6g}f
+rbiasp padp mid {21 / cells:.6g}k
+rbiasn padn mid {21 / cells:.6g}k
 vmid mid 0 {{vdd/2}}
 xpkg padp padn boardp boardn rf_package_share
 xnet boardp boardn network_share
 
-* start from the arrays' running average, as the full-code bench does
+* start from the arrays' running average, as the whole-circuit benches do
 .ic v(outp)={{vdd/2}} v(outn)={{vdd/2}} v(padp)={{vdd/2}} v(padn)={{vdd/2}}
-.ic v(xdut.sp)={{vdd/2}} v(xdut.sn)={{vdd/2}}
+.ic {starts}
 
-* gear, because trapezoidal integration rings at the cell's inductive load
-.option noinit method=gear
+* gear, because trapezoidal integration rings at the cell's inductive load; klu is about a
+* sixth faster with several cells and gives the same phasors to 1e-9
+.option noinit method=gear{" klu" if cells > 1 else ""}
 .tran 1p {stop:.6g} {start:.6g} 2p
 
 .control
 run
-wrdata switch.txt v(xdut.sp) v(xdut.sn) i(vvdd) i(vvddpa) i(vpinp) i(vpinn)
+wrdata {name}.txt i(vvdd) i(vvddpa) i(vpinp) i(vpinn) {nodes}
 .endc
 .end
 """
 
 
-def switch_figures(workdir, vdd):
-    time, (sp, sn, idrive, iswitch, pinp, pinn) = read_columns(workdir / "switch.txt", 6)
+def switch_figures(workdir, vdd, enabled=1, parked=0, name="switch"):
+    cells = enabled + parked
+    time, columns = read_columns(workdir / f"{name}.txt", 4 + 2 * cells)
+    idrive, iswitch, pinp, pinn = columns[:4]
+    nodes = columns[4:]
     window = SWITCH_KEPT
 
     def mean(values):
@@ -369,17 +402,27 @@ def switch_figures(workdir, vdd):
 
     # odd harmonics are differential and even ones common mode, because the two
     # half-bridges switch half a period apart
-    phasors = [extract.harmonic(time, sp - sn if order % 2 else (sp + sn) / 2, order, window)
-               for order in HARMONICS]
+    def phasors(group):
+        return np.array([np.mean([extract.harmonic(time, sp - sn if order % 2 else (sp + sn) / 2,
+                                                   order, window)
+                                  for sp, sn in group])
+                         for order in HARMONICS])
+
+    pairs = [(nodes[2 * index], nodes[2 * index + 1]) for index in range(cells)]
     # a pin draws its charge on one edge and returns it on the other
-    charge = 0.5 * (mean(np.abs(pinp)) + mean(np.abs(pinn))) * PERIOD_S / 2
-    return {
-        "phasors": np.array(phasors),
-        "drive_cell_mw": -1e3 * vdd * mean(idrive),
-        "switch_supply_cell_mw": -1e3 * vdd * mean(iswitch),
-        "switch_mean_v": 0.5 * (mean(sp) + mean(sn)),
+    charge = 0.5 * (mean(np.abs(pinp)) + mean(np.abs(pinn))) * PERIOD_S / 2 / cells
+    result = {
+        "phasors": phasors(pairs[:enabled]),
+        "drive_cell_mw": -1e3 * vdd * mean(idrive) / cells,
+        "switch_supply_cell_mw": -1e3 * vdd * mean(iswitch) / cells,
+        "switch_mean_v": float(np.mean([0.5 * (mean(sp) + mean(sn)) for sp, sn in pairs[:enabled]])),
         "clock_pin_ff": 1e15 * charge / vdd,
     }
+    if parked:
+        result["parked_phasors"] = phasors(pairs[enabled:])
+        result["parked_lowest_v"] = min(float(np.min(extract.uniform_window(time, node, window)[1]))
+                                        for pair in pairs[enabled:] for node in pair)
+    return result
 
 
 def buffer_deck(header, netlist, pin_ff):
@@ -535,6 +578,12 @@ def pad_phasors(switch, transfer):
     return switch["phasors"] * transfer["pad"]
 
 
+def part_code_phasors(part):
+    """The array's switch-node phasors at the part code, enabled and parked cells weighted."""
+    share = PART_CODE / CELLS
+    return share * part["phasors"] + (1 - share) * part["parked_phasors"]
+
+
 def wave_swing(phasors):
     """mean - min of the full-code pad wave, on the model's own grid."""
     phase = 2 * math.pi * np.arange(WAVE_POINTS) / WAVE_POINTS
@@ -683,24 +732,69 @@ def detector(header, netlist, workdir, phasors):
     }
 
 
+def pad_swing(time, outp, periods):
+    """mean - min of the p pad over the last whole periods, the mean on a uniform grid."""
+    _, samples = extract.uniform_window(time, outp, periods)
+    inside = time >= time[-1] - periods * PERIOD_S - 1e-15
+    return float(np.mean(samples)) - float(np.min(outp[inside]))
+
+
 def full_code_transistors(header, netlist, workdir, vdd):
     ngspice(project_deck("bench/pa_full.sp", header, netlist), "pa_full", workdir)
     vectors = extract.read_raw(workdir / "pa_full.raw")
     result = extract.full_code_figures(vectors, vdd, AGREE_PERIODS)
     time = extract.vector(vectors, "time").real
-    outp = extract.vector(vectors, "v(outp)").real
-    _, samples = extract.uniform_window(time, outp, AGREE_PERIODS)
-    inside = time >= time[-1] - AGREE_PERIODS * PERIOD_S - 1e-15
-    result["pad_swing_v"] = float(np.mean(samples)) - float(np.min(outp[inside]))
+    result["pad_swing_v"] = pad_swing(time, extract.vector(vectors, "v(outp)").real, AGREE_PERIODS)
     return result
+
+
+def part_code_figures(vectors, periods, parked):
+    """Coil power, p pad mean - min, supply and the parked cells' lowest switch node at part code.
+
+    extract.full_code_figures cannot serve here, because its edge spread needs every cell to switch.
+    """
+    time = extract.vector(vectors, "time").real
+    first = extract.harmonic(time, extract.coil_current(vectors), 1, periods)
+    coil_watts = 0.5 * abs(first) ** 2 * COIL_OHM
+    supply = -sum(extract.mean_power(time, extract.vector(vectors, f"v({node})").real,
+                                     extract.vector(vectors, f"i({source})").real, periods)
+                  for node, source in (("supplypa", "vpa"), ("supplydrv", "vdrv")))
+    if supply <= 0:
+        raise ModelError(f"supply power {supply} W at part code is not positive")
+    nodes = {name: int(match.group(1)) for name in vectors
+             for match in [PARKED_NODE.match(name)] if match}
+    missing = sorted(set(parked) - set(nodes.values()))
+    if missing:
+        raise ModelError(f"switch nodes of parked cells {missing} are not in the raw file")
+    inside = time >= time[-1] - periods * PERIOD_S - 1e-15
+    lowest = min(float(np.min(vectors[name].real[inside])) for name, cell in nodes.items()
+                 if cell in parked)
+    return {
+        "coil_dbm": extract.dbm(coil_watts),
+        "pad_swing_v": pad_swing(time, extract.vector(vectors, "v(outp)").real, periods),
+        "psupply_mw": supply * 1e3,
+        "eff_pct": 100 * coil_watts / supply,
+        "parked_lowest_v": lowest,
+    }
+
+
+def part_code_transistors(header, netlist, workdir):
+    ngspice(project_deck("bench/part_code.sp", header, netlist), "part_code", workdir)
+    vectors = extract.read_raw(workdir / "part_code.raw")
+    return part_code_figures(vectors, AGREE_PERIODS, range(AGREE_CODE, CELLS))
 
 
 # model
 
-def parameter_lines(vdd, switch, transfer, detect, power):
+def parameter_lines(vdd, switch, transfer, detect, power, part=None):
     lines = [f"vdd 0 {vdd:.9g} 0"]
     for index, phasor in enumerate(switch["phasors"]):
         lines.append(f"switch {index} {phasor.real:.9g} {phasor.imag:.9g}")
+    if part:
+        lines.append(f"part_count 0 {PART_CODE} 0")
+        for name, key in (("enabled", "phasors"), ("parked", "parked_phasors")):
+            for index, phasor in enumerate(part[key]):
+                lines.append(f"{name} {index} {phasor.real:.9g} {phasor.imag:.9g}")
     for index, value in enumerate(transfer["pad"]):
         lines.append(f"pad {index} {value.real:.9g} {value.imag:.9g}")
     for index, value in enumerate(transfer["conductance"]):
@@ -727,7 +821,7 @@ def parameter_lines(vdd, switch, transfer, detect, power):
     return "\n".join(lines) + "\n"
 
 
-def icarus(workdir, parameters, sweep):
+def icarus(workdir, parameters, sweep, probe=None):
     (workdir / "loop_parameters.txt").write_text(parameters)
     sources = [ROOT / "rtl/ribcoil_cal.sv", ROOT / "model/ribcoil_loop.sv",
                ROOT / "model/ribcoil_model.sv", ROOT / "model/ribcoil_model_bench.sv"]
@@ -736,6 +830,8 @@ def icarus(workdir, parameters, sweep):
     arguments = ["vvp", "-n", "model.vvp", "+parameters=loop_parameters.txt"]
     if sweep:
         arguments.append("+sweep=sweep.csv")
+    if probe is not None:
+        arguments.append(f"+probe={probe}")
     output = run(arguments, workdir, "model", ICARUS_MINUTES)
     for line in (workdir / "model.log").read_text().splitlines():
         if re.search(r"\b(error|fatal|warning)\b", line, re.IGNORECASE):
@@ -747,9 +843,14 @@ def model_figures(output, names):
     return figures(output, names, "model")
 
 
-def corner_benches(header, netlist, workdir, vdd, power):
+def corner_benches(header, netlist, workdir, vdd, power, part_code=True):
     ngspice(switch_deck(header, netlist), "switch", workdir)
     switch = switch_figures(workdir, vdd)
+    part = None
+    if part_code:
+        ngspice(switch_deck(header, netlist, PART_ENABLED, PART_PARKED, "part", PART_PERIODS),
+                "part", workdir)
+        part = switch_figures(workdir, vdd, PART_ENABLED, PART_PARKED, "part")
     buffer = None
     if power:
         ngspice(buffer_deck(header, netlist, switch["clock_pin_ff"]), "buffer", workdir)
@@ -759,18 +860,26 @@ def corner_benches(header, netlist, workdir, vdd, power):
     top = workdir / "transfer_top.spice"
     top.write_text(transfer_top())
     transfer = transfer_figures(workdir, ngspice(transfer_deck(header, cells, top), "transfer", workdir))
-    detect = detector(header, netlist, workdir, pad_phasors(switch, transfer))
-    return switch, buffer, transfer, detect
+    # the trials end near the part code, and the detector reads the narrower dips of the
+    # part-code wave lower than a scaled full-code wave of the same mean - min
+    wave = part_code_phasors(part) if part else switch["phasors"]
+    detect = detector(header, netlist, workdir, wave * transfer["pad"])
+    return switch, part, buffer, transfer, detect
 
 
 def bench_model(header, netlist, workdir, vdd):
-    switch, buffer, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=True)
-    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer), sweep=True)
+    switch, part, buffer, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=True)
+    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer, part), sweep=True,
+                    probe=PART_CODE)
     names = ["min_step_db", "coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct", "cal_code",
-             "cal_dbm", "t_done_ns"]
+             "cal_dbm", "t_done_ns", "probe_coil_dbm", "probe_pad_swing_v"]
     result = model_figures(output, names)
+    result[f"coil_dbm_{PART_CODE}"] = result.pop("probe_coil_dbm")
+    result[f"pad_swing_{PART_CODE}_v"] = result.pop("probe_pad_swing_v")
     result.update({
         "sw_fund_v": abs(switch["phasors"][0]),
+        "parked_fund_v": abs(part["parked_phasors"][0]),
+        "parked_lowest_v": part["parked_lowest_v"],
         "threshold_v": detect["threshold_v"],
         "det_gain": detect["det_gain"],
         "cmp_offset_mv": detect["cmp_offset_mv"],
@@ -781,10 +890,14 @@ def bench_model(header, netlist, workdir, vdd):
 
 
 def bench_agree(header, netlist, workdir, vdd):
-    switch, buffer, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=True)
-    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer), sweep=False)
-    model = model_figures(output, ["coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct"])
+    switch, part, buffer, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=True)
+    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer, part), sweep=False,
+                    probe=AGREE_CODE)
+    model = model_figures(output, ["coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct", "probe_coil_dbm",
+                                   "probe_pad_swing_v", "probe_psupply_mw", "probe_eff_pct"])
     transistors = full_code_transistors(header, netlist, workdir, vdd)
+    part_transistors = part_code_transistors(header, netlist, workdir)
+    code = AGREE_CODE
     return {
         "agree_db": abs(model["coil_dbm"] - transistors["coil_dbm"]),
         "coil_dbm_transistors": transistors["coil_dbm"],
@@ -796,12 +909,24 @@ def bench_agree(header, netlist, workdir, vdd):
         "psupply_model_mw": model["psupply_mw"],
         "eff_transistors_pct": transistors["eff_pct"],
         "eff_model_pct": model["eff_pct"],
+        "part_agree_db": abs(model["probe_coil_dbm"] - part_transistors["coil_dbm"]),
+        f"coil_dbm_{code}_transistors": part_transistors["coil_dbm"],
+        f"coil_dbm_{code}_model": model["probe_coil_dbm"],
+        "part_pad_agree_pct": 100 * abs(model["probe_pad_swing_v"] / part_transistors["pad_swing_v"] - 1),
+        f"pad_swing_{code}_transistors_v": part_transistors["pad_swing_v"],
+        f"pad_swing_{code}_model_v": model["probe_pad_swing_v"],
+        f"psupply_{code}_transistors_mw": part_transistors["psupply_mw"],
+        f"psupply_{code}_model_mw": model["probe_psupply_mw"],
+        f"eff_{code}_transistors_pct": part_transistors["eff_pct"],
+        f"eff_{code}_model_pct": model["probe_eff_pct"],
+        f"parked_lowest_{code}_transistors_v": part_transistors["parked_lowest_v"],
+        "parked_lowest_model_v": part["parked_lowest_v"],
     }
 
 
 def bench_spread(header, netlist, workdir, vdd):
-    switch, _, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=False)
-    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, None), sweep=False)
+    switch, part, _, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=False)
+    output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, None, part), sweep=False)
     result = model_figures(output, ["cal_code", "cal_dbm"])
     result["threshold_v"] = detect["threshold_v"]
     result["cmp_offset_mv"] = detect["cmp_offset_mv"]
