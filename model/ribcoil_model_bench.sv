@@ -125,6 +125,8 @@ module ribcoil_model_bench;
             $display("probe_pad_swing_v = %0.6f", dut.loop.settled_swing_v(probe));
             $display("probe_psupply_mw = %0.6f", dut.loop.supply_mw(probe));
             $display("probe_eff_pct = %0.6f", dut.loop.efficiency_pct(probe));
+            $display("probe_array_mw = %0.6f",
+                     dut.loop.supply_mw(probe) - dut.loop.buffer_mw - dut.loop.static_mw);
         end
 
         // calibration, en rising between clock edges

@@ -420,8 +420,9 @@ def switch_figures(workdir, vdd, enabled=1, parked=0, name="switch"):
     }
     if parked:
         result["parked_phasors"] = phasors(pairs[enabled:])
-        result["parked_lowest_v"] = min(float(np.min(extract.uniform_window(time, node, window)[1]))
-                                        for pair in pairs[enabled:] for node in pair)
+        inside = time >= time[-1] - window * PERIOD_S - 1e-15
+        result["parked_lowest_v"] = min(float(np.min(node[inside])) for pair in pairs[enabled:]
+                                        for node in pair)
     return result
 
 
@@ -872,10 +873,14 @@ def bench_model(header, netlist, workdir, vdd):
     output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer, part), sweep=True,
                     probe=PART_CODE)
     names = ["min_step_db", "coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct", "cal_code",
-             "cal_dbm", "t_done_ns", "probe_coil_dbm", "probe_pad_swing_v"]
+             "cal_dbm", "t_done_ns", "probe_coil_dbm", "probe_pad_swing_v", "probe_array_mw"]
     result = model_figures(output, names)
     result[f"coil_dbm_{PART_CODE}"] = result.pop("probe_coil_dbm")
     result[f"pad_swing_{PART_CODE}_v"] = result.pop("probe_pad_swing_v")
+    # the array's drivers and switches at the part code as the loop's supply terms give them,
+    # against the part-code bench's own supplies scaled to fifteen cells
+    result[f"array_{PART_CODE}_mw"] = result.pop("probe_array_mw")
+    result[f"array_{PART_CODE}_bench_mw"] = CELLS * (part["drive_cell_mw"] + part["switch_supply_cell_mw"])
     result.update({
         "sw_fund_v": abs(switch["phasors"][0]),
         "parked_fund_v": abs(part["parked_phasors"][0]),
