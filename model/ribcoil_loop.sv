@@ -45,9 +45,15 @@ module ribcoil_loop (
     real parked_re[HARMONICS];
     real parked_im[HARMONICS];
 
-    // departure from n/15 at each count, as a share of the swing and in dB of coil power
+    // the detector's threshold on the pad wave at part_count, as a mean - min like threshold_v
+    // on the full-code wave
+    real part_threshold_v = 0.0;
+
+    // departure from n/15 at each count, as a share of the swing and in dB of coil power, and
+    // the threshold's departure from threshold_v
     real part_swing[CELLS + 1];
     real part_coil_db[CELLS + 1];
+    real part_threshold_shift_v[CELLS + 1];
 
     real wave_re[HARMONICS];
     real wave_im[HARMONICS];
@@ -133,6 +139,9 @@ module ribcoil_loop (
     // share of n/15, as 1 - s:
     //   part_swing[n] = (swing(A) / ((m/15) swing(S)) - 1) (1 - s) / (1 - m/15)
     //   part_coil_db[n] = 20 log10(1 + (|A1| / ((m/15) |S1|) - 1) (1 - s) / (1 - m/15))
+    // The detector reads the dips of the two waves differently, so its threshold moves from
+    // threshold_v on S to part_threshold_v on A by the same law:
+    //   part_threshold_shift_v[n] = (part_threshold_v - threshold_v) (1 - s) / (1 - m/15)
     // The departure is carried as a share and not as a wave, because a straight line between
     // the two waves blends edges of two timings and fills the dip that the detector reads.
     function automatic void apply_part_code();
@@ -145,6 +154,7 @@ module ribcoil_loop (
         for (int count = 0; count <= CELLS; count++) begin
             part_swing[count] = 0.0;
             part_coil_db[count] = 0.0;
+            part_threshold_shift_v[count] = 0.0;
         end
         if (part_count <= 0)
             return;
@@ -165,6 +175,7 @@ module ribcoil_loop (
             along = (CELLS - count) * 1.0 / (CELLS - part_count);
             part_swing[count] = swing_rise * along;
             part_coil_db[count] = 20.0 * $log10(1.0 + coil_rise * along);
+            part_threshold_shift_v[count] = (part_threshold_v - threshold_v) * along;
         end
     endfunction
 
@@ -256,7 +267,7 @@ module ribcoil_loop (
     // below the bias at the strobe reads as extra swing
     always @(posedge cmp_clk) begin
         detected_v = settled_swing_v(cells) - residual_v($realtime);
-        cmp <= #1 det_rst || detected_v < threshold_v + offset_v;
+        cmp <= #1 det_rst || detected_v < threshold_v + part_threshold_shift_v[cells] + offset_v;
     end
 
     always @* begin

@@ -51,6 +51,7 @@ module ribcoil_model_bench;
                 end
                 "input_siemens": dut.loop.input_siemens[index] = first;
                 "part_count": dut.loop.part_count = $rtoi(first);
+                "part_threshold_v": dut.loop.part_threshold_v = first;
                 "enabled": begin
                     dut.loop.enabled_re[index] = first;
                     dut.loop.enabled_im[index] = second;

@@ -593,11 +593,23 @@ def wave_swing(phasors):
     return float(np.mean(wave) - np.min(wave))
 
 
-def detector_deck(header, netlist, phasors):
+def wave_terms(phasors):
     omega = 2 * math.pi * CARRIER_HZ
-    terms = " +\n+ ".join(f"{abs(phasor):.6g} * cos({order} * {omega:.9g} * time + {np.angle(phasor):.6g})"
-                          for order, phasor in zip(HARMONICS, phasors))
-    scales = " ".join(f"{scale:g}" for scale in DETECTOR_SCALES)
+    return " +\n+ ".join(f"{abs(phasor):.6g} * cos({order} * {omega:.9g} * time + {np.angle(phasor):.6g})"
+                         for order, phasor in zip(HARMONICS, phasors))
+
+
+def detector_deck(header, netlist, phasors, other=None):
+    """The detector on the model's pad wave, and on a second wave's scale points if one is given.
+
+    The comparator's trip is bisected on the first wave alone.
+    """
+    waves = [phasors] if other is None else [phasors, other]
+    scales = " ".join(f"{scale:g}" for scale in DETECTOR_SCALES * len(waves))
+    picks = " ".join(f"{index}" for index in range(len(waves)) for _ in DETECTOR_SCALES)
+    terms = wave_terms(phasors)
+    if other is not None:
+        terms = f"(1 - v(pick)) * (\n+ {terms}) +\n+ v(pick) * (\n+ {wave_terms(other)})"
     return f"""ribcoil model: detector and comparator on the whole circuit's pad wave
 .include {header}
 .include {netlist}
@@ -605,8 +617,9 @@ def detector_deck(header, netlist, phasors):
 Vdd vdd 0 {{vdd}}
 .csparam vsupply={{vdd}}
 
-* the full-code pad wave as the model synthesises it, scaled by v(scale)
+* the pad wave as the model synthesises it, scaled by v(scale); v(pick) 1 takes the second
 Vscale scale 0 1
+Vpick pick 0 0
 Bpad padsource 0 V = {{vdd/2}} + v(scale) * (
 + {terms})
 Rpad padsource pad 1
@@ -631,16 +644,19 @@ Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 .control
 save v(hold) v(repl) v(out)
 let count = {len(DETECTOR_SCALES)}
-let scales = vector(count)
+let points = {len(DETECTOR_SCALES) * len(waves)}
 compose scales values {scales}
-let ds = vector(count)
+compose picks values {picks}
+let ds = vector(points)
 let res = vector(5)
 
-* HOLD - REPL before the strobe at each share of the wave
+* HOLD - REPL before the strobe at each share of each wave
 let k = 0
-while k < count
+while k < points
   let scale = scales[k]
+  let pickv = picks[k]
   alter vscale dc = $&scale
+  alter vpick dc = $&pickv
   tran 5p 40n 0 5p
   let dhr = v(hold) - v(repl)
   meas tran diff avg dhr from=38n to=40n > /dev/null
@@ -661,6 +677,7 @@ let high = low + 1
 let res[4] = scales[low] + (scales[high] - scales[low]) * ds[low] / (ds[low] - ds[high])
 let threshold_scale = res[4]
 alter vscale dc = $&threshold_scale
+alter vpick dc = 0
 
 * the vos at which out flips there, bisected over +-20 mV to 0.3 mV, is HOLD - REPL less
 * the comparator's offset
@@ -694,27 +711,37 @@ print ds_mv
 """
 
 
-def hold_repl_falls(output):
+def hold_repl_falls(output, count=len(DETECTOR_SCALES)):
     """HOLD - REPL in mV at each detector scale, from ngspice's listing of the vector ds_mv."""
     rows = re.findall(r"^\s*(\d+)\s+([-+0-9.eE]+)\s*,?\s*$", output, re.MULTILINE)
     falls = [float(value) for _, value in rows]
-    if len(falls) != len(DETECTOR_SCALES):
-        raise ModelError(f"detector printed {len(falls)} values of HOLD - REPL, "
-                         f"expected {len(DETECTOR_SCALES)}")
+    if len(falls) != count or [int(index) for index, _ in rows] != list(range(count)):
+        raise ModelError(f"detector printed {len(falls)} values of HOLD - REPL, expected {count}")
     return falls
 
 
-def detector(header, netlist, workdir, phasors):
-    """Threshold and gain of the detector on the model's pad wave, and the comparator's own offset."""
-    output = ngspice(detector_deck(header, netlist, phasors), "detector", workdir)
-    values = figures(output, ["threshold_scale", "trip_mv", "hold_repl_mv"], "detector")
-    falls = hold_repl_falls(output)
+def threshold_share(falls):
+    """The share of the wave where HOLD - REPL, falling with the share, crosses zero."""
     crossings = [index for index in range(len(falls) - 1) if falls[index] > 0 >= falls[index + 1]]
     if not crossings or any(later > earlier for earlier, later in zip(falls, falls[1:])):
         raise ModelError(f"detector: HOLD - REPL ({', '.join(f'{fall:.3g}' for fall in falls)} mV) "
                          f"does not fall through zero once between {DETECTOR_SCALES[0]} and "
-                         f"{DETECTOR_SCALES[-1]} of the full-code wave")
+                         f"{DETECTOR_SCALES[-1]} of the wave")
     low = crossings[0]
+    step = DETECTOR_SCALES[low + 1] - DETECTOR_SCALES[low]
+    return low, DETECTOR_SCALES[low] + step * falls[low] / (falls[low] - falls[low + 1])
+
+
+def detector(header, netlist, workdir, phasors, other=None):
+    """Threshold and gain of the detector on the model's pad wave, and the comparator's own offset.
+
+    With a second wave, its threshold as a mean - min is returned too (other_threshold_v).
+    """
+    output = ngspice(detector_deck(header, netlist, phasors, other), "detector", workdir)
+    values = figures(output, ["threshold_scale", "trip_mv", "hold_repl_mv"], "detector")
+    count = len(DETECTOR_SCALES)
+    falls = hold_repl_falls(output, count * (1 if other is None else 2))
+    low, _ = threshold_share(falls[:count])
     swing = wave_swing(phasors)
     gain = 1e-3 * (falls[low] - falls[low + 1]) / ((DETECTOR_SCALES[low + 1] - DETECTOR_SCALES[low]) * swing)
     if abs(values["hold_repl_mv"]) > 2:
@@ -723,7 +750,7 @@ def detector(header, netlist, workdir, phasors):
     if abs(values["trip_mv"]) > 19:
         raise ModelError(f"detector: the comparator's trip ({values['trip_mv']:.3g} mV) is at "
                          f"the end of the bisection")
-    return {
+    result = {
         "threshold_v": values["threshold_scale"] * swing,
         "det_gain": gain,
         "cmp_offset_mv": comparator_mv,
@@ -731,6 +758,9 @@ def detector(header, netlist, workdir, phasors):
         # stays above the comparator's offset
         "offset_v": -1e-3 * comparator_mv / gain,
     }
+    if other is not None:
+        result["other_threshold_v"] = threshold_share(falls[count:])[1] * wave_swing(other)
+    return result
 
 
 def pad_swing(time, outp, periods):
@@ -793,6 +823,7 @@ def parameter_lines(vdd, switch, transfer, detect, power, part=None):
         lines.append(f"switch {index} {phasor.real:.9g} {phasor.imag:.9g}")
     if part:
         lines.append(f"part_count 0 {PART_CODE} 0")
+        lines.append(f"part_threshold_v 0 {detect['part_threshold_v']:.9g} 0")
         for name, key in (("enabled", "phasors"), ("parked", "parked_phasors")):
             for index, phasor in enumerate(part[key]):
                 lines.append(f"{name} {index} {phasor.real:.9g} {phasor.imag:.9g}")
@@ -861,10 +892,15 @@ def corner_benches(header, netlist, workdir, vdd, power, part_code=True):
     top = workdir / "transfer_top.spice"
     top.write_text(transfer_top())
     transfer = transfer_figures(workdir, ngspice(transfer_deck(header, cells, top), "transfer", workdir))
-    # the trials end near the part code, and the detector reads the narrower dips of the
-    # part-code wave lower than a scaled full-code wave of the same mean - min
-    wave = part_code_phasors(part) if part else switch["phasors"]
-    detect = detector(header, netlist, workdir, wave * transfer["pad"])
+    # the detector reads the part-code wave's dips otherwise than those of a scaled full-code
+    # wave of the same mean - min, so it sees both
+    full_wave = switch["phasors"] * transfer["pad"]
+    if part:
+        detect = detector(header, netlist, workdir, part_code_phasors(part) * transfer["pad"], full_wave)
+        detect["part_threshold_v"] = detect.pop("threshold_v")
+        detect["threshold_v"] = detect.pop("other_threshold_v")
+    else:
+        detect = detector(header, netlist, workdir, full_wave)
     return switch, part, buffer, transfer, detect
 
 
@@ -886,6 +922,7 @@ def bench_model(header, netlist, workdir, vdd):
         "parked_fund_v": abs(part["parked_phasors"][0]),
         "parked_lowest_v": part["parked_lowest_v"],
         "threshold_v": detect["threshold_v"],
+        f"threshold_{PART_CODE}_v": detect["part_threshold_v"],
         "det_gain": detect["det_gain"],
         "cmp_offset_mv": detect["cmp_offset_mv"],
         "tau_pad_ns": transfer["tau_pad_ns"],
@@ -934,6 +971,7 @@ def bench_spread(header, netlist, workdir, vdd):
     output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, None, part), sweep=False)
     result = model_figures(output, ["cal_code", "cal_dbm"])
     result["threshold_v"] = detect["threshold_v"]
+    result[f"threshold_{PART_CODE}_v"] = detect["part_threshold_v"]
     result["cmp_offset_mv"] = detect["cmp_offset_mv"]
     return result
 

@@ -303,3 +303,49 @@ def test_loop_rejects_a_part_count_of_full_code(tmp_path):
     lines[0] = "part_count 0 15 0"
     with pytest.raises(model.ModelError):
         loop_figures(tmp_path, lines, 12)
+
+
+def test_loop_threshold_moves_with_the_part_code(tmp_path):
+    # full-code swing W, n/15 W at every code; the threshold falls from 12.6/15 W on the
+    # full-code wave by 0.1 W at code 12 and by 0.1 (15 - n)/3 W below it, so code 11 is
+    # refused and code 10 kept
+    full = model.wave_swing(np.array([2, 0, 0.6j]) * np.array([0.5, 0, 0.5]))
+    threshold = 12.6 / 15 * full
+    lines = [line for line in part_lines([2, 0, 0.6j], [0, 0, 0])] + ["switch_mean_v 0 0 0"]
+
+    def code(part_threshold):
+        text = "\n".join(["vdd 0 1.8 0", "switch 0 2 0", "switch 2 0 0.6", "pad 0 0.5 0", "pad 2 0.5 0",
+                          "coil 0 0.1 0", f"threshold_v 0 {threshold:.9g} 0",
+                          f"part_threshold_v 0 {part_threshold:.9g} 0"] + lines) + "\n"
+        return model.model_figures(model.icarus(tmp_path, text, sweep=False), ["cal_code"])["cal_code"]
+
+    assert code(threshold) == 12
+    assert code(threshold - 0.1 * full) == 10
+
+
+def test_detector_deck_sweeps_both_waves():
+    deck = model.detector_deck("header.spice", "cells.spice", np.array([1.0, 0.1j]), np.array([0.9, 0.2j]))
+    assert "compose scales values 0.4 0.6 0.8 1 1.2 0.4 0.6 0.8 1 1.2" in deck
+    assert "compose picks values 0 0 0 0 0 1 1 1 1 1" in deck
+    assert "(1 - v(pick)) * (" in deck and "v(pick) * (" in deck
+    assert deck.index("alter vpick dc = 0") < deck.index("repeat 7")
+    single = model.detector_deck("header.spice", "cells.spice", np.array([1.0, 0.1j]))
+    assert "v(pick) *" not in single and "compose picks values 0 0 0 0 0\n" in single
+
+
+def test_threshold_share_between_bracketing_points():
+    index, share = model.threshold_share([100.0, 50.0, -50.0, -100.0, -150.0])
+    assert index == 1
+    assert share == pytest.approx(0.7)
+    with pytest.raises(model.ModelError):
+        model.threshold_share([100.0, 50.0, 60.0, -100.0, -150.0])
+    with pytest.raises(model.ModelError):
+        model.threshold_share([100.0, 80.0, 60.0, 40.0, 20.0])
+
+
+def test_hold_repl_falls_reads_both_sweeps():
+    listing = "Index   ds_mv\n" + "".join(f"{index}\t{100 - 20 * index:.6e}\t\n" for index in range(10))
+    falls = model.hold_repl_falls(listing, 10)
+    assert falls[0] == 100 and falls[9] == -80
+    with pytest.raises(model.ModelError):
+        model.hold_repl_falls(listing, 5)
