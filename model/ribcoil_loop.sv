@@ -65,6 +65,11 @@ module ribcoil_loop (
     real switch_supply_cell_mw = 0.0;
     real array_pf = 0.0;
 
+    // drivers and switches of the whole array at part_count, scaled from the part-code bench's
+    // own supplies; 0 keeps the textbook charge-sharing loss
+    real part_array_mw = 0.0;
+    real charge_sharing_scale = 1.0;
+
     // common-mode step at the pads as the divider node sees it
     bit  cm_step_enable = 1'b1;
     real tau_couple_ns = 2.65;
@@ -185,6 +190,7 @@ module ribcoil_loop (
         pad_gain = full_code_pad_swing_v() / vdd;
         full_code_coil_mw = full_code_coil_from_phasors_mw();
         apply_part_code();
+        apply_part_supply();
     endfunction
 
     // code to amplitude
@@ -211,7 +217,10 @@ module ribcoil_loop (
     // A cell's switch loss is its switch supply at full code less its share of the network
     // input. Switching units against parked ones also redistributes charge on every edge,
     // which costs count/15 (1 - count/15) of the array's C V^2 f a side ("A Switched-Capacitor
-    // RF Power Amplifier", IEEE JSSC, December 2011, section II)
+    // RF Power Amplifier", IEEE JSSC, December 2011, section II). The part-code bench measures
+    // less (the switch nodes do not reach the rails, and the parked ones move), so with
+    // part_array_mw loaded the loss is scaled to make the array's supply at part_count equal
+    // the bench's
     function automatic real network_input_mw(input int count);
         real sum;
         sum = 0.0;
@@ -223,7 +232,20 @@ module ribcoil_loop (
     function automatic real charge_sharing_mw(input int count);
         real share;
         share = count * 1.0 / CELLS;
-        return 2.0 * share * (1.0 - share) * array_pf * 1.0e-12 * vdd ** 2 * CARRIER_HZ * 1.0e3;
+        return charge_sharing_scale * 2.0 * share * (1.0 - share) * array_pf * 1.0e-12 * vdd ** 2
+            * CARRIER_HZ * 1.0e3;
+    endfunction
+
+    function automatic void apply_part_supply();
+        real textbook;
+        charge_sharing_scale = 1.0;
+        if (part_count <= 0 || part_array_mw <= 0.0)
+            return;
+        textbook = charge_sharing_mw(part_count);
+        if (textbook <= 0.0)
+            $fatal(1, "no charge-sharing loss at part_count %0d to scale", part_count);
+        charge_sharing_scale = (part_array_mw - (supply_mw(part_count) - buffer_mw - static_mw
+                                                 - textbook)) / textbook;
     endfunction
 
     function automatic real switch_loss_cell_mw();

@@ -52,6 +52,7 @@ module ribcoil_model_bench;
                 "input_siemens": dut.loop.input_siemens[index] = first;
                 "part_count": dut.loop.part_count = $rtoi(first);
                 "part_threshold_v": dut.loop.part_threshold_v = first;
+                "part_array_mw": dut.loop.part_array_mw = first;
                 "enabled": begin
                     dut.loop.enabled_re[index] = first;
                     dut.loop.enabled_im[index] = second;
@@ -121,13 +122,12 @@ module ribcoil_model_bench;
         $display("pad_swing_v = %0.6f", dut.loop.settled_swing_v(CELLS));
         $display("psupply_mw = %0.6f", dut.loop.supply_mw(CELLS));
         $display("eff_pct = %0.6f", dut.loop.efficiency_pct(CELLS));
+        $display("charge_sharing_scale = %0.6f", dut.loop.charge_sharing_scale);
         if ($value$plusargs("probe=%d", probe)) begin
             $display("probe_coil_dbm = %0.6f", dut.loop.coil_power_dbm(probe));
             $display("probe_pad_swing_v = %0.6f", dut.loop.settled_swing_v(probe));
             $display("probe_psupply_mw = %0.6f", dut.loop.supply_mw(probe));
             $display("probe_eff_pct = %0.6f", dut.loop.efficiency_pct(probe));
-            $display("probe_array_mw = %0.6f",
-                     dut.loop.supply_mw(probe) - dut.loop.buffer_mw - dut.loop.static_mw);
         end
 
         // calibration, en rising between clock edges

@@ -849,6 +849,8 @@ def parameter_lines(vdd, switch, transfer, detect, power, part=None):
             "switch_supply_cell_mw": switch["switch_supply_cell_mw"],
             "array_pf": CELLS * transfer["unit_pf"],
         })
+        if part:
+            scalars["part_array_mw"] = CELLS * (part["drive_cell_mw"] + part["switch_supply_cell_mw"])
     lines += [f"{name} 0 {value:.9g} 0" for name, value in scalars.items()]
     return "\n".join(lines) + "\n"
 
@@ -909,14 +911,12 @@ def bench_model(header, netlist, workdir, vdd):
     output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer, part), sweep=True,
                     probe=PART_CODE)
     names = ["min_step_db", "coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct", "cal_code",
-             "cal_dbm", "t_done_ns", "probe_coil_dbm", "probe_pad_swing_v", "probe_array_mw"]
+             "cal_dbm", "t_done_ns", "probe_coil_dbm", "probe_pad_swing_v", "probe_psupply_mw",
+             "charge_sharing_scale"]
     result = model_figures(output, names)
     result[f"coil_dbm_{PART_CODE}"] = result.pop("probe_coil_dbm")
     result[f"pad_swing_{PART_CODE}_v"] = result.pop("probe_pad_swing_v")
-    # the array's drivers and switches at the part code as the loop's supply terms give them,
-    # against the part-code bench's own supplies scaled to fifteen cells
-    result[f"array_{PART_CODE}_mw"] = result.pop("probe_array_mw")
-    result[f"array_{PART_CODE}_bench_mw"] = CELLS * (part["drive_cell_mw"] + part["switch_supply_cell_mw"])
+    result[f"psupply_{PART_CODE}_mw"] = result.pop("probe_psupply_mw")
     result.update({
         "sw_fund_v": abs(switch["phasors"][0]),
         "parked_fund_v": abs(part["parked_phasors"][0]),

@@ -349,3 +349,26 @@ def test_hold_repl_falls_reads_both_sweeps():
     assert falls[0] == 100 and falls[9] == -80
     with pytest.raises(model.ModelError):
         model.hold_repl_falls(listing, 5)
+
+
+def test_loop_charge_sharing_follows_the_part_code_bench(tmp_path):
+    # the bench's array supply at code 12 sets the loss there; the textbook loss
+    # 2 s (1 - s) C V^2 f is 12.5 mW at code 12 with these figures and scales as s (1 - s)
+    base = ["vdd 0 1.8 0", "switch 0 2 0", "pad 0 0.5 0", "coil 0 0.1 0", "threshold_v 0 0.75 0",
+            "drive_cell_mw 0 2 0", "switch_supply_cell_mw 0 1 0",
+            f"array_pf 0 {12.5 / (0.32 * 1.8 ** 2 * 0.99):.9g} 0"] + part_lines([2, 0, 0], [0, 0, 0])
+    names = ["psupply_mw", "probe_psupply_mw", "charge_sharing_scale"]
+
+    def run(extra, probe):
+        output = model.icarus(tmp_path, "\n".join(base + extra) + "\n", sweep=False, probe=probe)
+        return model.model_figures(output, names)
+
+    textbook = run([], 12)
+    assert textbook["charge_sharing_scale"] == pytest.approx(1)
+    assert textbook["probe_psupply_mw"] - 12 * 3 == pytest.approx(12.5, rel=1e-4)
+    measured = run([f"part_array_mw 0 {12 * 3 + 10:.9g} 0"], 12)
+    assert measured["charge_sharing_scale"] == pytest.approx(0.8, rel=1e-4)
+    assert measured["probe_psupply_mw"] == pytest.approx(12 * 3 + 10, rel=1e-4)
+    assert measured["psupply_mw"] == pytest.approx(textbook["psupply_mw"], rel=1e-6)
+    at_6 = run([f"part_array_mw 0 {12 * 3 + 10:.9g} 0"], 6)
+    assert at_6["probe_psupply_mw"] - 6 * 3 == pytest.approx(0.8 * 12.5 * (0.4 * 0.6) / (0.8 * 0.2), rel=1e-4)
