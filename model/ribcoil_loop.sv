@@ -37,12 +37,38 @@ module ribcoil_loop (
     real coil_re = 0.0;
     real coil_im = 0.0;
 
+    // switch-node phasors of the enabled and the parked cells at part_count, from the
+    // part-code switch bench, in the same form as switch_*; part_count 0 loads none
+    int  part_count = 0;
+    real enabled_re[HARMONICS];
+    real enabled_im[HARMONICS];
+    real parked_re[HARMONICS];
+    real parked_im[HARMONICS];
+
+    // the detector's threshold on the pad wave at part_count, as a mean - min like threshold_v
+    // on the full-code wave
+    real part_threshold_v = 0.0;
+
+    // departure from n/15 at each count, as a share of the swing and in dB of coil power, and
+    // the threshold's departure from threshold_v
+    real part_swing[CELLS + 1];
+    real part_coil_db[CELLS + 1];
+    real part_threshold_shift_v[CELLS + 1];
+
+    real wave_re[HARMONICS];
+    real wave_im[HARMONICS];
+
     // supply
     real buffer_mw = 0.0;
     real static_mw = 0.0;
     real drive_cell_mw = 0.0;
     real switch_supply_cell_mw = 0.0;
     real array_pf = 0.0;
+
+    // drivers and switches of the whole array at part_count, scaled from the part-code bench's
+    // own supplies; 0 keeps the textbook charge-sharing loss
+    real part_array_mw = 0.0;
+    real charge_sharing_scale = 1.0;
 
     // common-mode step at the pads as the divider node sees it
     bit  cm_step_enable = 1'b1;
@@ -58,7 +84,8 @@ module ribcoil_loop (
     real step_ns;
     real detected_v;
 
-    // pad wave and coil power at full code
+    // pad wave and coil power from the arrays' switch-node wave in wave_*, since Icarus
+    // passes no arrays to functions
 
     function automatic real pad_wave_v(input real phase);
         real sum;
@@ -68,15 +95,15 @@ module ribcoil_loop (
         sum = 0.0;
         for (int h = 0; h < HARMONICS; h++) begin
             order = h + 1;
-            re = switch_re[h] * pad_re[h] - switch_im[h] * pad_im[h];
-            im = switch_re[h] * pad_im[h] + switch_im[h] * pad_re[h];
+            re = wave_re[h] * pad_re[h] - wave_im[h] * pad_im[h];
+            im = wave_re[h] * pad_im[h] + wave_im[h] * pad_re[h];
             sum += re * $cos(order * phase) - im * $sin(order * phase);
         end
         return sum;
     endfunction
 
     // the detector reads mean - min, as the threshold is defined on its block bench
-    function automatic real full_code_pad_swing_v();
+    function automatic real wave_swing_v();
         real value;
         real mean;
         real lowest;
@@ -91,6 +118,14 @@ module ribcoil_loop (
         return mean - lowest;
     endfunction
 
+    function automatic real full_code_pad_swing_v();
+        for (int h = 0; h < HARMONICS; h++) begin
+            wave_re[h] = switch_re[h];
+            wave_im[h] = switch_im[h];
+        end
+        return wave_swing_v();
+    endfunction
+
     function automatic real full_code_coil_from_phasors_mw();
         real re;
         real im;
@@ -99,25 +134,81 @@ module ribcoil_loop (
         return 0.5 * (re * re + im * im) * COIL_OHM * 1.0e3;
     endfunction
 
+    // part code
+    // With S the full-code phasors, E and P the enabled and parked cells' phasors at the part
+    // count m and s = n/15, the array's switch-node wave at m is
+    //   A = (m/15) E + (1 - m/15) P
+    // and the pad wave and coil current are A through the same transfers as S. The parked
+    // cells draw edge current in proportion to the bus step (s) and their share (1 - s), and
+    // it flows in the enabled ones, so the departure from n/15 goes as s (1 - s) and, as a
+    // share of n/15, as 1 - s:
+    //   part_swing[n] = (swing(A) / ((m/15) swing(S)) - 1) (1 - s) / (1 - m/15)
+    //   part_coil_db[n] = 20 log10(1 + (|A1| / ((m/15) |S1|) - 1) (1 - s) / (1 - m/15))
+    // The detector reads the dips of the two waves differently, so its threshold moves from
+    // threshold_v on S to part_threshold_v on A by the same law:
+    //   part_threshold_shift_v[n] = (part_threshold_v - threshold_v) (1 - s) / (1 - m/15)
+    // The departure is carried as a share and not as a wave, because a straight line between
+    // the two waves blends edges of two timings and fills the dip that the detector reads.
+    function automatic void apply_part_code();
+        real share;
+        real along;
+        real swing_rise;
+        real coil_rise;
+        real part_swing_v;
+
+        for (int count = 0; count <= CELLS; count++) begin
+            part_swing[count] = 0.0;
+            part_coil_db[count] = 0.0;
+            part_threshold_shift_v[count] = 0.0;
+        end
+        if (part_count <= 0)
+            return;
+        if (part_count >= CELLS)
+            $fatal(1, "part_count %0d is not a part code", part_count);
+
+        share = part_count * 1.0 / CELLS;
+        for (int h = 0; h < HARMONICS; h++) begin
+            wave_re[h] = share * enabled_re[h] + (1.0 - share) * parked_re[h];
+            wave_im[h] = share * enabled_im[h] + (1.0 - share) * parked_im[h];
+        end
+        coil_rise = $sqrt(wave_re[0] ** 2 + wave_im[0] ** 2)
+            / (share * $sqrt(switch_re[0] ** 2 + switch_im[0] ** 2)) - 1.0;
+        part_swing_v = wave_swing_v();
+        swing_rise = part_swing_v / (share * full_code_pad_swing_v()) - 1.0;
+
+        for (int count = 1; count < CELLS; count++) begin
+            along = (CELLS - count) * 1.0 / (CELLS - part_count);
+            part_swing[count] = swing_rise * along;
+            part_coil_db[count] = 20.0 * $log10(1.0 + coil_rise * along);
+            part_threshold_shift_v[count] = (part_threshold_v - threshold_v) * along;
+        end
+    endfunction
+
     // pad_gain and full_code_coil_mw take the synthesised wave, so that the loop's
-    // equations below stay linear in the count of enabled cells
+    // equations below stay linear in the count of enabled cells but for the part-code term
     function automatic void apply_phasors();
         pad_gain = full_code_pad_swing_v() / vdd;
         full_code_coil_mw = full_code_coil_from_phasors_mw();
+        apply_part_code();
+        apply_part_supply();
     endfunction
 
     // code to amplitude
 
     function automatic real settled_swing_v(input int count);
-        if (!carrier)
+        if (!carrier || count <= 0)
             return 0.0;
-        return pad_gain * vdd * count / CELLS;
+        if (count > CELLS)
+            count = CELLS;
+        return pad_gain * vdd * count / CELLS * (1.0 + part_swing[count]);
     endfunction
 
     function automatic real coil_power_dbm(input int count);
-        if (!carrier || count == 0)
+        if (!carrier || count <= 0)
             return -200.0;
-        return 10.0 * $log10(full_code_coil_mw * (count * 1.0 / CELLS) ** 2);
+        if (count > CELLS)
+            count = CELLS;
+        return 10.0 * $log10(full_code_coil_mw * (count * 1.0 / CELLS) ** 2) + part_coil_db[count];
     endfunction
 
     // supply power
@@ -126,7 +217,10 @@ module ribcoil_loop (
     // A cell's switch loss is its switch supply at full code less its share of the network
     // input. Switching units against parked ones also redistributes charge on every edge,
     // which costs count/15 (1 - count/15) of the array's C V^2 f a side ("A Switched-Capacitor
-    // RF Power Amplifier", IEEE JSSC, December 2011, section II)
+    // RF Power Amplifier", IEEE JSSC, December 2011, section II). The part-code bench measures
+    // less (the switch nodes do not reach the rails, and the parked ones move), so with
+    // part_array_mw loaded the loss is scaled to make the array's supply at part_count equal
+    // the bench's
     function automatic real network_input_mw(input int count);
         real sum;
         sum = 0.0;
@@ -138,7 +232,20 @@ module ribcoil_loop (
     function automatic real charge_sharing_mw(input int count);
         real share;
         share = count * 1.0 / CELLS;
-        return 2.0 * share * (1.0 - share) * array_pf * 1.0e-12 * vdd ** 2 * CARRIER_HZ * 1.0e3;
+        return charge_sharing_scale * 2.0 * share * (1.0 - share) * array_pf * 1.0e-12 * vdd ** 2
+            * CARRIER_HZ * 1.0e3;
+    endfunction
+
+    function automatic void apply_part_supply();
+        real textbook;
+        charge_sharing_scale = 1.0;
+        if (part_count <= 0 || part_array_mw <= 0.0)
+            return;
+        textbook = charge_sharing_mw(part_count);
+        if (textbook <= 0.0)
+            $fatal(1, "no charge-sharing loss at part_count %0d to scale", part_count);
+        charge_sharing_scale = (part_array_mw - (supply_mw(part_count) - buffer_mw - static_mw
+                                                 - textbook)) / textbook;
     endfunction
 
     function automatic real switch_loss_cell_mw();
@@ -182,7 +289,7 @@ module ribcoil_loop (
     // below the bias at the strobe reads as extra swing
     always @(posedge cmp_clk) begin
         detected_v = settled_swing_v(cells) - residual_v($realtime);
-        cmp <= #1 det_rst || detected_v < threshold_v + offset_v;
+        cmp <= #1 det_rst || detected_v < threshold_v + part_threshold_shift_v[cells] + offset_v;
     end
 
     always @* begin
