@@ -479,9 +479,9 @@ proc via34 {x y} {
 
 # link gate: ngatep AND ngaten, so that the link holds until a switch starts, in three driver
 # columns past the drivers of the n half: NAND on ngatep and ngaten, then an inverter
-foreach {name w nf} {XMPK3 4 1 XMPK5 1 1 XMPK4 4 1 XMPK6 1 1 XMPK1 3 1 XMPK2 6 2} {
+foreach {name w} {XMPK3 2 XMPK5 1 XMPK4 2 XMPK6 1 XMPK1 3 XMPK2 4} {
     set W($name) $w
-    set NF($name) $nf
+    set NF($name) 1
     set L($name) 0.15
 }
 set vdd_in [expr {[lindex $vdd_rail 1] - 0.3}]
