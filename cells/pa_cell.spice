@@ -65,16 +65,9 @@ XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=20.88 as=20
 * park link: a parked cell joins its two switch nodes, so that the edge current of one side's
 * unit returns through the other side's unit and not through the low-side switches alone,
 * which would take the parked nodes below -0.5 V at code 14. The odd finger count makes the
-* mirror image of the sp stripes the sn stripes.
-* its gate is ngatep AND ngaten rather than EN low, so that it holds until a switch starts
-* and covers the pad edges of the cycle between EN and the cell's first edge. The dead time
-* keeps the two nfet gates from being high together once the cell runs.
-XMPK3 nb ngatep VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPK4 nb ngaten VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPK5 nb ngatep stk VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPK6 stk ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPK1 park nb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPK2 park nb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror image of the sp stripes the sn stripes. The inverter sits in the switch row, on VDDPA.
+XMPK1 park EN VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPK2 park EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLK sp park sn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=121.5 nf=27 ad=35.235 as=35.235 pd=137.16 ps=137.16
 
 * unit capacitors, top plate on the switch node

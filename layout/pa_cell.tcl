@@ -436,12 +436,15 @@ foreach side {-1 1} {
 # enable shared by both halves
 rect metal3 [expr {-$pin(EN) - 0.2}] 0 [expr {$pin(EN) + 0.2}] 0.4
 
-# park link between the switch nodes, on the axis in the n switch row. Its odd finger count
-# mirrors its sp stripes onto its sn stripes.
-set W(XMLK) 121.5
-set NF(XMLK) 27
-set L(XMLK) 0.15
+# park link between the switch nodes, on the axis in the n switch row, and its inverter on
+# EN to its right. The link's odd finger count mirrors its sp stripes onto its sn stripes.
+foreach {name w nf} {XMLK 121.5 27 XMPK2 2 1 XMPK1 1 1} {
+    set W($name) $w
+    set NF($name) $nf
+    set L($name) 0.15
+}
 set vss_in [expr {[lindex $vss_rail 0] + 0.3}]
+set vddpa_in [expr {[lindex $vddpa_rail 1] - 0.3}]
 set pitch_lk [pitch $L(XMLK)]
 # the contacts of each stripe cover only the half that its strap takes, so that the sp and
 # sn stripes do not face each other in metal1 over the whole finger
@@ -471,112 +474,44 @@ foreach {parity x1 x2} [list odd [expr {-$sw_inner}] [lindex [dict get $lk odd] 
 lassign [dict get $lk even] sx1 sy1 sx2 sy2
 rect metal4 [lindex [dict get $nsw odd] 0] $sy1 $sw_inner [lindex [dict get $nsw odd] 3]
 
-proc via34 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
+# inverter: nfet on VSS low in the row, pfet on VDDPA high in the row
+set xinv_n [expr {$lk_spine + 2.8}]
+set xinv_p [expr {$xinv_n + 3.0}]
+set inv_n [mos XMPK2 nfet [expr {$xinv_n + 0.5 * [pitch 0.15]}] [expr {$nsw_bot + 2.0}] top]
+set inv_p [mos XMPK1 pfet [expr {$xinv_p + 0.5 * [pitch 0.15]}] [expr {$nsw_bot + 3.5}] bottom]
+tie $inv_n bottom $vss_in
+tie $inv_p top $vddpa_in
+link [dict get $inv_n even] $vss_in
+link [dict get $inv_p odd] $vddpa_in
 
-# link gate: ngatep AND ngaten, so that the link holds until a switch starts, in three driver
-# columns past the drivers of the n half: NAND on ngatep and ngaten, then an inverter
-foreach {name w} {XMPK3 2 XMPK5 1 XMPK4 2 XMPK6 1 XMPK1 3 XMPK2 4} {
-    set W($name) $w
-    set NF($name) 1
-    set L($name) 0.15
-}
-set vdd_in [expr {[lindex $vdd_rail 1] - 0.3}]
-set xa 33.0
-set xb [expr {$xa + 2.19}]
-set xc [expr {$xb + 2.19}]
-set na [mos XMPK5 nfet $xa $nbot bottom]
-set pa [mos XMPK3 pfet $xa $ptop top]
-set nb [mos XMPK6 nfet $xb $nbot bottom]
-set pb [mos XMPK4 pfet $xb $ptop top]
-set nc [mos XMPK2 nfet $xc $nbot bottom]
-set pc [mos XMPK1 pfet $xc $ptop top]
-rect nwell [expr {$pright - 0.5}] [expr {$ptop - $wp - 1.1}] [expr {$xc + 1.8}] [expr {$ptop + 1.1}]
-foreach {x n p} [list $xa $na $pa $xb $nb $pb $xc $nc $pc] {
-    set xg [expr {$x - 0.52}]
-    set nbar [lindex [dict get $n bars] 0]
-    set pbar [lindex [dict get $p bars] 0]
-    rect metal1 [expr {$xg - 0.16}] [lindex $nbar 0] [expr {[dict get $n fn] + 0.145}] [lindex $nbar 1]
-    rect metal1 [expr {$xg - 0.16}] [lindex $pbar 0] [expr {[dict get $p fn] + 0.145}] [lindex $pbar 1]
-    rect metal1 [expr {$xg - 0.16}] [lindex $pbar 0] [expr {$xg + 0.16}] [lindex $nbar 1]
-    tie $n top $vss_in
-    tie $p bottom $vdd_in
-    link [dict get $p even] $vdd_in
-}
-link [dict get $nb even] $vss_in
-link [dict get $nc even] $vss_in
+# inverter gates, joined between the devices, and EN up the axis into them
+set xgate [expr {($xinv_n + $xinv_p) / 2.0}]
+set nbar [lindex [dict get $inv_n bars] 0]
+set pbar [lindex [dict get $inv_p bars] 0]
+rect metal1 [expr {[dict get $inv_n f0] - 0.145}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $nbar 1]
+rect metal1 [expr {$xgate - 0.2}] [lindex $pbar 0] [expr {[dict get $inv_p fn] + 0.145}] [lindex $pbar 1]
+rect metal1 [expr {$xgate - 0.2}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $pbar 1]
+set ygate [expr {([lindex $nbar 1] + [lindex $pbar 0]) / 2.0}]
+via12 $xgate $ygate
+via23 $xgate $ygate
+set yjog [expr {$nsw_bot - 0.6}]
+rect metal3 -0.2 0.2 0.2 [expr {$yjog + 0.2}]
+rect metal3 -0.2 [expr {$yjog - 0.2}] [expr {$xgate + 0.2}] [expr {$yjog + 0.2}]
+rect metal3 [expr {$xgate - 0.2}] [expr {$yjog - 0.2}] [expr {$xgate + 0.2}] $ygate
 
-# outputs of the first and last columns across the channel
-foreach {x n p} [list $xa $na $pa $xc $nc $pc] {
-    lassign [dict get $p odd] x1 y1 x2 y2
-    set ylow [expr {($y1 + $y2) / 2.0}]
-    lassign [dict get $n odd] x1 y1 x2 y2
-    rect metal2 [expr {$x - 0.2}] $ylow [expr {$x + 0.2}] [expr {($y1 + $y2) / 2.0}]
-}
-
-# ngatep from the p half's gate jog and ngaten from the n half's, on metal4 under the p rows,
-# up into the first two gate spines
-set yp [expr {[lindex $vdd_rail 1] + 2.4}]
-set yn [expr {$yp + 0.8}]
-set xtap 22.9
-via34 [expr {-$xtap}] $jog(ngate)
-rect metal4 [expr {-$xtap - 0.2}] [expr {$yp - 0.2}] [expr {-$xtap + 0.2}] $jog(ngate)
-rect metal4 [expr {-$xtap - 0.2}] [expr {$yp - 0.2}] [expr {$xa - 0.32}] [expr {$yp + 0.2}]
-set xtap 24.0
-via34 $xtap $jog(ngate)
-rect metal4 [expr {$xtap - 0.2}] [expr {$yn - 0.2}] [expr {$xtap + 0.2}] $jog(ngate)
-rect metal4 [expr {$xtap - 0.2}] [expr {$yn - 0.2}] [expr {$xb - 0.32}] [expr {$yn + 0.2}]
-set yin [expr {$ptop + 1.6}]
-foreach {x y} [list $xa $yp $xb $yn] {
-    set xg [expr {$x - 0.52}]
-    via34 $xg $y
-    rect metal3 [expr {$xg - 0.2}] $y [expr {$xg + 0.2}] $yin
-    via12 $xg $yin
-    via23 $xg $yin
-}
-
-# NAND stack node, above the n row
-set ystk [expr {$nbot + 3.0}]
-foreach strap [list [dict get $na even] [dict get $nb odd]] {
-    lassign $strap x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    rect metal2 $x1 $y2 $x2 [expr {$ystk + 0.23}]
-    rect metal2 [expr {$x - 0.16}] [expr {$ystk - 0.23}] [expr {$x + 0.16}] [expr {$ystk + 0.23}]
-    via23 $x $ystk
-}
-rect metal3 [expr {$xa - 0.68}] [expr {$ystk - 0.2}] [expr {$xb + 0.2}] [expr {$ystk + 0.2}]
-
-# NAND output to the inverter's gate spine, on metal3 across the channel
-set ynand [expr {$ptop + 2.4}]
-via23 $xa $ynand
-lassign [dict get $pb odd] x1 y1 x2 y2
-rect metal2 $x1 $y2 $x2 [expr {$ynand + 0.23}]
-rect metal2 [expr {$xb - 0.16}] [expr {$ynand - 0.23}] [expr {$xb + 0.16}] [expr {$ynand + 0.23}]
-via23 $xb $ynand
-via12 [expr {$xc - 0.52}] $ynand
-via23 [expr {$xc - 0.52}] $ynand
-rect metal3 [expr {$xa - 0.2}] [expr {$ynand - 0.2}] [expr {$xc - 0.32}] [expr {$ynand + 0.2}]
-
-# inverter output up past the VSS rail, then on metal4 under the n switch row to the link's gate
-set xrise [expr {$xc + 0.62}]
-set yout [expr {$ptop + 1.4}]
-rect metal2 [expr {$xc - 0.2}] [expr {$yout - 0.16}] [expr {$xrise + 0.16}] [expr {$yout + 0.16}]
-rect metal2 [expr {$xrise - 0.16}] [expr {$yout - 0.23}] [expr {$xrise + 0.16}] [expr {$yout + 0.23}]
-via23 $xrise $yout
-set ypark [expr {[lindex $vss_rail 1] + 0.3}]
-rect metal3 [expr {$xrise - 0.2}] $yout [expr {$xrise + 0.2}] $ypark
-via34 $xrise $ypark
-set xdrop [expr {$lk_spine + 1.2}]
-rect metal4 [expr {$xdrop - 0.2}] [expr {$ypark - 0.2}] [expr {$xrise + 0.2}] [expr {$ypark + 0.2}]
-via34 $xdrop $ypark
-set ygate [expr {$nsw_bot + 1.0}]
-rect metal3 [expr {$xdrop - 0.2}] $ypark [expr {$xdrop + 0.2}] $ygate
-via12 $lk_spine $ygate
-via23 $lk_spine $ygate
-rect metal3 [expr {$lk_spine - 0.2}] [expr {$ygate - 0.2}] [expr {$xdrop + 0.2}] [expr {$ygate + 0.2}]
+# inverter output: drains joined on metal2, and metal3 to the link's gate
+lassign [dict get $inv_n odd] dx1 dy1 dx2 dy2
+lassign [dict get $inv_p even] px1 py1 px2 py2
+set ydrain [expr {$py1 + 0.3}]
+rect metal2 $dx1 $dy1 $dx2 [expr {$ydrain + 0.2}]
+rect metal2 $dx1 [expr {$ydrain - 0.2}] $px2 [expr {$ydrain + 0.2}]
+set xdrain [expr {($dx1 + $dx2) / 2.0}]
+set ypark [expr {$nsw_bot + 1.0}]
+rect metal2 [expr {$xdrain - 0.16}] [expr {$ypark - 0.23}] [expr {$xdrain + 0.16}] [expr {$ypark + 0.23}]
+via23 $xdrain $ypark
+via12 $lk_spine $ypark
+via23 $lk_spine $ypark
+rect metal3 [expr {$lk_spine - 0.2}] [expr {$ypark - 0.2}] [expr {$xdrain + 0.2}] [expr {$ypark + 0.2}]
 
 # ports, in the schematic's order
 set ports [list \
@@ -609,12 +544,10 @@ foreach {net layer x y} $names {
     }
 }
 
-# park gate and its NAND's nets, labelled for the benches
-foreach {net x y} [list park [expr {($lk_spine + $xdrop) / 2.0}] $ygate \
-        nb [expr {$xa + 1.0}] $ynand stk [expr {$xa + 1.0}] $ystk] {
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    label $net c metal3
-}
+# park gate, labelled for the benches
+set xlabel [expr {($lk_spine + $xdrain) / 2.0}]
+rect metal3 [expr {$xlabel - 0.15}] [expr {$ypark - 0.15}] [expr {$xlabel + 0.15}] [expr {$ypark + 0.15}]
+label park c metal3
 
 select top cell
 puts [format "pa_cell %.2f x %.2f um" [expr {2 * $half_w}] $top_edge]
