@@ -87,7 +87,16 @@ Pins
      - 100 MHz calibration clock
    * - EN
      - in
-     - rising edge starts a calibration; low resets the logic and parks every cell
+     - rising edge starts a calibration, or a manual ramp when MAN is high; low resets the logic and parks every cell
+   * - MAN
+     - in
+     - sampled as EN rises: high skips the search and ramps the array to CODE_IN
+   * - CODE_IN[3:0]
+     - in
+     - the code applied in manual mode; a change after DONE ramps to the new code
+   * - TRIM[2:0]
+     - in
+     - two's complement, -4 to +3: the applied code is the calibrated code times 10^(TRIM/20), rounded and held to 0..15 (ignored in manual mode)
    * - VREF
      - in
      - calibration reference, 0.600 V ±1% at the pin, from the host's bandgap buffer. A 15 ohm poly resistor behind the pin damps the chip-to-board resonance.
@@ -96,10 +105,13 @@ Pins
      - switched-capacitor outputs to the matching network, two bond wires each
    * - DONE
      - out
-     - high once calibration has finished, until EN falls
+     - high once the calibration or a ramp has finished, low while a ramp runs, low after EN falls
    * - CODE[3:0]
      - out
-     - enabled cell count, 0 to 15
+     - enabled cell count after TRIM, 0 to 15
+   * - LOW
+     - out
+     - high with DONE when the search kept every trial, until EN falls
    * - VDDPA
      - supply
      - switch supply
@@ -158,7 +170,93 @@ EN must stay low until the supplies, VREF, CLK and the carrier are valid. Withou
 Calibration sequence
 --------------------
 
-EN passes a two-stage synchroniser, after which each of the four trials takes seven CLK periods: the trial code is applied, the coil envelope settles for four periods, the detector is released (DET_RST low) and acquires for two, and CMP_CLK strobes the comparator for one. A trial is kept when the detected swing lies below the threshold. The final code is applied one period after the last strobe, and DONE rises 32 CLK rising edges after EN. Taking EN low clears every register at once and parks every cell.
+EN passes a two-stage synchroniser, after which each of the four trials takes seven CLK periods: the trial code is applied, the coil envelope settles for four periods, the detector is released (DET_RST low) and acquires for two, and CMP_CLK strobes the comparator for one. A trial is kept when the detected swing lies below the threshold. The final code is applied one period after the last strobe, and with TRIM at 0 DONE rises 32 CLK rising edges after EN. Taking EN low clears every register at once and parks every cell.
+
+Modes and trim
+--------------
+
+MAN, CODE_IN and TRIM pass two flops each, and a new CODE_IN or TRIM is taken once two successive synchronised samples agree, so a one-clock glitch or a skew between bits is never applied. The pins must be steady from one CLK period before EN rises until three periods after it, because their first sample is taken without the agreement, together with MAN.
+
+Every code change that MAN, CODE_IN or TRIM makes is a ramp of one cell each 10 CLK periods. A jump of many cells would lift both pads' common mode by the cells' share of the switch-node mean (about 0.8 V from parked cells to code 15 at tt), and the pad bias takes about 66 ns to pull it back, so a ramp keeps the pads within the node row. The search keeps its own steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Timing in CLK rising edges after EN
+   * - Search, TRIM 0
+     - trials applied at edges 3, 10, 17 and 24, final code at 31, DONE at 32
+   * - Search, TRIM not 0
+     - final code at 31, then one cell toward the trimmed code at 41, 51 and so on, DONE one edge after the last step (32 + 10 n for n steps)
+   * - MAN high
+     - MAN sampled at edge 3, one cell at 13, 23 and so on up to CODE_IN, DONE one edge after the last step (4 + 10 n), no strobe, DET_RST high throughout
+   * - TRIM or CODE_IN changed after DONE
+     - taken 5 edges after the pin moves, when DONE falls and the first step is made; the next steps follow every 10 edges and DONE rises one edge after the last. A change during a ramp retargets it, and a TRIM change during the search is taken at its end
+   * - LOW
+     - rises with DONE after a search that kept every trial, held until EN falls, always low in manual mode
+
+The trim table holds round(code x 10^(TRIM/20)) with halves rounded up and the result held at 15. Because it scales the calibrated code rather than adding codes, a trim step moves the coil power by about 1 dB around the point that the calibration has corrected for process, supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TRIM
+     - code 9
+     - 10
+     - 11
+     - 12
+     - 13
+   * - -4
+     - 6
+     - 6
+     - 7
+     - 8
+     - 8
+   * - -3
+     - 6
+     - 7
+     - 8
+     - 8
+     - 9
+   * - -2
+     - 7
+     - 8
+     - 9
+     - 10
+     - 10
+   * - -1
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+   * - 0
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+   * - +1
+     - 10
+     - 11
+     - 12
+     - 13
+     - 15
+   * - +2
+     - 11
+     - 13
+     - 14
+     - 15
+     - 15
+   * - +3
+     - 13
+     - 14
+     - 15
+     - 15
+     - 15
+
+The columns are the calibrated codes where the IP runs (``rtl/ribcoil_cal.sv`` holds all sixteen). LOW flags a search that kept every trial, so the pad stayed under the threshold even at code 15: no carrier, or a supply under about 1.3 to 1.4 V. An open network is not flagged, because its pads still swing and the search ends at a normal-looking code.
 
 Results
 -------

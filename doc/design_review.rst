@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. R8 to R12 come from a reading of the plan against the first circuit's netlists and benches, R13 to R16 from a reading of the work that draws the unit cell and builds the model, and R17, R18 and R21 from a reading of the work that draws the sense path and the carrier buffer with a floorplan of the macro (R17 only in its calibration part; its ramps, R19 and R20 belong to the operating modes, which are not built). Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
+The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. R8 to R12 come from a reading of the plan against the first circuit's netlists and benches, R13 to R16 from a reading of the work that draws the unit cell and builds the model, and R17 to R21 from a reading of the work that draws the sense path and the carrier buffer with a floorplan of the macro and of the work that adds the operating modes and the model at part code. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -108,15 +108,25 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
      - The cell bench is run at sf and fs at both supply and temperature ends.
      - ``cell`` dead time at the sf and fs crossings, recorded in the design notes
    * - R17
-     - The search's own code steps move both pads' common mode by Δn/15 of the switch-node mean, which the pad bias takes about 66 ns to pull back, and no bench had measured the pads through a whole calibration. A larger step from parked cells to a high code would pass the node row.
+     - The search's own code steps move both pads' common mode by Δn/15 of the switch-node mean, which the pad bias takes about 66 ns to pull back, and no bench had measured the pads through a whole calibration. A manual code or a trim that jumped many cells at once would lift the pads far past the node row (about 2.86 V at tt from parked cells to code 15).
      - high
-     - ``cal`` prints the pads' lowest voltage and their highest above the supply over its whole run, under project rows of -0.5 V and +0.5 V at every corner. The ramps that a manual code or a trim would need belong to the operating modes.
-     - ``cal.pad_min_v`` and ``cal.pad_over_v`` at every corner in CI (the highest is reached as the second trial steps from code 8 to 12)
+     - ``cal`` prints the pads' lowest voltage and their highest above the supply over its whole run, under project rows of -0.5 V and +0.5 V at every corner. Every code change that MAN, CODE_IN or TRIM makes is a ramp of one cell each 10 CLK periods, and DONE rises at the ramp's end.
+     - ``cal.pad_min_v`` and ``cal.pad_over_v`` at every corner in CI; ``step`` (one cell at full amplitude, code 14 to 15) with the pads' and every moving node's extremes at every corner in CI; ``make modes`` (MAN from parked cells to 15, TRIM from -4 to +3 after DONE, through ``d_cosim`` at ff_cold), recorded in the design notes; the ramp checks of the ``logic`` bench
    * - R18
      - Lumped buses made all fifteen cells switch at one instant. An end-fed thin clock bus over the 1.3 mm row gives about 70 ps from the first cell to the last, and a cell that switches early drives its unit against the others (about 13 mW at tt for 40 ps).
      - high
      - ``ip/ribcoil.spice`` writes the summing buses, the clock buses and the VDDPA and VSS rails as ladders of one R and C section a cell at the drawn 85.84 um pitch, from the floorplan, with rf_buf, the pads and the supply pins at the row's centre. The clock buses are metal4 3 um wide (1.35 ohm and 8.5 fF a section).
      - ``pa_full.edge_spread_ps`` at every corner under a project row of 5 ps (0.09 to 0.27 ps in the integration run), and the coil and efficiency rows on the ladders
+   * - R19
+     - The model scaled the pad wave as n/15 of its full-code wave, but at code 11 the transistors' pad wave, which the detector reads, stands 6.4% above that while the coil power agrees to 0.02 dB, so the model calibrated one code off at ss_cold.
+     - medium
+     - The model takes a part-code term from its own block bench of four enabled cells and one parked cell in a third of the board, and ``model_agree`` runs its own transient at code 12 and prints the coil power and the p pad's mean - min against the model's, under project rows of 0.2 dB and 2.5%.
+     - ``model_agree.part_agree_db`` and ``part_pad_agree_pct`` at every corner in CI; the datasheet's calibration table
+   * - R20
+     - A trim that added codes would undo the corner correction: at TRIM -4 the corners' calibrated codes would spread over 2.9 dB instead of 0.9 dB.
+     - medium
+     - TRIM scales the calibrated code by 10^(TRIM/20), rounded and held to 0..15, from a table in the logic.
+     - the ``logic`` bench over every TRIM at every calibrated code, the planted ``trim_wraps`` fault, and the datasheet's coil power against TRIM
    * - R21
      - A tap of 40 equal 10.5 um segments moves the threshold in steps of about 0.38 dB, so the retune after extraction could miss by ±0.19 dB, which the budget did not hold.
      - medium
