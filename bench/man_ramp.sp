@@ -22,9 +22,10 @@ XHOSTTR0 low_host trim0 hostvdd host_driver
 XHOSTTR1 low_host trim1 hostvdd host_driver
 XHOSTTR2 low_host trim2 hostvdd host_driver
 
-* fifteen steps of 100 ns after the synchroniser; DONE near 1.53 us
+* fifteen steps of 100 ns after the synchroniser; DONE near 1.53 us. The run stops off the
+* 10 ns clock grid, because ngspice failed its last step when the stop fell on a clock edge
 .option method=trap klu minbreak=0.1p
-.tran 2p 1600n 0 10p
+.tran 2p 1605n 0 10p
 .control
 save v(xnet.coila) v(boardn) v(outp) v(outn) v(done) v(en) v(hostvdd) v(low)
 save v(code0) v(code1) v(code2) v(code3) v(xip.hold) v(xip.det_rst) v(xip.cmp_clk)

@@ -25,9 +25,10 @@ XHOSTTR1 trim1_host trim1 hostvdd host_driver
 XHOSTTR2 trim2_host trim2 hostvdd host_driver
 
 * the search ends near 310 ns and ramps down four cells by about 710 ns; the ramp up
-* from the trim change at 800 ns takes eight cells, so DONE rises again near 1.63 us
+* from the trim change at 800 ns takes eight cells, so DONE rises again near 1.63 us. The
+* run stops off the 10 ns clock grid, as man_ramp does
 .option method=trap klu minbreak=0.1p
-.tran 2p 1700n 0 10p
+.tran 2p 1705n 0 10p
 .control
 save v(xnet.coila) v(boardn) v(outp) v(outn) v(done) v(en) v(hostvdd) v(low)
 save v(code0) v(code1) v(code2) v(code3) v(xip.hold) v(xip.det_rst) v(xip.cmp_clk)

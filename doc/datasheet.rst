@@ -1,7 +1,7 @@
 ribcoil datasheet
 =================
 
-ribcoil is a self-calibrating 990 MHz differential class-D power amplifier macro for SKY130. It drives the primary coil of an inductive power link to a medical implant through an off-chip matching network. Fifteen unit cells each switch a pair of MIM unit capacitors (four 18.8 um squares, 2.85 pF) between the supply and ground, and the capacitors of each side sum at one pad, so the coil amplitude follows the number of enabled cells (a switched-capacitor PA). A disabled cell parks with its low-side switch on.
+ribcoil is a self-calibrating 990 MHz differential class-D power amplifier macro for SKY130. It drives the primary coil of an inductive power link to a medical implant through an off-chip matching network. Fifteen unit cells each switch a pair of MIM unit capacitors (four 18.8 um squares, 2.85 pF) between the supply and ground, and the capacitors of each side sum at one pad, so the coil amplitude follows the number of enabled cells (a switched-capacitor PA). A disabled cell parks with both low-side switches on and a link transistor joining its two switch nodes, so that the edge current that the running cells drive through its units returns through the other side's unit rather than forward-biasing the switch junctions.
 
 At every rising edge of EN a 4-bit successive-approximation search picks the number of enabled cells that puts 14 dBm into the coil. A capacitive divider on OUTP feeds a PMOS source-follower peak detector, a replica follower on VREF cancels its gate-source voltage, and a preamplified StrongARM comparator decides each trial. The search is logic in SystemVerilog (``ribcoil_cal``), clocked at 100 MHz.
 

@@ -66,6 +66,31 @@ Extraction cost drive power and slow-corner swing
 Cell bench stall at the sf crossing
    At sf, 1.98 V and -20 C, the ``cell`` bench (schematic) stopped at 0.5 ns with "timestep too small" at rf_buf's bus-driver node, with gear integration and a 2 ps maximum step. A 1 ps maximum step runs every corner and crossing, and the bench now takes it.
 
+Parked switch nodes below the node row
+   A parked cell holds both low-side switches on. At every carrier edge the running cells move the pads, and each parked unit's edge current flows through its low-side switch, so the parked switch nodes fell to -0.61 V at code 11 and to -0.75 and -0.77 V at code 14 at tt (two runs of the ``pa_full`` deck at those codes, extracted cell before the remedy), against the project's -0.5 V node row. The two sides' edge currents are equal and opposite, so a link nfet (121.5 um, 27 fingers) now joins sp and sn of a parked cell and returns one unit's current through the other. Its gate (``park``) comes from an inverter on EN in the switch row, supplied from VDDPA. ``cal`` at tt then read -0.27 V on the parked nodes at the calibrated code, and ``model_agree`` at tt (commit "Datasheet: mode pins, the modes' timing and the trim table") read -0.31 V on the parked nodes at code 12.
+
+   The link costs efficiency at full code, where it is off. Its junction and gate-overlap capacitance adds about 60 fF to every switch node (estimated from the extracted device's areas), and ``pa_full`` at tt gave 17.16 dBm and 38.4% with 72.1 mW from VDDPA, against 17.14 dBm, 40.1% and 65.4 mW without it.
+
+   The ``step`` bench (code 14 to 15) still fails the row at three corners: -0.61 V at tt, -0.60 V at ss_cold, -0.63 V at ss_hot and -0.48 V at ff_cold, on cell 14's sp node in the one carrier edge after its EN rises. At tt the link lets go at 40.51 ns, the cell's n half starts at 40.54 ns, and sp reaches its lowest at 40.56 ns while its own low-side switch still carries the unit's edge current alone. Three versions were tried:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Park gate
+        - step node lowest (V)
+        - Result
+      * - Inverter on EN (kept)
+        - -0.61 tt, -0.60 ss_cold, -0.63 ss_hot, -0.48 ff_cold
+        - Lets go on EN, one edge before the cell switches.
+      * - ngatep AND ngaten (NAND and inverter on the switch gates)
+        - -0.547 ss_cold, met at tt, ss_hot and ff_cold
+        - Holds until the cell's first switch edge, but releases too slowly at ss_cold.
+      * - The same AND with 4 um NAND pfets and a 6 um inverter nfet
+        - -0.448 worst, met at all four corners
+        - The NAND loads both nfet switch gates, and the cell's rising dead time at ff_cold fell from 3.35 to -1.7 ps (``cell`` bench), so it was not kept.
+
+   The junction conducts little at that point. A DC sweep of the parked sp node's junctions (the low-side switch's and the link's drain sides, tt) gives 4.2 uA at -0.61 V and 0.26 mA at -0.75 V. Integrated over the simulated sp wave of the ``step`` run at tt, the junction passes 0.08 fC in that edge and nothing measurable in the others. The electrons that it injects into the substrate are collected by the nearest reverse-biased n regions, the n-wells of the cell's pfet switches on VDDPA about 4 um away across the VDDPA rail and of the park inverter's pfet, while the holes return through the VSS tap ring around the switch. The row stays in ``signoff/pending``.
+
 Layout
 ------
 
@@ -206,6 +231,27 @@ Pad swing read 9.9% low at ss_cold
 
 Model and transistors one code apart at ss_cold
    The model scales the coil amplitude as exactly n/15 of its full-code value, where the transistors' calibrated code 12 at ss_cold gives 14.07 dBm against the model's 13.86 dBm. The transistors' trip point at ss_cold (14.60 dBm) lies 0.04 dB above the model's code 13, so the model keeps code 13 (14.56 dBm) and ``cal`` ends at 12. A transistor run at code 11 at tt gave a pad swing of 0.894 V where n/15 of the full-code wave gives about 0.84 V, while the coil power agreed within 0.02 dB, so the pad wave at part codes is not a scaled copy of the full-code wave. The part-code power excess at the slow corners was not traced further. Both codes lie inside the window.
+
+Part-code pad swing read low
+   ``model_agree`` at tt (commit "Datasheet: mode pins, the modes' timing and the trim table", park link in the cell) read the p pad's mean - min 4.41% low at full code (1.196 V against 1.252 V) and 3.48% low at code 12 (0.851 V against 0.882 V), against project rows of 5% and 2.5%, while the coil power agreed within 0.015 and 0.039 dB. The transistors' pad wave repeats within 0.2 mV over the 40 periods read, and its own 15 harmonics give its mean - min within 0.6%, so the shortfall lies in the model's harmonics. Harmonic by harmonic the odd (differential) ones agree within 3.2% up to the fifth, and the even (common-mode) ones 2, 4, 6 and 10 stand at 0.57 to 0.71 of the transistors', already at the switch nodes (37 against 60 mV at the second harmonic), so the part-code term itself is sound and carries the full-code shortfall. Three changes to the switch benches were tried on the same run folder at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Full code
+        - Code 12
+      * - rf_buf's own output waves (its block bench with fifteen pin loads) on the cells' clock pins, instead of each cell's share of the bus drivers
+        - -4.06%
+        - -3.00%
+      * - The detector's input as 25 or 50 fF on the p pad's share
+        - -4.23%, -4.48%
+        - not run
+      * - rf_pad's share (clamps and bias resistors at a fifteenth of their width, 13.3 fF of metal) instead of a linear pad share; the common-mode admittance at harmonics 1 to 4 then matches the top level's AC within 2%, against 11% low before
+        - -4.53%
+        - -3.48% (-2.92% with the first change)
+
+   As a diagnosis only, the whole circuit's own clock wave at cell 7's pins, put on the switch bench's pins, brought the even harmonics within 10% of the transistors', but moved the odd ones so that the swing read 6.45% low. The even harmonics come from the clock's duty and edges at the pins in the array (48.5% duty at cell 7 against 49.4% in the switch bench), and the mean - min depends on the harmonics' phases more closely than the shared bench holds them. None of the three was kept, because none meets the row and each adds a bench dependence. ``model_part_pad_agreement`` stays in ``signoff/pending`` with 3.48% at tt as its best figure in the model as built.
 
 Logic and flow
 --------------
