@@ -58,7 +58,7 @@ XIP ckp ckn outp outn vref vddpa vdd vss
 save v(supplypa) v(supplydrv) i(vpa) i(vdrv)
 save v(vdd) v(vddpa) v(vss)
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  foreach net sp sn ngatep ngaten pgatep pgaten prenp prenn prepp prepn ndelp ndeln pdelp pdeln ckbp ckbn ndp ndn stackp stackn park
+  foreach net sp sn ngatep ngaten pgatep pgaten prenp prenn prepp prepn ndelp ndeln pdelp pdeln ckbp ckbn ndp ndn stackp stackn park runp runn parkstack
     save v(xip.xcell{$cell}.{$net})
   end
   foreach ladder sump sumn ckp ckn en

@@ -65,10 +65,22 @@ XMSN2 sn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=20.88 as=20
 * park link: a parked cell joins its two switch nodes, so that the edge current of one side's
 * unit returns through the other side's unit and not through the low-side switches alone,
 * which would take the parked nodes below -0.5 V at code 14. The odd finger count makes the
-* mirror image of the sp stripes the sn stripes. The inverter sits in the switch row, on VDDPA.
-XMPK1 park EN VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPK2 park EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror image of the sp stripes the sn stripes.
 XMLK sp park sn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=121.5 nf=27 ad=35.235 as=35.235 pd=137.16 ps=137.16
+
+* park gate: NOR of runp and runn, copies of NOT ngatep and NOT ngaten, so that the link
+* holds until the cell's first switch edge. The copies sit beside the switches' gate spines
+* and are small, because a long ngate wire or a large gate there moves the dead time; each
+* drives its own pull-down of park, so that no long wire hangs on a weak node.
+XMPK3 runp ngatep VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+XMPK5 runp ngatep VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK4 runn ngaten VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+XMPK6 runn ngaten VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK7 park runp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMPK8 park runn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* weak series pull-ups, since parking again is not timed
+XMPK1 parkstack runp VDDPA VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMPK2 park runn parkstack VDDPA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * unit capacitors, top plate on the switch node
 * each unit is four parallel 18.8 um squares, because the kit's generator stops at 30 um

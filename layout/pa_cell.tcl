@@ -436,9 +436,10 @@ foreach side {-1 1} {
 # enable shared by both halves
 rect metal3 [expr {-$pin(EN) - 0.2}] 0 [expr {$pin(EN) + 0.2}] 0.4
 
-# park link between the switch nodes, on the axis in the n switch row, and its inverter on
-# EN to its right. The link's odd finger count mirrors its sp stripes onto its sn stripes.
-foreach {name w nf} {XMLK 121.5 27 XMPK2 2 1 XMPK1 1 1} {
+# park link between the switch nodes, on the axis in the n switch row. Its odd finger count
+# mirrors its sp stripes onto its sn stripes.
+foreach {name w nf} {XMLK 121.5 27 XMPK1 2 2 XMPK2 2 2 XMPK3 3 2 XMPK4 3 2 XMPK5 0.42 1 XMPK6 0.42 1 \
+        XMPK7 8 4 XMPK8 8 4} {
     set W($name) $w
     set NF($name) $nf
     set L($name) 0.15
@@ -452,13 +453,15 @@ set contacts(XMLK) {viasrc -45 viadrn +45}
 set lk [mos XMLK nfet [expr {-($NF(XMLK) / 2.0 - 1) * $pitch_lk}] [expr {$nsw_bot + $wsw_n}] top 1]
 tie $lk bottom $vss_in
 
-# link gate bars joined on the right
+# link gate bars joined on both sides
 set lk_spine [expr {[dict get $lk xn] + 1.2}]
 lassign [dict get $lk bars] topbar botbar
 foreach bar [list $topbar $botbar] {
-    rect metal1 [expr {[dict get $lk f0] - 0.145}] [lindex $bar 0] [expr {$lk_spine + 0.2}] [lindex $bar 1]
+    rect metal1 [expr {-$lk_spine - 0.2}] [lindex $bar 0] [expr {$lk_spine + 0.2}] [lindex $bar 1]
 }
-rect metal1 [expr {$lk_spine - 0.2}] [lindex $botbar 0] [expr {$lk_spine + 0.2}] [lindex $topbar 1]
+foreach x [list -$lk_spine $lk_spine] {
+    rect metal1 [expr {$x - 0.2}] [lindex $botbar 0] [expr {$x + 0.2}] [lindex $topbar 1]
+}
 
 # odd stripes to sp on a metal4 bar over the upper half and even ones to sn over the lower
 # half, each bar joining its own switch's drain strap
@@ -474,44 +477,113 @@ foreach {parity x1 x2} [list odd [expr {-$sw_inner}] [lindex [dict get $lk odd] 
 lassign [dict get $lk even] sx1 sy1 sx2 sy2
 rect metal4 [lindex [dict get $nsw odd] 0] $sy1 $sw_inner [lindex [dict get $nsw odd] 3]
 
-# inverter: nfet on VSS low in the row, pfet on VDDPA high in the row
-set xinv_n [expr {$lk_spine + 2.8}]
-set xinv_p [expr {$xinv_n + 3.0}]
-set inv_n [mos XMPK2 nfet [expr {$xinv_n + 0.5 * [pitch 0.15]}] [expr {$nsw_bot + 2.0}] top]
-set inv_p [mos XMPK1 pfet [expr {$xinv_p + 0.5 * [pitch 0.15]}] [expr {$nsw_bot + 3.5}] bottom]
-tie $inv_n bottom $vss_in
-tie $inv_p top $vddpa_in
-link [dict get $inv_n even] $vss_in
-link [dict get $inv_p odd] $vddpa_in
+proc via34 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
 
-# inverter gates, joined between the devices, and EN up the axis into them
-set xgate [expr {($xinv_n + $xinv_p) / 2.0}]
-set nbar [lindex [dict get $inv_n bars] 0]
-set pbar [lindex [dict get $inv_p bars] 0]
-rect metal1 [expr {[dict get $inv_n f0] - 0.145}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $nbar 1]
-rect metal1 [expr {$xgate - 0.2}] [lindex $pbar 0] [expr {[dict get $inv_p fn] + 0.145}] [lindex $pbar 1]
-rect metal1 [expr {$xgate - 0.2}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $pbar 1]
-set ygate [expr {([lindex $nbar 1] + [lindex $pbar 0]) / 2.0}]
-via12 $xgate $ygate
-via23 $xgate $ygate
-set yjog [expr {$nsw_bot - 0.6}]
-rect metal3 -0.2 0.2 0.2 [expr {$yjog + 0.2}]
-rect metal3 -0.2 [expr {$yjog - 0.2}] [expr {$xgate + 0.2}] [expr {$yjog + 0.2}]
-rect metal3 [expr {$xgate - 0.2}] [expr {$yjog - 0.2}] [expr {$xgate + 0.2}] $ygate
+# park gate, NOR of runp and runn, the two halves' copies of NOT ngate. Each copy sits
+# beside its switch's gate spine, so that ngate gets no more than a short stub, and drives
+# its own pull-down of park on its side of the link over a metal4 lane under the n switch
+# row. The series pull-ups share parkstack on metal3 over the VDDPA rail.
+set ylane [expr {[lindex $vss_rail 1] + 0.4}]
+set ystack [expr {([lindex $vddpa_rail 0] + [lindex $vddpa_rail 1]) / 2.0}]
+set ystub [expr {$nsw_bot + 1.6}]
+set xcopy [expr {$nsw_spine + 2.0}]
+foreach {side pdev ndev} {-1 XMPK3 XMPK5 1 XMPK4 XMPK6} {
+    # odd stripes on the inner side in the p half and on the outer side in the n half
+    set x [expr {$side < 0 ? -$xcopy + [pitch 0.15] : $xcopy}]
+    set copy_n [mos $ndev nfet $x [expr {$nsw_bot + $W($ndev)}] top]
+    set copy_p [mos $pdev pfet $x [expr {$nsw_bot + 3.3}] bottom]
+    tie $copy_n bottom $vss_in
+    tie $copy_p top $vddpa_in
+    link [dict get $copy_n even] $vss_in
+    link [dict get $copy_p even] $vddpa_in
 
-# inverter output: drains joined on metal2, and metal3 to the link's gate
-lassign [dict get $inv_n odd] dx1 dy1 dx2 dy2
-lassign [dict get $inv_p even] px1 py1 px2 py2
-set ydrain [expr {$py1 + 0.3}]
-rect metal2 $dx1 $dy1 $dx2 [expr {$ydrain + 0.2}]
-rect metal2 $dx1 [expr {$ydrain - 0.2}] $px2 [expr {$ydrain + 0.2}]
-set xdrain [expr {($dx1 + $dx2) / 2.0}]
-set ypark [expr {$nsw_bot + 1.0}]
-rect metal2 [expr {$xdrain - 0.16}] [expr {$ypark - 0.23}] [expr {$xdrain + 0.16}] [expr {$ypark + 0.23}]
-via23 $xdrain $ypark
-via12 $lk_spine $ypark
-via23 $lk_spine $ypark
-rect metal3 [expr {$lk_spine - 0.2}] [expr {$ypark - 0.2}] [expr {$xdrain + 0.2}] [expr {$ypark + 0.2}]
+    # gate spine, and ngate from the switch's spine on a metal3 stub
+    set xg [expr {$x - 0.52}]
+    set nbar [lindex [dict get $copy_n bars] 0]
+    set pbar [lindex [dict get $copy_p bars] 0]
+    rect metal1 [expr {$xg - 0.16}] [lindex $nbar 0] [expr {[dict get $copy_n fn] + 0.145}] [lindex $nbar 1]
+    rect metal1 [expr {$xg - 0.16}] [lindex $pbar 0] [expr {[dict get $copy_p fn] + 0.145}] [lindex $pbar 1]
+    rect metal1 [expr {$xg - 0.16}] [lindex $nbar 0] [expr {$xg + 0.16}] [lindex $pbar 1]
+    via12 $xg $ystub
+    via23 $xg $ystub
+    set xspine [expr {$side * $nsw_spine}]
+    rect metal3 [expr {min($xg, $xspine) - 0.2}] [expr {$ystub - 0.2}] [expr {max($xg, $xspine) + 0.2}] [expr {$ystub + 0.2}]
+
+    # drains joined on their stripe and down to the lane
+    lassign [dict get $copy_p odd] x1 y1 x2 y2
+    set xcopy_out($side) [expr {($x1 + $x2) / 2.0}]
+    rect metal2 [expr {$xcopy_out($side) - 0.2}] [expr {$ylane - 0.2}] [expr {$xcopy_out($side) + 0.2}] [expr {($y1 + $y2) / 2.0}]
+    rect via2 [expr {$xcopy_out($side) - 0.14}] [expr {$ylane - 0.14}] [expr {$xcopy_out($side) + 0.14}] [expr {$ylane + 0.14}]
+    via34 $xcopy_out($side) $ylane
+}
+
+# pull-downs of park, one each side of the link with its pull-up further out, gates joined
+# on a spine past the pfet. The left pair is the mirror image of the right.
+set xpull [expr {$lk_spine + 2.8}]
+foreach {side ndev pdev} {-1 XMPK7 XMPK1 1 XMPK8 XMPK2} {
+    set pull_n [mos $ndev nfet [expr {$side < 0 ? -$xpull - 0.96 : $xpull}] [expr {$nsw_bot + 2.0}] top]
+    set pull_p [mos $pdev pfet [expr {$side < 0 ? -$xpull - 4.42 : $xpull + 4.42}] [expr {$nsw_bot + 3.5}] bottom]
+    tie $pull_n bottom $vss_in
+    tie $pull_p top $vddpa_in
+    link [dict get $pull_n even] $vss_in
+    set nbar [lindex [dict get $pull_n bars] 0]
+    set pbar [lindex [dict get $pull_p bars] 0]
+    if {$side < 0} {
+        set xgate [expr {[dict get $pull_p x0] - 0.82}]
+        rect metal1 [expr {$xgate - 0.2}] [lindex $nbar 0] [expr {[dict get $pull_n fn] + 0.145}] [lindex $nbar 1]
+        rect metal1 [expr {$xgate - 0.2}] [lindex $pbar 0] [expr {[dict get $pull_p fn] + 0.145}] [lindex $pbar 1]
+    } else {
+        set xgate [expr {[dict get $pull_p xn] + 0.82}]
+        rect metal1 [expr {[dict get $pull_n f0] - 0.145}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $nbar 1]
+        rect metal1 [expr {[dict get $pull_p f0] - 0.145}] [lindex $pbar 0] [expr {$xgate + 0.2}] [lindex $pbar 1]
+    }
+    rect metal1 [expr {$xgate - 0.2}] [lindex $nbar 0] [expr {$xgate + 0.2}] [lindex $pbar 1]
+    set ygate [expr {([lindex $nbar 1] + [lindex $pbar 0]) / 2.0}]
+    via12 $xgate $ygate
+    via23 $xgate $ygate
+    rect metal3 [expr {$xgate - 0.2}] $ylane [expr {$xgate + 0.2}] $ygate
+    via34 $xgate $ylane
+    set xrun($side) $xgate
+
+    # run lane from the copy
+    rect metal4 [expr {min($xgate, $xcopy_out($side)) - 0.25}] [expr {$ylane - 0.2}] \
+        [expr {max($xgate, $xcopy_out($side)) + 0.25}] [expr {$ylane + 0.2}]
+
+    # nfet drain to the link's gate spine on its side
+    lassign [dict get $pull_n odd] nx1 ny1 nx2 ny2
+    set ypark [expr {($ny1 + $ny2) / 2.0}]
+    set xdrain($side) [expr {$side < 0 ? $nx1 + 0.3 : $nx2 - 0.3}]
+    via23 $xdrain($side) $ypark
+    via12 [expr {$side * $lk_spine}] $ypark
+    via23 [expr {$side * $lk_spine}] $ypark
+    rect metal3 [expr {min($xdrain($side), $side * $lk_spine) - 0.2}] [expr {$ypark - 0.2}] \
+        [expr {max($xdrain($side), $side * $lk_spine) + 0.2}] [expr {$ypark + 0.2}]
+
+    lassign [dict get $pull_p odd] px1 py1 px2 py2
+    set xp [expr {($px1 + $px2) / 2.0}]
+    if {$side < 0} {
+        # left pfet: VDDPA to parkstack, its drain out past the inner source stripe
+        link [dict get $pull_p even] $vddpa_in
+        set xstack($side) [expr {$xp + 1.2}]
+        rect metal2 [expr {$xp - 0.15}] [expr {($py1 + $py2) / 2.0 - 0.23}] [expr {$xstack($side) + 0.2}] [expr {($py1 + $py2) / 2.0 + 0.23}]
+        via23 $xstack($side) [expr {($py1 + $py2) / 2.0}]
+        rect metal3 [expr {$xstack($side) - 0.2}] [expr {($py1 + $py2) / 2.0}] [expr {$xstack($side) + 0.2}] [expr {$ystack + 0.2}]
+    } else {
+        # right pfet: parkstack to park, its drain joined to the nfet's
+        rect metal2 [expr {$nx2 - 0.2}] [expr {$ypark - 0.2}] [expr {$xp + 0.2}] [expr {$ypark + 0.2}]
+        rect metal2 [expr {$xp - 0.2}] $ypark [expr {$xp + 0.2}] [expr {($py1 + $py2) / 2.0}]
+        lassign [dict get $pull_p even] ex1 ey1 ex2 ey2
+        set xstack($side) [expr {$ex1 + 0.3}]
+        rect metal2 $ex1 $ey1 [expr {$ex1 + 0.6}] [expr {$ey2 + 0.45}]
+        via23 $xstack($side) [expr {$ey2 + 0.2}]
+        rect metal3 [expr {$xstack($side) - 0.2}] [expr {$ey2 + 0.2}] [expr {$xstack($side) + 0.2}] [expr {$ystack + 0.2}]
+    }
+}
+rect metal3 [expr {$xstack(-1) - 0.2}] [expr {$ystack - 0.2}] [expr {$xstack(1) + 0.2}] [expr {$ystack + 0.2}]
 
 # ports, in the schematic's order
 set ports [list \
@@ -544,10 +616,12 @@ foreach {net layer x y} $names {
     }
 }
 
-# park gate, labelled for the benches
-set xlabel [expr {($lk_spine + $xdrain) / 2.0}]
-rect metal3 [expr {$xlabel - 0.15}] [expr {$ypark - 0.15}] [expr {$xlabel + 0.15}] [expr {$ypark + 0.15}]
-label park c metal3
+# park gate and its own nets, labelled for the benches
+foreach {net x y} [list park [expr {($lk_spine + $xdrain(1)) / 2.0}] $ypark \
+        runp $xrun(-1) [expr {$ylane + 1.0}] runn $xrun(1) [expr {$ylane + 1.0}] parkstack 2.0 $ystack] {
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c metal3
+}
 
 select top cell
 puts [format "pa_cell %.2f x %.2f um" [expr {2 * $half_w}] $top_edge]

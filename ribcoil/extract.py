@@ -15,7 +15,8 @@ SWITCH_NODE = re.compile(r"^v\(xip\.xcell(\d+)\.s([pn])\)$")
 
 # nodes that move, as the step and cal benches save them
 CELL_NETS = ("sp", "sn", "ngatep", "ngaten", "pgatep", "pgaten", "prenp", "prenn", "prepp", "prepn",
-             "ndelp", "ndeln", "pdelp", "pdeln", "ckbp", "ckbn", "ndp", "ndn", "stackp", "stackn", "park")
+             "ndelp", "ndeln", "pdelp", "pdeln", "ckbp", "ckbn", "ndp", "ndn", "stackp", "stackn",
+             "park", "runp", "runn", "parkstack")
 CELL_LADDERS = ("sump", "sumn", "ckp", "ckn", "en")
 RAIL_LADDERS = ("vddpa", "vss")
 FEED_CELL = 7
