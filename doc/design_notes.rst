@@ -67,29 +67,39 @@ Cell bench stall at the sf crossing
    At sf, 1.98 V and -20 C, the ``cell`` bench (schematic) stopped at 0.5 ns with "timestep too small" at rf_buf's bus-driver node, with gear integration and a 2 ps maximum step. A 1 ps maximum step runs every corner and crossing, and the bench now takes it.
 
 Parked switch nodes below the node row
-   A parked cell holds both low-side switches on. At every carrier edge the running cells move the pads, and each parked unit's edge current flows through its low-side switch, so the parked switch nodes fell to -0.61 V at code 11 and to -0.75 and -0.77 V at code 14 at tt (two runs of the ``pa_full`` deck at those codes, extracted cell before the remedy), against the project's -0.5 V node row. The two sides' edge currents are equal and opposite, so a link nfet (121.5 um, 27 fingers) now joins sp and sn of a parked cell and returns one unit's current through the other. Its gate (``park``) comes from an inverter on EN in the switch row, supplied from VDDPA. ``cal`` at tt then read -0.27 V on the parked nodes at the calibrated code, and ``model_agree`` at tt (commit "Datasheet: mode pins, the modes' timing and the trim table") read -0.31 V on the parked nodes at code 12.
+   A parked cell holds both low-side switches on. At every carrier edge the running cells move the pads, and each parked unit's edge current flows through its low-side switch, so the parked switch nodes fell to -0.61 V at code 11 and to -0.75 and -0.77 V at code 14 at tt (two runs of the ``pa_full`` deck at those codes, extracted cell before the remedy), against the project's -0.5 V node row. The two sides' edge currents are equal and opposite, so a link nfet (121.5 um, 27 fingers) now joins sp and sn of a parked cell and returns one unit's current through the other.
 
-   The link costs efficiency at full code, where it is off. Its junction and gate-overlap capacitance adds about 60 fF to every switch node (estimated from the extracted device's areas), and ``pa_full`` at tt gave 17.16 dBm and 38.4% with 72.1 mW from VDDPA, against 17.14 dBm, 40.1% and 65.4 mW without it.
-
-   The ``step`` bench (code 14 to 15) still fails the row at three corners: -0.61 V at tt, -0.60 V at ss_cold, -0.63 V at ss_hot and -0.48 V at ff_cold, on cell 14's sp node in the one carrier edge after its EN rises. At tt the link lets go at 40.51 ns, the cell's n half starts at 40.54 ns, and sp reaches its lowest at 40.56 ns while its own low-side switch still carries the unit's edge current alone. Three versions were tried:
+   With the link's gate on an inverter of EN, ``cal`` at tt read -0.27 V on the parked nodes at the calibrated code, but the ``step`` bench (code 14 to 15) failed the row at three corners, -0.61 V at tt, -0.60 V at ss_cold, -0.63 V at ss_hot and -0.48 V at ff_cold, on cell 14's sp node in the one carrier edge after its EN rises. At tt the link let go at 40.51 ns, the cell's n half started at 40.54 ns, and sp reached its lowest at 40.56 ns while its own low-side switch still carried the unit's edge current alone. ``make modes`` on that cell read -0.92 V on cell 14's sn node as MAN enabled it. The link must therefore hold until the cell's first switch edge, whatever the phase of EN against the carrier. Four gates were tried (extracted cell, ``step`` and ``cell`` at the four corners):
 
    .. list-table::
       :header-rows: 1
 
       * - Park gate
         - step node lowest (V)
+        - Rising dead time at ff_cold (ps)
         - Result
-      * - Inverter on EN (kept)
+      * - Inverter on EN
         - -0.61 tt, -0.60 ss_cold, -0.63 ss_hot, -0.48 ff_cold
+        - 3.35
         - Lets go on EN, one edge before the cell switches.
-      * - ngatep AND ngaten (NAND and inverter on the switch gates)
-        - -0.547 ss_cold, met at tt, ss_hot and ff_cold
-        - Holds until the cell's first switch edge, but releases too slowly at ss_cold.
+      * - ngatep AND ngaten, NAND and inverter on the switch gates
+        - -0.547 ss_cold, met at the others
+        - not recorded
+        - Releases too slowly at ss_cold.
       * - The same AND with 4 um NAND pfets and a 6 um inverter nfet
-        - -0.448 worst, met at all four corners
-        - The NAND loads both nfet switch gates, and the cell's rising dead time at ff_cold fell from 3.35 to -1.7 ps (``cell`` bench), so it was not kept.
+        - -0.448 worst
+        - -1.7
+        - The NAND and its wire load both nfet switch gates.
+      * - NOR of small copies of NOT ngatep and NOT ngaten beside each switch's gate spine, each copy with its own pull-down of ``park`` (kept)
+        - -0.386 tt, -0.426 ss_cold, -0.389 ss_hot, -0.403 ff_cold
+        - 1.30
+        - Meets both rows at the four corners.
 
-   The junction conducts little at that point. A DC sweep of the parked sp node's junctions (the low-side switch's and the link's drain sides, tt) gives 4.2 uA at -0.61 V and 0.26 mA at -0.75 V. Integrated over the simulated sp wave of the ``step`` run at tt, the junction passes 0.08 fC in that edge and nothing measurable in the others. The electrons that it injects into the substrate are collected by the nearest reverse-biased n regions, the n-wells of the cell's pfet switches on VDDPA about 4 um away across the VDDPA rail and of the park inverter's pfet, while the holes return through the VSS tap ring around the switch. The row stays in ``signoff/pending``.
+   On the way to the kept gate, copies taken from the pre-driver nodes prenp and prenn took the rising dead time at ff_cold to -2.6 ps, because a 5 um pfet drives those nodes and about 5 fF of gate and track cost about 4 ps, where ngate moves about 0.27 ps per fF. A NOR of sp and sn themselves locked at ss_cold (schematic): the link, still on, held the first switching node near 0.3 V, under the gate's threshold, and the cell stayed in a crowbar. A NAND beside the spines followed by one inverter kept the dead time (1.76 ps) but charged a 15 fF lane across the cell through small pfets and let go about 250 ps late, which gave -0.61 V and, with larger devices, -0.50 and -0.51 V at ss_cold. A version with 2 um copy pfets gave 1.67 ps of dead time and -0.489 V at ss_cold, and the 3 um copies were kept for the more even margins (0.30 ps and 74 mV).
+
+   The junction conducts little at these voltages. A DC sweep of a parked sp node's junctions (the low-side switch's and the link's drain sides, tt) gives 4.2 uA at -0.61 V and 0.26 mA at -0.75 V, and integrated over the simulated sp wave of the ``step`` run at tt with the EN inverter, the junction passed 0.08 fC in the failing edge. The electrons that it injects into the substrate are collected by the nearest reverse-biased n regions, the n-wells of the cell's pfet switches on VDDPA about 4 um away across the VDDPA rail, and the holes return through the VSS tap ring around the switch.
+
+   The link costs efficiency at full code, where it is off. Its junction and gate-overlap capacitance adds about 60 fF to every switch node (estimated from the extracted device's areas), and the copies toggle in every running cell. ``pa_full`` at tt gave 17.16 dBm and 37.96% (VDDPA 72.8 mW, VDD 64.2 mW) with the kept gate, 17.16 dBm and 38.4% with the EN inverter, and 17.14 dBm and 40.1% (VDDPA 65.4 mW) without a link.
 
 Layout
 ------
@@ -362,7 +372,7 @@ VREF limits
    ``cal`` at tt with the host's VREF source at 0.594 V ended at code 10 and 13.68 dBm (trip point 14.43 dBm), and at 0.606 V at code 11 and 14.53 dBm (trip point 14.61 dBm), 0.18 dB apart. The detector's tap current (about 3 uA) through the host's 1 kohm holds the pin about 3 mV below the source. ``det_threshold_vref`` prints the block-bench threshold at both limits at every corner in CI.
 
 Mode ramps through d_cosim
-   ``make modes`` (``signoff sim bench/modes.toml man_ramp trim_ramp --corner ff_cold``) was run once outside CI, on the four drawn blocks as extracted before the parked-cell link was added to pa_cell, with the logic of commit "ribcoil_cal: manual mode, trim table, ramps of one cell each 10 clocks, synchronised host pins and LOW" (the merged logic renames one state and behaves the same). ``ribcoil.ramp`` read the raw files.
+   ``make modes`` (``signoff sim bench/modes.toml man_ramp trim_ramp --corner ff_cold``) was run twice outside CI, both times on the four drawn blocks as extracted. Run 1 had the cell before the park link and the logic of commit "ribcoil_cal: manual mode, trim table, ramps of one cell each 10 clocks, synchronised host pins and LOW" (the merged logic renames one state and behaves the same). Run 2 had commit "Datasheet: mode pins, the modes' timing and the trim table", with the park link on an inverter of EN. In run 2 both transients reached their stop time (1600 and 1700 ns) and then failed their last step with "Timestep too small" at exactly that time, which fell on a CLK edge, so signoff ran no post script. ``ribcoil.ramp`` was run by hand on the raw files that ngspice had written, with ``--vdd 1.98``. The decks now stop 5 ns off the clock grid, and that change has not been run. Neither run was repeated on the park gate that the cell now has.
 
    .. list-table::
       :header-rows: 1
@@ -372,24 +382,38 @@ Mode ramps through d_cosim
         - DONE after EN (ns)
         - Ramp steps, largest, spacing
         - Pads lowest, highest over supply (V)
-        - Switch nodes and buses lowest (V)
+        - Nodes lowest, highest over supply (V)
         - CPU (min)
-      * - MAN, CODE_IN = 15
+      * - 1, MAN, CODE_IN = 15
         - 0 to 15
         - 1532.7
         - 15, 1 cell, 100.0 ns
         - -0.39, +0.48
-        - -0.90
+        - -0.90, not read
         - 67
-      * - TRIM -4, then +3 at 802.5 ns
+      * - 1, TRIM -4, then +3 at 802.5 ns
         - search 8, 12, 10, 11, 10; ramp to 6; ramp to 14
         - 712.7 and 1552.7
         - 12, 1 cell, 100.0 ns
         - -0.34, +0.46
-        - -0.91
+        - -0.91, not read
         - 73
+      * - 2, MAN, CODE_IN = 15
+        - 0 to 15
+        - 1532.7
+        - 15, 1 cell, 100.0 ns
+        - -0.42, +0.49
+        - -0.92, +0.50
+        - 62
+      * - 2, TRIM -4, then +3
+        - search, ramp down, ramp to 14 (path not read)
+        - 1552.7 (last rise)
+        - 12, 1 cell, 100.0 ns
+        - -0.34, +0.50
+        - -0.38, +0.51
+        - 65
 
-   In the TRIM run DONE fell at 850.3 ns, 47.8 ns after the host's change (the synchroniser and the two agreeing samples, then the first step on the same edge), and rose again one period after the last step. The pads' highest point in that run (+0.46 V) comes during the search's own steps before 320 ns, and the ramps stay within -0.34 V and +0.38 V. In the manual run the pads reach +0.48 V over the supply near code 15, 0.02 V inside the project row. The lowest nodes are the parked cells' switch nodes, which this cell still let fall below -0.5 V at every carrier edge (the entry on parked switch nodes below).
+   In run 1's TRIM run DONE fell at 850.3 ns, 47.8 ns after the host's change (the synchroniser and the two agreeing samples, then the first step on the same edge), and rose again one period after the last step. In both runs the ramps themselves stay inside the node row on the pads. The lowest nodes are the switch nodes of the cell being enabled: in run 2's MAN run cell 11's sn reached -0.55 V, cell 12's -0.66 V, cell 13's -0.77 V and cell 14's -0.92 V in the edge after each EN rose, the case of the ``step`` bench at a less favourable phase of EN, which the kept park gate removes (the entry on parked switch nodes above). In run 2's TRIM run the highest point, +0.506 V on the summing buses at 107 ns, comes from the search's own step from code 8 to 12, not from a ramp; ``cal`` at ff_cold on the same cell read +0.499 V on the pads there.
 
 CPU minutes
    With det, cmp and rf_buf drawn and the floorplan's ladders, the CI run of the commit "README: drawn blocks, floorplan and configurations" (8 cores, this machine) took 41 minutes of wall time to the end of ``ribcoil.toml``'s faults, where it stopped on the ``tap_digits`` fault (its first slip drove the model's detector out of its bracket, a crash and no catch; the fault now draws 32 units for 42). Minutes a run, as the time between each run's deck and its log:
