@@ -39,7 +39,7 @@ The unit cell, the carrier buffer, the detector and the comparator are drawn in 
      - 39.2 x 87.8
      - input pair in common centroid between dummies, cascodes, loads and latch mirrored, channel tracks in mirrored order so that outn and outp carry equal wiring
 
-The fifteen cells stand in one row of 1287.6 um at the drawn 85.84 um pitch. rf_buf, the pads and the supply pins sit at the row's centre, the summing buses run above the row with det and cmp beside OUTP's strap, and the clock buses, the VSS and VDDPA rails and the decoupling lie below it. The macro measures 1287.6 x 851.3 um (1.10 mm²), drawn by ``make floorplan`` (``layout/floorplan.py``) from the built blocks and the logic's die from the flow.
+The fifteen cells stand in one row of 1287.6 um at the drawn 85.84 um pitch. rf_buf, the pads and the supply pins sit at the row's centre, the summing buses run above the row with det and cmp beside OUTP's strap, and the clock buses, the VSS and VDDPA rails and the decoupling lie below it. The macro measures 1287.6 x 853.5 um (1.10 mm²), drawn by ``make floorplan`` (``layout/floorplan.py``) from the built blocks and the logic's die from the flow.
 
 .. image:: img/floorplan.png
 
@@ -261,7 +261,7 @@ The columns are the calibrated codes where the IP runs (``rtl/ribcoil_cal.sv`` h
 Results
 -------
 
-Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with the kit's high resistor and capacitor corners at the slow corners and the low ones at the fast corner. Limits are the ribcoil specification's, or the project's own where marked. Every figure comes from run D, the CI run (``.ci/run`` on a clean clone) of the commit "README: drawn blocks, floorplan and configurations". "Extracted" means the whole circuit or the block bench with pa_cell, rf_buf, det and cmp extracted and rf_pad and decap as schematics (signoff's own table marks those rows as schematic for that reason). The model takes its parameters from block benches on the same netlists at each corner.
+Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with the kit's high resistor and capacitor corners at the slow corners and the low ones at the fast corner. Limits are the ribcoil specification's, or the project's own where marked. Every figure comes from run E, the CI run (``.ci/run`` on a clean clone) of the commit "Park link's fourth gate kept: design notes with the four gates, the junction's charge and the link's cost". "Extracted" means the whole circuit or the block bench with pa_cell, rf_buf, det and cmp extracted and rf_pad and decap as schematics (signoff's own table marks those rows as schematic for that reason). The model takes its parameters from block benches on the same netlists at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -276,66 +276,73 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
      - Source
    * - Coil power at full code (dBm)
      - ≥ 17 at tt, ≥ 15
-     - 17.14
-     - 15.72
-     - 15.81
-     - 18.16
+     - 17.16
+     - 15.89
+     - 15.93
+     - 18.17
      - ``pa_full``, extracted
    * - Efficiency at full code (%)
      - ≥ 35
-     - 40.1
-     - 38.7
-     - 38.2
-     - 40.5
+     - 37.96
+     - 38.04
+     - 37.13
+     - 37.97
      - ``pa_full``, extracted
-   * - Supply power at full code (mW)
+   * - Supply power at full code, VDDPA + VDD (mW)
      - ≤ 200 at tt
-     - 128.9
-     - 96.5
-     - 99.8
-     - 161.9
+     - 72.8 + 64.2 = 137.0
+     - 53.6 + 48.6 = 102.1
+     - 54.6 + 50.8 = 105.5
+     - 93.6 + 79.3 = 172.9
      - ``pa_full``, extracted
    * - Lowest node at full code (V)
      - ≥ -0.5
-     - -0.29
-     - -0.19
-     - -0.17
-     - -0.41
+     - -0.37
+     - -0.23
+     - -0.26
+     - -0.42
      - ``pa_full``, extracted
-   * - Highest node above the supply (V)
+   * - Highest node above the supply at full code (V)
      - ≤ 0.5
-     - 0.28
-     - 0.21
-     - 0.14
+     - 0.34
+     - 0.30
+     - 0.29
      - 0.42
      - ``pa_full``, extracted
    * - Tank capacitor peak at full code (V)
      - 14 to 16 at tt
-     - 14.40
-     - 12.23
-     - 12.36
-     - 16.21
+     - 14.43
+     - 12.48
+     - 12.53
+     - 16.22
      - ``pa_full``, extracted
    * - Third harmonic at the coil (dBc, stretch)
      - ≤ -30 at tt
-     - -49.0
-     - -52.7
-     - -51.2
+     - -48.8
+     - -51.0
+     - -50.3
      - -48.2
      - ``pa_full``, extracted
    * - Switch-node edge spread over the array (ps)
      - ≤ 5 (project)
-     - 0.19
+     - 0.28
      - 0.27
-     - 0.09
-     - 0.24
+     - 0.10
+     - 0.33
      - ``pa_full``, extracted
+   * - Rising and falling dead time (ps)
+     - ≥ 1 (project)
+     - 16.7, 19.0
+     - 41.5, 72.0
+     - 42.3, 46.4
+     - 1.30, 10.9
+     - ``cell``, extracted
    * - Calibrated coil power (dBm)
      - 12.5 to 15.5
-     - 14.43
-     - 14.66
-     - 14.64
-     - 14.64
+     - 14.49
+     - 14.67
+     - 14.72
+     - 14.68
      - ``cal``, extracted, logic in ``d_cosim``
    * - Calibrated code
      - 
@@ -346,10 +353,10 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
      - ``cal``
    * - Trip point read as coil power (dBm)
      - 
-     - 14.72
-     - 14.90
-     - 15.02
-     - 14.72
+     - 14.86
+     - 15.00
+     - 15.13
+     - 14.80
      - ``cal``
    * - Enable to DONE (ns)
      - ≤ 400
@@ -358,20 +365,55 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
      - 312.7
      - 312.7
      - ``cal``
+   * - Supply power at the calibrated code, VDDPA + VDD (mW)
+     - 
+     - 99.9 + 47.9 = 147.7
+     - 68.6 + 42.3 = 110.9
+     - 70.8 + 44.3 = 115.1
+     - 117.6 + 54.3 = 171.8
+     - ``cal``, last 20 periods
+   * - Efficiency at the calibrated code (%)
+     - 
+     - 19.0
+     - 26.5
+     - 25.8
+     - 17.1
+     - ``cal``, last 20 periods
    * - Lowest pad voltage over the calibration (V)
      - ≥ -0.5 (project)
-     - -0.00
-     - -0.11
-     - -0.11
-     - -0.09
+     - 0.14
+     - -0.03
+     - -0.04
+     - 0.01
      - ``cal``
    * - Highest pad voltage above the supply over the calibration (V)
      - ≤ 0.5 (project)
-     - 0.47
-     - 0.44
-     - 0.44
      - 0.46
+     - 0.45
+     - 0.46
+     - 0.49
      - ``cal``
+   * - Lowest and highest node at the calibrated code, parked cells included (V)
+     - ≥ -0.5, ≤ 0.5 (project)
+     - -0.26, 0.23
+     - -0.28, 0.28
+     - -0.37, 0.29
+     - -0.17, 0.15
+     - ``cal``, last 20 periods
+   * - Pads, lowest and highest above the supply, code 14 to 15 (V)
+     - ≥ -0.5, ≤ 0.5 (project)
+     - -0.35, 0.38
+     - -0.24, 0.28
+     - -0.25, 0.26
+     - -0.40, 0.47
+     - ``step``, extracted
+   * - Nodes, lowest and highest above the supply, code 14 to 15 (V)
+     - ≥ -0.5, ≤ 0.5 (project)
+     - -0.39, 0.39
+     - -0.43, 0.35
+     - -0.39, 0.34
+     - -0.40, 0.48
+     - ``step``, extracted
    * - Network load error at 990 MHz (%)
      - ≤ 5
      - 3.00
@@ -382,59 +424,95 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
    * - Detector and comparator offset, worst of 30 samples (mV)
      - ≤ 7
      - 
-     - -4.84
+     - -4.84 (range -4.84 to +3.52)
      - 
      - 
      - ``offset``, extracted
+   * - Chain offset without mismatch (mV), decisions at ±1 mV
+     - within 1 (project)
+     - +0.31
+     - -0.19
+     - -1.06, missed
+     - +0.94
+     - ``detcmp``, extracted
    * - Model coil power at full code (dBm)
      - 
-     - 17.15
-     - 15.74
-     - 15.84
-     - 18.18
+     - 17.17
+     - 15.91
+     - 15.95
+     - 18.19
      - ``model``, model
    * - Model against transistors, full-code coil power (dB)
      - ≤ 0.5
-     - 0.013
-     - 0.013
-     - 0.027
+     - 0.014
+     - 0.016
+     - 0.023
      - 0.013
      - ``model_agree``, model and extracted
    * - Model against transistors, full-code pad swing (%)
      - ≤ 5 (project)
-     - 2.8
-     - 2.4
-     - 3.8
-     - 0.7
+     - 3.58
+     - 1.92
+     - 3.19
+     - 1.44
+     - ``model_agree``, model and extracted
+   * - Model against transistors, code-12 coil power (dB)
+     - ≤ 0.2 (project)
+     - 0.036
+     - 0.081
+     - 0.086
+     - 0.015
+     - ``model_agree``, model and extracted
+   * - Model against transistors, code-12 pad swing (%)
+     - ≤ 2.5 (project)
+     - 2.92, missed
+     - 1.85
+     - 2.32
+     - 3.01, missed
      - ``model_agree``, model and extracted
    * - Smallest step between codes (dB)
      - ≥ 0.01
-     - 0.599
-     - 0.599
-     - 0.599
-     - 0.599
+     - 0.571
+     - 0.593
+     - 0.582
+     - 0.578
      - ``model``, model
    * - Model calibrated coil power, no mismatch (dBm), code
      - 12.5 to 15.5 (project)
-     - 14.46, 11
-     - 15.14, 14
-     - 14.60, 13
-     - 14.66, 10
+     - 14.59, 11
+     - 14.68, 13
+     - 14.74, 13
+     - 14.77, 10
      - ``model``, model
    * - Model calibrated coil power over 30 mismatch samples (dBm)
      - 12.5 to 15.5
      - 
-     - 14.52 to 15.22
+     - 14.63 to 14.69
      - 
      - 
      - ``model_spread``, model
 
-The sizing rows hold at tt (run D): R_p is 52.52 ohm, the closed-form W_opt lies within 1e-6% of the numeric minimum, and the simulated switch pair resistance within 0.002% of a/W. Each drawn block passes DRC and LVS and its own row in its configuration of kind analog in run D (``pa_cell.toml``, ``rf_buf.toml``, ``det.toml``, ``cmp.toml``).
+The sizing rows hold at tt (run E): R_p is 52.52 ohm, the closed-form W_opt lies within 1e-6% of the numeric minimum, and the simulated switch pair resistance within 0.002% of a/W. Each drawn block passes DRC and LVS and its own row in its configuration of kind analog in run E (``pa_cell.toml``, ``rf_buf.toml``, ``det.toml``, ``cmp.toml``).
+
+Operation at the calibrated code
+--------------------------------
+
+The IP runs at its calibrated code, 10 to 13 over the corners, not at full code. There the array's charge sharing costs most of the efficiency: a running unit drives its charge into the parked units on every edge, which costs n/15 (1 - n/15) of the array's C V² f a side, so the efficiency at the calibrated code is 17 to 26% against 37 to 38% at full code (table above, run E), and at tt the supply power at code 11 (147.7 mW) stands above that at full code (137.0 mW). The slow corners calibrate to code 13 and keep more of their efficiency, and ff_cold, at code 10, the least. The curves below are the model's sweep of the 16 codes at each corner (run E), with the transistors' figures at code 12 (``model_agree``), at the calibrated code (``cal``) and at full code (``pa_full``) as circles.
+
+.. image:: img/coil_vs_code.png
+
+.. image:: img/supply_vs_code.png
+
+.. image:: img/efficiency_vs_code.png
+
+TRIM moves the coil power by about 1 dB a step around the calibrated point at every corner, as the model's sweep gives it through the trim table. At TRIM +1 to +3 the slow corners reach code 15 and hold there.
+
+.. image:: img/coil_vs_trim.png
 
 Calibration
 -----------
 
-The loop is kept where the detected pad swing lies below the detector's threshold, so the calibrated power is the highest code whose swing stays under the trip point. The model carries the pad wave as the whole circuit makes it: the switch node's harmonics, simulated on one cell into its fifteenth share of the supply and RF packages, the on-chip decoupling and the board, pass through the network's AC transfer to the pad, and the detector's threshold is measured on that synthesised wave. It calibrates with the logic itself at each corner.
+The loop is kept where the detected pad swing lies below the detector's threshold, so the calibrated power is the highest code whose swing stays under the trip point. The model carries the pad wave as the whole circuit makes it: the switch node's harmonics, simulated on one cell into its fifteenth share of the supply and RF packages, the on-chip decoupling and the board, pass through the network's AC transfer to the pad, and the detector's threshold is measured on that synthesised wave. At part codes a bench of four enabled cells and one parked cell in a third of the board gives the departure of the pad wave and the coil current from n/15 of their full-code values, which the model carries as n/15 (1 - n/15), and the detector's threshold on the code-12 wave beside the full-code one. It calibrates with the logic itself at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -444,25 +522,23 @@ The loop is kept where the detected pad swing lies below the detector's threshol
      - ``model`` (code, dBm)
      - ``cal`` trip point (dBm)
    * - tt
-     - 11, 14.43
-     - 11, 14.46
-     - 14.72
+     - 11, 14.49
+     - 11, 14.59
+     - 14.86
    * - ss_cold
-     - 13, 14.66
-     - 14, 15.14
-     - 14.90
+     - 13, 14.67
+     - 13, 14.68
+     - 15.00
    * - ss_hot
-     - 13, 14.64
-     - 13, 14.60
-     - 15.02
+     - 13, 14.72
+     - 13, 14.74
+     - 15.13
    * - ff_cold
-     - 10, 14.64
-     - 10, 14.66
-     - 14.72
+     - 10, 14.68
+     - 10, 14.77
+     - 14.80
 
-All figures are from run D. The trip point read as coil power spans 0.30 dB over the four corners, against the 0.5 dB that the calibration budget holds for it. With det and cmp extracted it lies 0.19 to 0.27 dB higher than on their schematics, while the ``det`` bench's threshold was set back to its design value (0.751 V at tt against 0.744 V, inside half a tap segment), so the loop reads the drawn detector slightly differently from the block bench's square wave.
-
-The model scales the coil amplitude as exactly n/15 of its full-code value. At part codes the transistors' pad wave stands above n/15 of their full-code wave, so at ss_cold their detector reaches its threshold one code earlier than the model's: the model keeps code 14 (15.14 dBm), the transistors refuse it at a trip point of 14.90 dBm and stop at 13. At the other corners the model's code equals ``cal``'s. Over the 30 mismatch samples at ss_cold the model calibrates to code 13 (3 samples) or 14 (27), between 14.52 and 15.22 dBm.
+All figures are from run E. The model's calibrated code equals ``cal``'s at every corner. Before the part-code term the model kept code 14 at ss_cold against ``cal``'s 13 (run D), because the transistors' pad wave at part codes stands above n/15 of their full-code wave. At code 12 the model's coil power lies within 0.015 to 0.086 dB of the transistors', and its p pad's mean - min within 1.85 to 3.01%, which misses the project's 2.5% at tt and ff_cold (design notes, "Part-code pad swing read low"). The trip point read as coil power spans 0.33 dB over the four corners, against the 0.5 dB that the calibration budget holds for it, and the calibrated power stands 0.49 to 0.72 dB above the 14 dBm target. Over the 30 mismatch samples at ss_cold the model calibrates to between 14.63 and 14.69 dBm.
 
 Crossings and VREF limits
 -------------------------
@@ -497,7 +573,7 @@ The crossings of the specification's ranges were run once outside CI (``make cro
      - 13.74, 9
      - 14.36
 
-The smallest break-before-make dead time over the corners and the sf and fs crossings is 3.3 ps, on the rising edge at ff_cold. With VREF at its limits, ``cal`` at tt ended at code 10 and 13.68 dBm (0.594 V) and at code 11 and 14.53 dBm (0.606 V), and ``det`` puts its threshold between 0.710 and 0.791 V over the corners and crossings at both limits.
+The smallest break-before-make dead time over the four corners is 1.30 ps, on the rising edge at ff_cold, since the park gate's copies load the nfet switch gates (3.35 ps before). The sf and fs crossings were last run on the cell without the park link and have not been run on this one. With VREF at its limits, ``cal`` at tt ended at code 10 and 13.68 dBm (0.594 V) and at code 11 and 14.53 dBm (0.606 V), and ``det`` puts its threshold between 0.710 and 0.791 V over the corners and crossings at both limits.
 
 Calibration logic
 -----------------
@@ -540,20 +616,14 @@ The logic is taken through the kit's stock OpenROAD flow on the sky130hd cells (
 Unmet
 -----
 
-Every binding row of the ribcoil specification is met in run D. The efficiency stretch row (45% at tt after extraction) is not reached, with 40.1% at tt. The switches are 2.6 times W_opt, which trades the typical coil margin (0.14 dB with the floorplan's wire loads) against efficiency at the slow corners. The third-harmonic stretch row is met.
+Every binding row of the ribcoil specification is met in run E. The efficiency stretch row (45% at tt after extraction) is not reached, with 37.96% at tt, down from 40.1% in run D because the park link's capacitance and its gate's copies cost about 7 mW from VDDPA at full code. The switches are 2.6 times W_opt, which trades the typical coil margin (0.16 dB in run E) against efficiency at the slow corners. The third-harmonic stretch row is met.
 
-One project row is not met. With det and cmp extracted, the detector and comparator chain decides high at -1 mV of overdrive at ss_hot (``cmp_decision_neg``), because its offset without mismatch is -1.06 mV there, against +0.31, -0.19 and +0.94 mV at tt, ss_cold and ff_cold. The offset follows the hold node's drift at the strobe against the preamplifier's lag, which move in opposite directions over the corners, and it stands in ``signoff/pending`` with the three attempts in the design notes. At the detector's gain of about 0.28 mV of HOLD - REPL per mV of pad swing, 1 mV of chain offset moves the threshold by about 0.04 dB, which the trip point's spread in ``cal`` already contains.
-
-The model is linear in the count of enabled cells, so its smallest step is 20 log(15/14) = 0.599 dB at every corner, and that row checks the model's construction rather than the transistors' steps.
+Two project rows are not met, and both stand in ``signoff/pending`` with three attempts in the design notes. With det and cmp extracted, the detector and comparator chain decides high at -1 mV of overdrive at ss_hot (``cmp_decision_neg``), because its offset without mismatch is -1.06 mV there, against +0.31, -0.19 and +0.94 mV at tt, ss_cold and ff_cold. The offset follows the hold node's drift at the strobe against the preamplifier's lag, which move in opposite directions over the corners. At the detector's gain of about 0.28 mV of HOLD - REPL per mV of pad swing, 1 mV of chain offset moves the threshold by about 0.04 dB, which the trip point's spread in ``cal`` already contains. The model's p pad at code 12 (``model_part_pad_agreement``) misses its 2.5% by 0.42 points at tt and 0.51 points at ff_cold, while the model's calibrated code equals ``cal``'s at every corner.
 
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` (``make plots``) from run B, of the circuit before det, cmp and rf_buf were drawn, and were not redrawn from run D: the model's sweep of the 16 codes at each corner, with the transistors' full-code figures as circles, and the calibrated power of the 30 mismatch samples.
-
-.. image:: img/coil_vs_code.png
-
-.. image:: img/efficiency_vs_code.png
+The curves of the sections above and the calibrated power of the 30 mismatch samples are drawn by ``doc/plots.py`` (``make plots``) from run E.
 
 .. image:: img/spread.png
 

@@ -40,6 +40,9 @@ COUPLING_HZ = 70e6
 
 # detector stimulus as shares of the full-code pad wave, and the points of its wave
 DETECTOR_SCALES = (0.4, 0.6, 0.8, 1.0, 1.2)
+# a detector whose threshold lies outside that bracket, as a mis-drawn tap puts it, is run
+# again over a wider one, so that the model still calibrates instead of stopping
+WIDE_DETECTOR_SCALES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
 WAVE_POINTS = 1440
 
 # part-code switch bench: 4 enabled cells and 1 parked one stand for code 12 in a third of
@@ -63,6 +66,10 @@ BENCH_INCLUDE = re.compile(r"^(\.include\s+)((?:bench|ip)/\S+)\s*$", re.IGNORECA
 
 
 class ModelError(RuntimeError):
+    pass
+
+
+class BracketError(ModelError):
     pass
 
 
@@ -599,14 +606,14 @@ def wave_terms(phasors):
                          for order, phasor in zip(HARMONICS, phasors))
 
 
-def detector_deck(header, netlist, phasors, other=None):
+def detector_deck(header, netlist, phasors, other=None, scales=DETECTOR_SCALES):
     """The detector on the model's pad wave, and on a second wave's scale points if one is given.
 
     The comparator's trip is bisected on the first wave alone.
     """
     waves = [phasors] if other is None else [phasors, other]
-    scales = " ".join(f"{scale:g}" for scale in DETECTOR_SCALES * len(waves))
-    picks = " ".join(f"{index}" for index in range(len(waves)) for _ in DETECTOR_SCALES)
+    points = " ".join(f"{scale:g}" for scale in tuple(scales) * len(waves))
+    picks = " ".join(f"{index}" for index in range(len(waves)) for _ in scales)
     terms = wave_terms(phasors)
     if other is not None:
         terms = f"(1 - v(pick)) * (\n+ {terms}) +\n+ v(pick) * (\n+ {wave_terms(other)})"
@@ -643,9 +650,9 @@ Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 
 .control
 save v(hold) v(repl) v(out)
-let count = {len(DETECTOR_SCALES)}
-let points = {len(DETECTOR_SCALES) * len(waves)}
-compose scales values {scales}
+let count = {len(scales)}
+let points = {len(scales) * len(waves)}
+compose scales values {points}
 compose picks values {picks}
 let ds = vector(points)
 let res = vector(5)
@@ -720,30 +727,38 @@ def hold_repl_falls(output, count=len(DETECTOR_SCALES)):
     return falls
 
 
-def threshold_share(falls):
+def threshold_share(falls, scales=DETECTOR_SCALES):
     """The share of the wave where HOLD - REPL, falling with the share, crosses zero."""
-    crossings = [index for index in range(len(falls) - 1) if falls[index] > 0 >= falls[index + 1]]
-    if not crossings or any(later > earlier for earlier, later in zip(falls, falls[1:])):
+    if any(later > earlier for earlier, later in zip(falls, falls[1:])):
         raise ModelError(f"detector: HOLD - REPL ({', '.join(f'{fall:.3g}' for fall in falls)} mV) "
-                         f"does not fall through zero once between {DETECTOR_SCALES[0]} and "
-                         f"{DETECTOR_SCALES[-1]} of the wave")
+                         f"does not fall steadily between {scales[0]} and {scales[-1]} of the wave")
+    crossings = [index for index in range(len(falls) - 1) if falls[index] > 0 >= falls[index + 1]]
+    if not crossings:
+        raise BracketError(f"detector: HOLD - REPL ({', '.join(f'{fall:.3g}' for fall in falls)} mV) "
+                           f"does not fall through zero between {scales[0]} and {scales[-1]} of the wave")
     low = crossings[0]
-    step = DETECTOR_SCALES[low + 1] - DETECTOR_SCALES[low]
-    return low, DETECTOR_SCALES[low] + step * falls[low] / (falls[low] - falls[low + 1])
+    step = scales[low + 1] - scales[low]
+    return low, scales[low] + step * falls[low] / (falls[low] - falls[low + 1])
 
 
-def detector(header, netlist, workdir, phasors, other=None):
+def detector(header, netlist, workdir, phasors, other=None, scales=DETECTOR_SCALES):
     """Threshold and gain of the detector on the model's pad wave, and the comparator's own offset.
 
     With a second wave, its threshold as a mean - min is returned too (other_threshold_v).
     """
-    output = ngspice(detector_deck(header, netlist, phasors, other), "detector", workdir)
-    values = figures(output, ["threshold_scale", "trip_mv", "hold_repl_mv"], "detector")
-    count = len(DETECTOR_SCALES)
+    output = ngspice(detector_deck(header, netlist, phasors, other, scales), "detector", workdir)
+    count = len(scales)
     falls = hold_repl_falls(output, count * (1 if other is None else 2))
-    low, _ = threshold_share(falls[:count])
+    try:
+        low, _ = threshold_share(falls[:count], scales)
+        other_share = threshold_share(falls[count:], scales)[1] if other is not None else None
+    except BracketError:
+        if scales == WIDE_DETECTOR_SCALES:
+            raise
+        return detector(header, netlist, workdir, phasors, other, WIDE_DETECTOR_SCALES)
+    values = figures(output, ["threshold_scale", "trip_mv", "hold_repl_mv"], "detector")
     swing = wave_swing(phasors)
-    gain = 1e-3 * (falls[low] - falls[low + 1]) / ((DETECTOR_SCALES[low + 1] - DETECTOR_SCALES[low]) * swing)
+    gain = 1e-3 * (falls[low] - falls[low + 1]) / ((scales[low + 1] - scales[low]) * swing)
     if abs(values["hold_repl_mv"]) > 2:
         raise ModelError(f"detector: HOLD - REPL is {values['hold_repl_mv']:.3g} mV at the threshold")
     comparator_mv = values["hold_repl_mv"] - values["trip_mv"]
@@ -759,7 +774,7 @@ def detector(header, netlist, workdir, phasors, other=None):
         "offset_v": -1e-3 * comparator_mv / gain,
     }
     if other is not None:
-        result["other_threshold_v"] = threshold_share(falls[count:])[1] * wave_swing(other)
+        result["other_threshold_v"] = other_share * wave_swing(other)
     return result
 
 

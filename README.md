@@ -15,42 +15,49 @@ ribcoil is a 990 MHz differential class-D power amplifier macro for SKY130. It d
 
 ## Results
 
-Four of the six blocks are drawn in Magic and extracted: the unit cell (`pa_cell`, 85.8 by 71.5 um), the carrier buffer (`rf_buf`, 27.2 by 18.0 um), the detector (`det`, 313.5 by 64.4 um) and the comparator (`cmp`, 39.2 by 87.8 um). The pads with their ESD and bias (`rf_pad`) and the decoupling (`decap`) stay schematics. The level above takes its wire loads from the floorplan below: every bus along the row is a ladder of one R and C section a cell, fed from the row's centre. The macro measures 1287.6 by 851.3 um (1.10 mm²).
+Four of the six blocks are drawn in Magic and extracted: the unit cell (`pa_cell`, 85.8 by 71.5 um), the carrier buffer (`rf_buf`, 27.2 by 18.0 um), the detector (`det`, 313.5 by 64.4 um) and the comparator (`cmp`, 39.2 by 87.8 um). The pads with their ESD and bias (`rf_pad`) and the decoupling (`decap`) stay schematics. The level above takes its wire loads from the floorplan below: every bus along the row is a ladder of one R and C section a cell, fed from the row's centre. The macro measures 1287.6 by 853.5 um (1.10 mm²).
 
 ![floorplan](doc/img/floorplan.png)
 
-The figures come from the CI run of the commit "README: drawn blocks, floorplan and configurations" (run D of `doc/datasheet.rst`), with the four drawn blocks extracted in every whole-circuit bench (signoff's own table still marks these rows as schematic, because `rf_pad` and `decap` are schematics). The model takes its parameters from block benches on the same netlists at each corner. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+The figures come from the CI run of the commit "Park link's fourth gate kept" (run E of `doc/datasheet.rst`), with the four drawn blocks extracted in every whole-circuit bench (signoff's own table still marks these rows as schematic, because `rf_pad` and `decap` are schematics). The model takes its parameters from block benches on the same netlists at each corner. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Coil power at full code (dBm) | 17 at tt, 15 at every corner | 17.14 | 15.72 | 15.81 | 18.16 | pa_full |
-| Efficiency at full code (%) | 35 or more | 40.1 | 38.7 | 38.2 | 40.5 | pa_full |
-| Supply power at full code (mW) | 200 or less at tt | 128.9 | 96.5 | 99.8 | 161.9 | pa_full |
-| Lowest node (V) | -0.5 or more | -0.29 | -0.19 | -0.17 | -0.41 | pa_full |
-| Highest node above supply (V) | 0.5 or less | 0.28 | 0.21 | 0.14 | 0.42 | pa_full |
-| Tank capacitor peak (V) | 14 to 16 at tt | 14.40 | 12.23 | 12.36 | 16.21 | pa_full |
-| Third harmonic at the coil (dBc, stretch) | -30 or less at tt | -49.0 | -52.7 | -51.2 | -48.2 | pa_full |
-| Switch-node edge spread over the array (ps) | 5 or less (project) | 0.19 | 0.27 | 0.09 | 0.24 | pa_full |
-| Calibrated coil power (dBm) | 12.5 to 15.5 | 14.43 | 14.66 | 14.64 | 14.64 | cal, logic in d_cosim |
+| Coil power at full code (dBm) | 17 at tt, 15 at every corner | 17.16 | 15.89 | 15.93 | 18.17 | pa_full |
+| Efficiency at full code (%) | 35 or more | 37.96 | 38.04 | 37.13 | 37.97 | pa_full |
+| Supply power at full code (mW) | 200 or less at tt | 137.0 | 102.1 | 105.5 | 172.9 | pa_full |
+| Lowest node (V) | -0.5 or more | -0.37 | -0.23 | -0.26 | -0.42 | pa_full |
+| Highest node above supply (V) | 0.5 or less | 0.34 | 0.30 | 0.29 | 0.42 | pa_full |
+| Tank capacitor peak (V) | 14 to 16 at tt | 14.43 | 12.48 | 12.53 | 16.22 | pa_full |
+| Third harmonic at the coil (dBc, stretch) | -30 or less at tt | -48.8 | -51.0 | -50.3 | -48.2 | pa_full |
+| Switch-node edge spread over the array (ps) | 5 or less (project) | 0.28 | 0.27 | 0.10 | 0.33 | pa_full |
+| Rising dead time (ps) | 1 or more (project) | 16.7 | 41.5 | 42.3 | 1.30 | cell |
+| Calibrated coil power (dBm) | 12.5 to 15.5 | 14.49 | 14.67 | 14.72 | 14.68 | cal, logic in d_cosim |
 | Calibrated code | | 11 | 13 | 13 | 10 | cal |
-| Trip point read as coil power (dBm) | | 14.72 | 14.90 | 15.02 | 14.72 | cal |
+| Trip point read as coil power (dBm) | | 14.86 | 15.00 | 15.13 | 14.80 | cal |
 | Enable to DONE (ns) | 400 or less | 312.7 | 312.7 | 312.7 | 312.7 | cal |
-| Pads over the whole calibration, lowest / highest above supply (V) | -0.5 / 0.5 (project) | -0.00 / 0.47 | -0.11 / 0.44 | -0.11 / 0.44 | -0.09 / 0.46 | cal |
+| Efficiency at the calibrated code (%) | | 19.0 | 26.5 | 25.8 | 17.1 | cal |
+| Supply power at the calibrated code (mW) | | 147.7 | 110.9 | 115.1 | 171.8 | cal |
+| Pads over the whole calibration, lowest / highest above supply (V) | -0.5 / 0.5 (project) | 0.14 / 0.46 | -0.03 / 0.45 | -0.04 / 0.46 | 0.01 / 0.49 | cal |
+| Nodes at the calibrated code, parked cells included, lowest / highest above supply (V) | -0.5 / 0.5 (project) | -0.26 / 0.23 | -0.28 / 0.28 | -0.37 / 0.29 | -0.17 / 0.15 | cal |
+| Nodes over one step from code 14 to 15, lowest / highest above supply (V) | -0.5 / 0.5 (project) | -0.39 / 0.39 | -0.43 / 0.35 | -0.39 / 0.34 | -0.40 / 0.48 | step |
 | Network load error at 990 MHz (%) | 5 or less | 3.00 | 3.84 | 3.81 | 3.81 | network, AC |
-| Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | -4.84 (range -4.84 to +3.52, σ 2.07) | | | offset |
+| Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | -4.84 (range -4.84 to +3.52) | | | offset |
 | Chain offset without mismatch (mV), decisions at ±1 mV | within 1 (project) | +0.31 | -0.19 | -1.06, missed | +0.94 | detcmp |
-| Model against transistors, full-code coil power (dB) | 0.5 or less | 0.013 | 0.013 | 0.027 | 0.013 | model_agree |
-| Model against transistors, full-code pad swing (%) | 5 or less (project) | 2.8 | 2.4 | 3.8 | 0.7 | model_agree |
-| Model smallest step between codes (dB) | 0.01 or more | 0.599 | 0.599 | 0.599 | 0.599 | model |
-| Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.46, 11 | 15.14, 14 | 14.60, 13 | 14.66, 10 | model |
-| Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | 14.52 to 15.22 | | | model_spread |
+| Model against transistors, full-code coil power (dB) | 0.5 or less | 0.014 | 0.016 | 0.023 | 0.013 | model_agree |
+| Model against transistors, full-code pad swing (%) | 5 or less (project) | 3.58 | 1.92 | 3.19 | 1.44 | model_agree |
+| Model against transistors, code-12 coil power (dB) | 0.2 or less (project) | 0.036 | 0.081 | 0.086 | 0.015 | model_agree |
+| Model against transistors, code-12 pad swing (%) | 2.5 or less (project) | 2.92, missed | 1.85 | 2.32 | 3.01, missed | model_agree |
+| Model smallest step between codes (dB) | 0.01 or more | 0.571 | 0.593 | 0.582 | 0.578 | model |
+| Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.59, 11 | 14.68, 13 | 14.74, 13 | 14.77, 10 | model |
+| Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | 14.63 to 14.69 | | | model_spread |
 | Logic testbench failures, unknown outputs | 0 | 0, 0 | | | | logic, Icarus |
-| Route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 3.92, 0.12 | | | | flow, sky130hd ss and ff Liberty, 5% derate |
+| Route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 0.600, 0.107 | | | | flow, sky130hd ss and ff Liberty, 5% derate |
 | R_p (ohm) | 52.4 to 52.6 | 52.52 | | | | sizing |
 | W_opt against numeric minimum (%) | 1 or less | 1e-6 | | | | sizing |
 | Switch pair resistance against a/W (%) | 1 or less | 0.002 | | | | sizing |
 
-The efficiency stretch row (45% at tt after extraction) is not reached (40.1%). The chain offset row at ss_hot is the one project row that is not met; it stands in `signoff/pending` with its three attempts in `doc/design_notes.rst`. The switches are 2.6 times W_opt (1080 um of nfet a side over the array, a pair resistance of 2.14 ohm), which trades the typical coil margin (0.14 dB with the floorplan's wire loads) against the efficiency at the slow corners.
+The efficiency stretch row (45% at tt after extraction) is not reached (37.96%). Two project rows are not met, the chain offset at ss_hot and the model's code-12 pad swing at tt and ff_cold; they stand in `signoff/pending` with their three attempts in `doc/design_notes.rst`. The switches are 2.6 times W_opt (1080 um of nfet a side over the array, a pair resistance of 2.14 ohm), which trades the typical coil margin (0.16 dB) against the efficiency at the slow corners. A parked cell joins its two switch nodes through a link transistor that holds until the cell's first switch edge, which keeps the parked nodes inside the node row and costs about 2 points of full-code efficiency.
 
 ![pa_cell layout](doc/img/pa_cell.png)
 
