@@ -111,7 +111,7 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
      - The search's own code steps move both pads' common mode by Δn/15 of the switch-node mean, which the pad bias takes about 66 ns to pull back, and no bench had measured the pads through a whole calibration. A manual code or a trim that jumped many cells at once would lift the pads far past the node row (about 2.86 V at tt from parked cells to code 15).
      - high
      - ``cal`` prints the pads' lowest voltage and their highest above the supply over its whole run, under project rows of -0.5 V and +0.5 V at every corner. Every code change that MAN, CODE_IN or TRIM makes is a ramp of one cell each 10 CLK periods, and DONE rises at the ramp's end.
-     - ``cal.pad_min_v`` and ``cal.pad_over_v`` at every corner in CI; ``step`` (one cell at full amplitude, code 14 to 15) with the pads' and every moving node's extremes at every corner in CI; ``make modes`` (MAN from parked cells to 15, TRIM from -4 to +3 after DONE, through ``d_cosim`` at ff_cold), recorded in the design notes; the ramp checks of the ``logic`` bench
+     - ``cal.pad_min_v`` and ``cal.pad_over_v`` at every corner in CI; ``step`` (one cell at full amplitude, code 14 to 15) with the pads' and every moving node's extremes at every corner in CI (run E: nodes no lower than -0.43 V and no higher than 0.48 V above the supply); ``make modes`` (MAN from parked cells to 15, TRIM from -4 to +3 after DONE, through ``d_cosim`` at ff_cold), recorded in the design notes; the ramp checks of the ``logic`` bench
    * - R18
      - Lumped buses made all fifteen cells switch at one instant. An end-fed thin clock bus over the 1.3 mm row gives about 70 ps from the first cell to the last, and a cell that switches early drives its unit against the others (about 13 mW at tt for 40 ps).
      - high
@@ -121,7 +121,7 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
      - The model scaled the pad wave as n/15 of its full-code wave, but at code 11 the transistors' pad wave, which the detector reads, stands 6.4% above that while the coil power agrees to 0.02 dB, so the model calibrated one code off at ss_cold.
      - medium
      - The model takes a part-code term from its own block bench of four enabled cells and one parked cell in a third of the board, and ``model_agree`` runs its own transient at code 12 and prints the coil power and the p pad's mean - min against the model's, under project rows of 0.2 dB and 2.5%.
-     - ``model_agree.part_agree_db`` and ``part_pad_agree_pct`` at every corner in CI; the datasheet's calibration table
+     - ``model_agree.part_agree_db`` and ``part_pad_agree_pct`` at every corner in CI (run E of the datasheet: 0.015 to 0.086 dB, and 1.85 to 3.01% with tt and ff_cold over the 2.5% row, which stands in ``signoff/pending``); the datasheet's calibration table, where the model's code equals ``cal``'s at every corner
    * - R20
      - A trim that added codes would undo the corner correction: at TRIM -4 the corners' calibrated codes would spread over 2.9 dB instead of 0.9 dB.
      - medium
