@@ -741,21 +741,22 @@ def threshold_share(falls, scales=DETECTOR_SCALES):
     return low, scales[low] + step * falls[low] / (falls[low] - falls[low + 1])
 
 
-def detector(header, netlist, workdir, phasors, other=None, scales=DETECTOR_SCALES):
+def detector(header, netlist, workdir, phasors, other=None):
     """Threshold and gain of the detector on the model's pad wave, and the comparator's own offset.
 
     With a second wave, its threshold as a mean - min is returned too (other_threshold_v).
     """
-    output = ngspice(detector_deck(header, netlist, phasors, other, scales), "detector", workdir)
-    count = len(scales)
-    falls = hold_repl_falls(output, count * (1 if other is None else 2))
-    try:
-        low, _ = threshold_share(falls[:count], scales)
-        other_share = threshold_share(falls[count:], scales)[1] if other is not None else None
-    except BracketError:
-        if scales == WIDE_DETECTOR_SCALES:
-            raise
-        return detector(header, netlist, workdir, phasors, other, WIDE_DETECTOR_SCALES)
+    for scales in (DETECTOR_SCALES, WIDE_DETECTOR_SCALES):
+        output = ngspice(detector_deck(header, netlist, phasors, other, scales), "detector", workdir)
+        count = len(scales)
+        falls = hold_repl_falls(output, count * (1 if other is None else 2))
+        try:
+            low, _ = threshold_share(falls[:count], scales)
+            other_share = threshold_share(falls[count:], scales)[1] if other is not None else None
+            break
+        except BracketError:
+            if scales == WIDE_DETECTOR_SCALES:
+                raise
     values = figures(output, ["threshold_scale", "trip_mv", "hold_repl_mv"], "detector")
     swing = wave_swing(phasors)
     gain = 1e-3 * (falls[low] - falls[low + 1]) / ((scales[low + 1] - scales[low]) * swing)
