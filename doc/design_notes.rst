@@ -264,7 +264,7 @@ Part-code pad swing read low
    As a diagnosis only, the whole circuit's own clock wave at cell 7's pins, put on the switch bench's pins, brought the even harmonics within 10% of the transistors', but moved the odd ones so that the swing read 6.45% low. The even harmonics come from the clock's duty and edges at the pins in the array (48.5% duty at cell 7 against 49.4% in the switch bench), and the mean - min depends on the harmonics' phases more closely than the shared bench holds them. None of the three was kept, because none meets the row and each adds a bench dependence. With the park gate that the cell now has, the CI run of the commit "Park link's fourth gate kept" read the code-12 swing 2.92% low at tt and 3.01% high at ff_cold, and met the row at ss_cold (1.85%) and ss_hot (2.32%). ``model_part_pad_agreement`` stays in ``signoff/pending`` with those figures.
 
 A planted tap slip stopped the model again
-   In run E (the CI run of the commit "Park link's fourth gate kept") the ``tap_digits`` fault (the tap's lower arm drawn with 32 units for 42) was not caught, because the model stopped at ss_cold and one more corner with HOLD - REPL still at +24.5 mV at 1.2 of the code-12 wave, so ``model_cal_power`` gave no value instead of failing. The detector deck now also reads the code-12 wave, which is smaller than the full-code wave, so the slip's raised threshold lies past the end of the bracket. The model now runs the detector deck again over 0.2 to 2.0 of the wave when the first bracket holds no crossing, which costs nothing when the threshold lies inside it.
+   In run E (the CI run of the commit "Park link's fourth gate kept") the ``tap_digits`` fault (the tap's lower arm drawn with 32 units for 42) was not caught, because the model stopped at ss_cold and one more corner with HOLD - REPL still at +24.5 mV at 1.2 of the code-12 wave, so ``model_cal_power`` gave no value instead of failing. The detector deck now also reads the code-12 wave, which is smaller than the full-code wave, so the slip's raised threshold lies past the end of the bracket. The model now runs the detector deck again over 0.2 to 2.0 of the wave when the first bracket holds no crossing, which costs nothing when the threshold lies inside it. In run F the fault was caught at every corner.
 
 Logic and flow
 --------------
@@ -416,7 +416,7 @@ Mode ramps through d_cosim
         - -0.38, +0.51
         - 65
 
-   In run 1's TRIM run DONE fell at 850.3 ns, 47.8 ns after the host's change (the synchroniser and the two agreeing samples, then the first step on the same edge), and rose again one period after the last step. In both runs the ramps themselves stay inside the node row on the pads. The lowest nodes are the switch nodes of the cell being enabled: in run 2's MAN run cell 11's sn reached -0.55 V, cell 12's -0.66 V, cell 13's -0.77 V and cell 14's -0.92 V in the edge after each EN rose, the case of the ``step`` bench at a less favourable phase of EN, which the kept park gate removes (the entry on parked switch nodes above). In run 2's TRIM run the highest point, +0.506 V on the summing buses at 107 ns, comes from the search's own step from code 8 to 12, not from a ramp; ``cal`` at ff_cold on the same cell read +0.499 V on the pads there.
+   In run 1's TRIM run DONE fell at 850.3 ns, 47.8 ns after the host's change (the synchroniser and the two agreeing samples, then the first step on the same edge), and rose again one period after the last step. In run 1 the ramps stayed within -0.34 V and +0.38 V on the pads. Run 2's figures cover the whole run, and its ramps were not read apart. The lowest nodes are the switch nodes of the cell being enabled: in run 2's MAN run cell 11's sn reached -0.55 V, cell 12's -0.66 V, cell 13's -0.77 V and cell 14's -0.92 V in the edge after each EN rose, the case of the ``step`` bench at a less favourable phase of EN, which the kept park gate removes (the entry on parked switch nodes above). In run 2's TRIM run the highest point, +0.506 V on the summing buses at 107 ns, comes from the search's own step from code 8 to 12, not from a ramp; ``cal`` at ff_cold on the same cell read +0.499 V on the pads there.
 
 CPU minutes
    Run E, the CI run of the commit "Park link's fourth gate kept" (``.ci/run`` on a clean clone, 8 cores of this machine, the slower one), took about 70 minutes of wall time, over the 60 minutes that CI must keep: the four block configurations about 2 minutes, ``ribcoil.toml``'s rows 58.4 minutes and its four faults 8.1 minutes. The rows' runs add up to about 434 CPU minutes, so even with every core busy they need 54 minutes. The model's commands cost most: ``model_spread`` reruns the switch, part-code and detector benches in each of its 30 samples (4.0 minutes a sample, 120 in all), and ``model_agree`` runs its block benches (4.6 minutes at tt), the full-code transient that ``pa_full`` also runs (8.0) and its code-12 transient (9.1). Minutes a run, as the time between each run's deck and its log:
@@ -481,6 +481,8 @@ CPU minutes
         -
 
    ``flow`` took 3.2 minutes, ``logic``, ``network`` and ``sizing`` seconds. The earlier runs below were made before the modes, the part-code benches and the step bench.
+
+   Run F, the CI run of the commit "Model: the detector tries its two brackets in one loop rather than calling itself" (``.ci/run`` on a clean clone, empty HOME, nothing else running), ended green (exit 0, SIGNOFF OPEN with only the rows of ``signoff/pending`` failing, every fault caught) after about 81 minutes: ``ribcoil.toml``'s rows 62.9 minutes and its faults 13.5 minutes, since ``tap_digits`` now runs the detector deck twice at each corner. Its runs read 5 to 15% slower than run E's (``pa_full`` 10.7 to 11.7 minutes, ``cal`` 20.2 to 24.3), and every figure of the datasheet's table is the same to the digits printed there. CI therefore still misses its 60 minutes by about 21.
 
    With det, cmp and rf_buf drawn and the floorplan's ladders, the CI run of the commit "README: drawn blocks, floorplan and configurations" (8 cores, this machine) took 41 minutes of wall time to the end of ``ribcoil.toml``'s faults, where it stopped on the ``tap_digits`` fault (its first slip drove the model's detector out of its bracket, a crash and no catch; the fault now draws 32 units for 42). Minutes a run, as the time between each run's deck and its log:
 
