@@ -165,12 +165,12 @@ Operating conditions
      - 42
      - ohm
 
-EN must stay low until the supplies, VREF, CLK and the carrier are valid. Without the carrier the pads do not swing, every trial reads below the threshold and the search ends at code 15 with DONE high. The code is then held, so EN must be taken low and high again once the carrier runs, and after any loss of the carrier.
+EN must stay low until the supplies, VREF, CLK and the carrier are valid. Without the carrier the pads do not swing, every trial reads below the threshold and the search ends at code 15 with DONE high. EN must then be taken low before the carrier starts, and raised again once it runs. After a loss of the carrier, EN must be low before the carrier returns, because a carrier that starts with cells enabled takes the pads outside the specification's node row.
 
 Calibration sequence
 --------------------
 
-EN passes a two-stage synchroniser, after which each of the four trials takes seven CLK periods: the trial code is applied, the coil envelope settles for four periods, the detector is released (DET_RST low) and acquires for two, and CMP_CLK strobes the comparator for one. A trial is kept when the detected swing lies below the threshold. The final code is applied one period after the last strobe, and with TRIM at 0 DONE rises 32 CLK rising edges after EN. Taking EN low clears every register at once and parks every cell.
+EN passes a two-stage synchroniser, after which each of the four trials takes seven CLK periods: the trial code is applied, the coil envelope settles for four periods, the detector is released (DET_RST low) and acquires for two, and CMP_CLK strobes the comparator for one. A trial is kept when the detected swing lies below the threshold. The final code is applied one period after the last strobe, and with TRIM at 0 DONE rises 32 CLK rising edges after EN. Taking EN low clears every register at once and parks every cell. The search runs only at EN's rising edge and the code is then held, so the coil power follows VDDPA as its square, and EN must be taken low and high again after the supply moves.
 
 Modes and trim
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. R8 to R12 come from a reading of the plan against the first circuit's netlists and benches, R13 to R16 from a reading of the work that draws the unit cell and builds the model, and R17 to R21 from a reading of the work that draws the sense path and the carrier buffer with a floorplan of the macro and of the work that adds the operating modes and the model at part code. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
+The findings R1 to R7 come from readings of the plan made before any circuit was drawn, by hand calculation against the ribcoil specification and the kit's model files, and the cases S1 to S3 from a second reading. R8 to R12 come from a reading of the plan against the first circuit's netlists and benches, R13 to R16 from a reading of the work that draws the unit cell and builds the model, R17 to R21 from a reading of the work that draws the sense path and the carrier buffer with a floorplan of the macro and of the work that adds the operating modes and the model at part code, and R22 from a reading of EN's sequencing against the whole macro. Each row gives the failing case as it was found, its severity, the fix taken and the bench or run that covers it. Where a covering bench is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
      - medium
      - The tap is 88 interleaved units of 4.775 um (16.8 mV or 0.195 dB of threshold a unit on the extracted det), set to 46 over 42 after extraction, and the budget carries a 0.1 dB line for the half segment.
      - the ``det`` bench's threshold on the extraction (0.751 V at tt against the schematic's 0.744 V), and ``cal``'s trip point at every corner
+   * - R22
+     - The carrier starting with cells enabled pulls the pads under the node row; the held code lets coil power follow VDDPA.
+     - medium
+     - EN low when the carrier starts or returns, and cycled after VDDPA moves.
+     - the datasheet and README

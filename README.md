@@ -104,7 +104,7 @@ runs the tests exactly as CI does: the unit tests, then `signoff run` on every c
 | VDD | supply | drivers, sense blocks and logic, same voltage as VDDPA |
 | VSS | ground | |
 
-EN must stay low until the supplies, VREF, CLK and the carrier are valid, and must be taken low and high again after a loss of the carrier. Without carrier the pads do not swing, every trial reads below the threshold, and the search ends at code 15 with LOW high. MAN, CODE_IN and TRIM are synchronised to CLK, and a new CODE_IN or TRIM is taken once two successive samples agree. They must be steady from one CLK period before EN rises until three periods after it.
+EN must stay low until the supplies, VREF, CLK and the carrier are valid. Without carrier the pads do not swing, every trial reads below the threshold, and the search ends at code 15 with LOW high; EN must then be taken low before the carrier starts, and raised again once it runs. After a loss of the carrier, EN must be low before the carrier returns, because a carrier that starts with cells enabled takes the pads outside the specification's node row. The search runs only at EN's rising edge and the code is then held, so the coil power follows VDDPA as its square, and EN must be taken low and high again after the supply moves. MAN, CODE_IN and TRIM are synchronised to CLK, and a new CODE_IN or TRIM is taken once two successive samples agree. They must be steady from one CLK period before EN rises until three periods after it.
 
 Every code change that MAN, CODE_IN or TRIM makes is a ramp of one cell each 10 CLK periods, so the pads' common mode, which their bias pulls back in about 66 ns, never moves by more than one cell at a time. The search keeps its own steps.
 
