@@ -484,6 +484,8 @@ CPU minutes
 
    Run F, the CI run of the commit "Model: the detector tries its two brackets in one loop rather than calling itself" (``.ci/run`` on a clean clone, empty HOME, nothing else running), ended green (exit 0, SIGNOFF OPEN with only the rows of ``signoff/pending`` failing, every fault caught) after about 81 minutes: ``ribcoil.toml``'s rows 62.9 minutes and its faults 13.5 minutes, since ``tap_digits`` now runs the detector deck twice at each corner. Its runs read 5 to 15% slower than run E's (``pa_full`` 10.7 to 11.7 minutes, ``cal`` 20.2 to 24.3), and every figure of the datasheet's table is the same to the digits printed there. CI therefore still misses its 60 minutes by about 21.
 
+   Run G, the CI run of the commit "Datasheet and README: EN low before the carrier starts or returns" (documents only since run F; ``.ci/run`` on a clean clone, empty HOME, nothing else running), failed after 141 minutes (exit 2) on a machine of 8 cores of AMD EPYC, family 23 model 1 at 2.0 GHz with 8 MB of L3. The block configurations gave SIGNOFF PASS and ``ribcoil.toml``'s four faults were caught, but with eight decks at once no ``pa_full`` finished in its 20 minutes, no ``cal`` in its 40, and ``model_agree``'s full-code transient stopped at its own 15, so their rows gave no value; ``cmp_decision_neg`` failed as it stands in ``signoff/pending``, and every other row passed. The runs that finished took 1.3 to 2.6 times run E's minutes (``cell`` 5.9 to 6.9, ``model`` 10.2 to 11.0, ``step`` 7.8 to 8.9, ``detcmp`` 3.2 to 5.3, ``model_spread`` 47 for its 30 samples). ``pa_full`` at tt alone on the same machine afterwards (``signoff sim -j 1``, the extracted blocks) finished in 10 minutes with run E's figures (17.159 dBm, 37.957%), and a pure-Python loop took 7.8 s alone and 7.3 to 10.2 s eight at once, so the decks (the cell bench's held 0.7 to 0.9 GB each) are held up by the memory system rather than by the cores.
+
    With det, cmp and rf_buf drawn and the floorplan's ladders, the CI run of the commit "README: drawn blocks, floorplan and configurations" (8 cores, this machine) took 41 minutes of wall time to the end of ``ribcoil.toml``'s faults, where it stopped on the ``tap_digits`` fault (its first slip drove the model's detector out of its bracket, a crash and no catch; the fault now draws 32 units for 42). Minutes a run, as the time between each run's deck and its log:
 
    .. list-table::
