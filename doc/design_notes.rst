@@ -486,6 +486,8 @@ CPU minutes
 
    Run G, the CI run of the commit "Datasheet and README: EN low before the carrier starts or returns" (documents only since run F; ``.ci/run`` on a clean clone, empty HOME, nothing else running), failed after 141 minutes (exit 2) on a machine of 8 cores of AMD EPYC, family 23 model 1 at 2.0 GHz with 8 MB of L3. The block configurations gave SIGNOFF PASS and ``ribcoil.toml``'s four faults were caught, but with eight decks at once no ``pa_full`` finished in its 20 minutes, no ``cal`` in its 40, and ``model_agree``'s full-code transient stopped at its own 15, so their rows gave no value; ``cmp_decision_neg`` failed as it stands in ``signoff/pending``, and every other row passed. The runs that finished took 1.3 to 2.6 times run E's minutes (``cell`` 5.9 to 6.9, ``model`` 10.2 to 11.0, ``step`` 7.8 to 8.9, ``detcmp`` 3.2 to 5.3, ``model_spread`` 47 for its 30 samples). ``pa_full`` at tt alone on the same machine afterwards (``signoff sim -j 1``, the extracted blocks) finished in 10 minutes with run E's figures (17.159 dBm, 37.957%), and a pure-Python loop took 7.8 s alone and 7.3 to 10.2 s eight at once, so the decks (the cell bench's held 0.7 to 0.9 GB each) are held up by the memory system rather than by the cores.
 
+   Run H, the CI run of the commit "Design notes: run G" on the same machine (``.ci/run`` on a clean clone beside the shared documents, empty HOME, CI=true, nothing else running), failed after 126 minutes (exit 2): ``ribcoil.toml``'s rows 101 minutes and its faults 21. The block configurations gave SIGNOFF PASS and the four faults were caught. ``pa_full`` (13.9 to 16.2 minutes) and ``cal`` (26.5 to 32.7) finished this time, and 40 of the 45 rows passed; ``cmp_decision_neg`` failed as it stands in ``signoff/pending``, and ``model_agree``'s full-code transient stopped at its own 15 minutes at tt and ss_cold, so its four rows gave no value there. At ss_hot and ff_cold it read 0.023 and 0.013 dB at full code, 0.086 and 0.015 dB at code 12, and a code-12 pad agreement of 2.32% and 3.01%. Its coil power (15.89 to 18.17 dBm), efficiency (37.13 to 38.04%, 37.96% at tt), calibrated power (14.49 to 14.72 dBm) and node extremes (-0.42 and +0.42 V) are the figures that the datasheet prints from run E; its other figures were not compared.
+
    With det, cmp and rf_buf drawn and the floorplan's ladders, the CI run of the commit "README: drawn blocks, floorplan and configurations" (8 cores, this machine) took 41 minutes of wall time to the end of ``ribcoil.toml``'s faults, where it stopped on the ``tap_digits`` fault (its first slip drove the model's detector out of its bracket, a crash and no catch; the fault now draws 32 units for 42). Minutes a run, as the time between each run's deck and its log:
 
    .. list-table::
