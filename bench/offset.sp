@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 * trip_mv as this bench printed it at ss_cold with no samples, on the drawn det and the
 * cmp schematic. record it again after any change to det, cmp or the stimulus; the
 * det_cmp_offset_nominal row fails when it is stale
-.param trip_nominal_mv=5.8984375
+.param trip_nominal_mv=5.7421875
 .csparam trip_nominal_mv={trip_nominal_mv}
 
 * reset, and one early strobe during reset as in the loop
@@ -30,6 +30,9 @@ let res = vector(4)
 let vbamp = vsupply * swing_scale
 alter @vb[pulse] = [ 0 $&vbamp 10n 70p 70p 435.05p 1.0101n ]
 
+* a 20 ps largest step moves the trip by -0.16 mV (two steps of the bisection) from a 10 ps
+* one, both in the nominal run and in mismatch sample 1, whose offset stays -1.48 mV; it
+* takes half the time
 * the chain decides high when hold - repl - vos is above the comparator's own offset, so
 * the vos at which out flips (bisection over +-20 mV to 0.08 mV) is the detector's
 * difference less the comparator's offset. less the nominal trip it is the offset that
@@ -39,7 +42,7 @@ let res[1] = 20m
 repeat 9
   let osv = (res[0] + res[1]) / 2
   alter vos dc = $&osv
-  tran 10p 74n 0 10p
+  tran 10p 74n 0 20p
   meas tran outbis find v(out) at=73.5n > /dev/null
   let dhr = v(hold) - v(repl)
   meas tran diff avg dhr from=68n to=70n > /dev/null

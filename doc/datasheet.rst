@@ -462,14 +462,14 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
      - 0.081
      - 0.086
      - 0.015
-     - ``model_agree``, model and extracted
+     - ``model_part``, model and extracted
    * - Model against transistors, code-12 pad swing (%)
      - ≤ 2.5 (project)
      - 2.92, missed
      - 1.85
      - 2.32
      - 3.01, missed
-     - ``model_agree``, model and extracted
+     - ``model_part``, model and extracted
    * - Smallest step between codes (dB)
      - ≥ 0.01
      - 0.571
@@ -497,7 +497,7 @@ The sizing rows hold at tt (run E): R_p is 52.52 ohm, the closed-form W_opt lies
 Operation at the calibrated code
 --------------------------------
 
-The IP runs at its calibrated code, 10 to 13 over the corners, not at full code. There the array's charge sharing costs most of the efficiency: a running unit drives its charge into the parked units on every edge, which costs n/15 (1 - n/15) of the array's C V² f a side, so the efficiency at the calibrated code is 17 to 26% against 37 to 38% at full code (table above, run E), and at tt the supply power at code 11 (147.7 mW) stands above that at full code (137.0 mW). The slow corners calibrate to code 13 and keep more of their efficiency, and ff_cold, at code 10, the least. The curves below are the model's sweep of the 16 codes at each corner (run E), with the transistors' figures at code 12 (``model_agree``), at the calibrated code (``cal``) and at full code (``pa_full``) as circles.
+The IP runs at its calibrated code, 10 to 13 over the corners, not at full code. There the array's charge sharing costs most of the efficiency: a running unit drives its charge into the parked units on every edge, which costs n/15 (1 - n/15) of the array's C V² f a side, so the efficiency at the calibrated code is 17 to 26% against 37 to 38% at full code (table above, run E), and at tt the supply power at code 11 (147.7 mW) stands above that at full code (137.0 mW). The slow corners calibrate to code 13 and keep more of their efficiency, and ff_cold, at code 10, the least. The curves below are the model's sweep of the 16 codes at each corner (run E), with the transistors' figures at code 12 (``model_part``), at the calibrated code (``cal``) and at full code (``pa_full``) as circles.
 
 .. image:: img/coil_vs_code.png
 

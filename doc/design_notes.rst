@@ -264,7 +264,17 @@ Part-code pad swing read low
    As a diagnosis only, the whole circuit's own clock wave at cell 7's pins, put on the switch bench's pins, brought the even harmonics within 10% of the transistors', but moved the odd ones so that the swing read 6.45% low. The even harmonics come from the clock's duty and edges at the pins in the array (48.5% duty at cell 7 against 49.4% in the switch bench), and the mean - min depends on the harmonics' phases more closely than the shared bench holds them. None of the three was kept, because none meets the row and each adds a bench dependence. With the park gate that the cell now has, the CI run of the commit "Park link's fourth gate kept" read the code-12 swing 2.92% low at tt and 3.01% high at ff_cold, and met the row at ss_cold (1.85%) and ss_hot (2.32%). ``model_part_pad_agreement`` stays in ``signoff/pending`` with those figures.
 
 A planted tap slip stopped the model again
-   In run E (the CI run of the commit "Park link's fourth gate kept") the ``tap_digits`` fault (the tap's lower arm drawn with 32 units for 42) was not caught, because the model stopped at ss_cold and one more corner with HOLD - REPL still at +24.5 mV at 1.2 of the code-12 wave, so ``model_cal_power`` gave no value instead of failing. The detector deck now also reads the code-12 wave, which is smaller than the full-code wave, so the slip's raised threshold lies past the end of the bracket. The model now runs the detector deck again over 0.2 to 2.0 of the wave when the first bracket holds no crossing, which costs nothing when the threshold lies inside it. In run F the fault was caught at every corner.
+   In run E (the CI run of the commit "Park link's fourth gate kept") the ``tap_digits`` fault (the tap's lower arm drawn with 32 units for 42) was not caught, because the model stopped at ss_cold and one more corner with HOLD - REPL still at +24.5 mV at 1.2 of the code-12 wave, so ``model_cal_power`` gave no value instead of failing. The detector deck now also reads the code-12 wave, which is smaller than the full-code wave, so the slip's raised threshold lies past the end of the bracket. The model then ran the detector deck again over 0.2 to 2.0 of the wave when the first bracket held no crossing, and in run F the fault was caught at every corner. The deck now walks that range from 1.0 outward (next entry).
+
+CI outran its time on a slower machine
+   On an 8-core EPYC at 2.0 GHz, CI took 141 and 126 minutes (runs G and H under "CPU minutes"), and a CI run of a submission stopped at its 7200 s. With eight decks at once each ran 1.3 to 2.6 times its minutes alone. The model benches and ``offset`` held most of it, and four changes were made:
+
+   - The detector deck ran 17 transients (five shares of each wave, then seven bisection steps) with a 5 ps largest step: 4.7 minutes alone for one ss_cold mismatch sample, in each of the 30 spread samples and in ``model``, ``model_agree`` and the ``tap_digits`` fault, where it ran a second time over the wider range. It now walks from the share 1.0 outward until HOLD - REPL changes sign, which is two runs a wave near the design threshold and gives the same bracketing pair as before, and it takes 20 ps steps. Against 5 ps that moved the threshold share by 0.05% and HOLD - REPL by 0.3 mV at most and left the trip unchanged, at ff_cold and in that sample (ngspice on copies of run H's decks; 1.1 minutes for that sample). ``model`` at tt (``signoff sim``) then printed the calibrated code and power of run H, 11 and 14.5932 dBm, with the thresholds within 0.02%.
+   - ``model_agree`` ran the full-code and the code-12 transients of the whole circuit in one command, 35 of its 40 minutes at ss_hot and ff_cold in run H, and the model's own 15-minute limit a simulation stopped its full-code transient at tt and ss_cold. The code-12 comparison is now the bench ``model_part``, and the model sets no wall-clock limit of its own; the bench's minutes bound the command.
+   - ``model``, ``model_agree`` and ``model_part`` ran the same five block benches at a corner. They now share one run of each through ``build/model_cache``, keyed by a hash of the deck and of the files it includes, comment lines left out; a lock a key makes the second bench wait for the first's run.
+   - ``offset``'s nine bisection runs took 10 ps steps. With 20 ps the trip moved by -0.16 mV (two bisection steps) both without mismatch and in sample 1, so with the nominal trip recorded again (5.742 mV, ``signoff sim`` at ss_cold) sample 1's offset stays -1.48 mV, in half the time.
+
+   Tried on run H's decks and not kept: a 10 ps step on ``pa_full`` at tt moved the coil power by -0.026 dB, the efficiency by -0.23 points and the lowest node by 17 mV towards zero, for 43% fewer time points; 5 ps on the part-code switch bench moved its 9th to 14th harmonics by up to 29%; 40 periods of it instead of 60 moved its supply power by 0.5%.
 
 Logic and flow
 --------------

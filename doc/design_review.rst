@@ -120,8 +120,8 @@ The findings R1 to R7 come from readings of the plan made before any circuit was
    * - R19
      - The model scaled the pad wave as n/15 of its full-code wave, but at code 11 the transistors' pad wave, which the detector reads, stands 6.4% above that while the coil power agrees to 0.02 dB, so the model calibrated one code off at ss_cold.
      - medium
-     - The model takes a part-code term from its own block bench of four enabled cells and one parked cell in a third of the board, and ``model_agree`` runs its own transient at code 12 and prints the coil power and the p pad's mean - min against the model's, under project rows of 0.2 dB and 2.5%.
-     - ``model_agree.part_agree_db`` and ``part_pad_agree_pct`` at every corner in CI (run E of the datasheet: 0.015 to 0.086 dB, and 1.85 to 3.01% with tt and ff_cold over the 2.5% row, which stands in ``signoff/pending``); the datasheet's calibration table, where the model's code equals ``cal``'s at every corner
+     - The model takes a part-code term from its own block bench of four enabled cells and one parked cell in a third of the board, and ``model_part`` runs its own transient at code 12 and prints the coil power and the p pad's mean - min against the model's, under project rows of 0.2 dB and 2.5%.
+     - ``model_part.part_agree_db`` and ``part_pad_agree_pct`` (printed by ``model_agree`` until the two comparisons became two benches) at every corner in CI (run E of the datasheet: 0.015 to 0.086 dB, and 1.85 to 3.01% with tt and ff_cold over the 2.5% row, which stands in ``signoff/pending``); the datasheet's calibration table, where the model's code equals ``cal``'s at every corner
    * - R20
      - A trim that added codes would undo the corner correction: at TRIM -4 the corners' calibrated codes would spread over 2.9 dB instead of 0.9 dB.
      - medium

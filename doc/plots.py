@@ -1,6 +1,6 @@
 # Writes the datasheet's curves in doc/img from signoff runs of signoff/ribcoil.toml
 # (default build/signoff/ribcoil): their spec/values.csv, the model bench's sweeps and the
-# figures that pa_full, cal and model_agree print. Several run folders may be given, as when
+# figures that pa_full, cal and model_part print. Several run folders may be given, as when
 # benches were run one at a time.
 import csv
 import math
@@ -67,7 +67,7 @@ def bench_figures(runs, bench, corner):
 
 def transistor_points(runs, corner, name):
     """Transistor figures at code 12, at the calibrated code and at full code."""
-    part = bench_figures(runs, "model_agree", corner)
+    part = bench_figures(runs, "model_part", corner)
     calibrated = bench_figures(runs, "cal", corner)
     full = bench_figures(runs, "pa_full", corner)
     names = {"coil_dbm": (f"coil_dbm_{PART_CODE}_transistors", "coil_dbm", "coil_dbm"),

@@ -1,13 +1,17 @@
 """Real-number model of the code-to-amplitude loop, with its parameters simulated at the corner.
 
-Each bench runs the block benches it needs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-hands their figures to the SystemVerilog model in Icarus, and prints the model's figures.
+Each bench runs the block benches it needs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (or
+takes another bench's run of the same deck from build/model_cache), hands their figures to the
+SystemVerilog model in Icarus, and prints the model's figures.
 """
 
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,8 +26,6 @@ PERIOD_S = 1 / CARRIER_HZ
 CELLS = extract.CELLS
 COIL_OHM = extract.COIL_OHM
 HARMONICS = tuple(range(1, 16))
-NGSPICE_MINUTES = 15
-ICARUS_MINUTES = 2
 
 # the switch bench starts from the arrays' running average and keeps ten periods after
 # eighty, against the coil loop's slowest mode of 6 to 12 ns
@@ -38,12 +40,17 @@ BUFFER_KEPT = 4
 PAD_BIAS_HZ = 2.5e6
 COUPLING_HZ = 70e6
 
-# detector stimulus as shares of the full-code pad wave, and the points of its wave
-DETECTOR_SCALES = (0.4, 0.6, 0.8, 1.0, 1.2)
-# a detector whose threshold lies outside that bracket, as a mis-drawn tap puts it, is run
-# again over a wider one, so that the model still calibrates instead of stopping
-WIDE_DETECTOR_SCALES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
+# detector stimulus as shares of the full-code pad wave. The deck walks from the share 1.0
+# outward, a share at a time, until HOLD - REPL changes sign, so a threshold near the design
+# value costs two runs a wave, and one far out, as a mis-drawn tap puts it, a few more
+DETECTOR_SCALES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
+DETECTOR_START = DETECTOR_SCALES.index(1.0)
+# points of the synthesised pad wave
 WAVE_POINTS = 1440
+# the detector deck's largest time step. Against 5 ps, 20 ps moved the threshold share by
+# 0.05% and HOLD - REPL by 0.3 mV at most, left the comparator's trip where it was, and
+# took a third to two fifths of the time (ff_cold, and one mismatch sample at ss_cold)
+DETECTOR_STEP = "20p"
 
 # part-code switch bench: 4 enabled cells and 1 parked one stand for code 12 in a third of
 # the board, where the slow corners calibrate. Its phasors move by 0.0003 dB from 60 to 90
@@ -69,18 +76,13 @@ class ModelError(RuntimeError):
     pass
 
 
-class BracketError(ModelError):
-    pass
-
-
 # running the tools
 
-def run(command, workdir, log_name, minutes):
+# no wall-clock limit here: a run's length follows the load of the machine, and the
+# bench's own minutes in the signoff configuration bound the whole command
+def run(command, workdir, log_name):
     try:
-        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
-                                timeout=60 * minutes)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"{log_name}: stopped after {minutes} minutes") from error
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     except OSError as error:
         raise ModelError(f"{log_name}: {error}") from error
     (workdir / f"{log_name}.log").write_text(result.stdout + result.stderr)
@@ -89,9 +91,71 @@ def run(command, workdir, log_name, minutes):
     return result.stdout
 
 
-def ngspice(deck, name, workdir):
+# the block benches that model, model_agree and model_part run alike at a corner are
+# simulated once in a build: a run is kept in build/model_cache under a hash of its deck and
+# of the files that the deck includes, comment lines left out, and a bench that meets the
+# same hash takes the run's output, log and files from there. A lock a hash makes a second
+# bench wait for a run in progress
+CACHE = ROOT / "build" / "model_cache"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def deck_key(deck, name, workdir):
+    digest = hashlib.sha256(name.encode())
+    for line in deck.splitlines():
+        match = INCLUDE.match(line)
+        lines = [line]
+        if match:
+            path = workdir / match.group(1)
+            try:
+                lines = path.read_text().splitlines()
+            except OSError as error:
+                raise ModelError(f"{name}: cannot read the included {path}: {error.strerror}") from error
+        for kept in lines:
+            if kept.strip() and not kept.lstrip().startswith("*"):
+                digest.update(kept.rstrip().encode() + b"\n")
+    return digest.hexdigest()
+
+
+def files_of(workdir):
+    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size)
+            for path in workdir.iterdir() if path.is_file()}
+
+
+def shared_run(deck, name, workdir):
+    key = deck_key(deck, name, workdir)
+    CACHE.mkdir(parents=True, exist_ok=True)
+    entry = CACHE / key
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not entry.is_dir():
+            before = files_of(workdir)
+            output = run(["ngspice", "-b", f"{name}.sp"], workdir, name)
+            made = [file for file, stamp in files_of(workdir).items()
+                    if before.get(file) != stamp and file not in (f"{name}.sp", f"{name}.log")]
+            staging = CACHE / f"{key}.new"
+            shutil.rmtree(staging, ignore_errors=True)
+            staging.mkdir()
+            for file in made:
+                shutil.copy2(workdir / file, staging / file)
+            (staging / "run.stdout").write_text(output)
+            shutil.copy2(workdir / f"{name}.log", staging / "run.log")
+            staging.rename(entry)
+            return output
+    for path in entry.iterdir():
+        if path.name not in ("run.stdout", "run.log"):
+            shutil.copy2(path, workdir / path.name)
+    log = (entry / "run.log").read_text()
+    (workdir / f"{name}.log").write_text(f"{log}\nmodel: the run of this deck was taken from {entry}\n")
+    return (entry / "run.stdout").read_text()
+
+
+def ngspice(deck, name, workdir, shared=False):
     (workdir / f"{name}.sp").write_text(deck)
-    output = run(["ngspice", "-b", f"{name}.sp"], workdir, name, NGSPICE_MINUTES)
+    if shared:
+        output = shared_run(deck, name, workdir)
+    else:
+        output = run(["ngspice", "-b", f"{name}.sp"], workdir, name)
     # ngspice exits 0 after many errors, so its log is read for them
     log = (workdir / f"{name}.log").read_text()
     for line in log.splitlines():
@@ -606,14 +670,14 @@ def wave_terms(phasors):
                          for order, phasor in zip(HARMONICS, phasors))
 
 
-def detector_deck(header, netlist, phasors, other=None, scales=DETECTOR_SCALES):
-    """The detector on the model's pad wave, and on a second wave's scale points if one is given.
+def detector_deck(header, netlist, phasors, other=None):
+    """The detector on the model's pad wave, and on a second wave if one is given.
 
-    The comparator's trip is bisected on the first wave alone.
+    Each wave's shares are walked until HOLD - REPL changes sign; every run prints a line
+    'point WAVE SHARE MV'. The comparator's trip is bisected on the first wave alone, at the
+    share where its HOLD - REPL crosses zero.
     """
     waves = [phasors] if other is None else [phasors, other]
-    points = " ".join(f"{scale:g}" for scale in tuple(scales) * len(waves))
-    picks = " ".join(f"{index}" for index in range(len(waves)) for _ in scales)
     terms = wave_terms(phasors)
     if other is not None:
         terms = f"(1 - v(pick)) * (\n+ {terms}) +\n+ v(pick) * (\n+ {wave_terms(other)})"
@@ -650,39 +714,70 @@ Xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 
 .control
 save v(hold) v(repl) v(out)
-let count = {len(scales)}
-let points = {len(scales) * len(waves)}
-compose scales values {points}
-compose picks values {picks}
-let ds = vector(points)
-let res = vector(5)
-
-* HOLD - REPL before the strobe at each share of each wave
+compose scales values {" ".join(f"{scale:g}" for scale in DETECTOR_SCALES)}
+let count = {len(DETECTOR_SCALES)}
+let waves = {len(waves)}
+let wave = 0
 let k = 0
-while k < points
-  let scale = scales[k]
-  let pickv = picks[k]
-  alter vscale dc = $&scale
-  alter vpick dc = $&pickv
-  tran 5p 40n 0 5p
-  let dhr = v(hold) - v(repl)
-  meas tran diff avg dhr from=38n to=40n > /dev/null
-  let ds[k] = diff
-  let k = k + 1
-end
+let dir = 0
+let walking = 0
+let scale = 0
+let dmv = 0
+let prevd = 0
+let prevs = 0
+let threshold_scale = 1
+let res = vector(4)
 
-* the share where HOLD meets REPL, between the two points that bracket it
-let low = 0
-let k = 1
-while k < count - 1
-  if ds[k] > 0
-    let low = k
+* HOLD - REPL before the strobe, from the share 1.0 up while it stays above zero, or down
+* while it stays at or below zero. At the first change of sign the last two shares
+* bracket the threshold, and the first wave's is interpolated there
+while wave < waves
+  alter vpick dc = $&wave
+  let k = {DETECTOR_START}
+  let dir = 0
+  let walking = 1
+  while walking > 0
+    let scale = scales[k]
+    alter vscale dc = $&scale
+    tran 5p 40n 0 {DETECTOR_STEP}
+    let dhr = v(hold) - v(repl)
+    meas tran diff avg dhr from=38n to=40n > /dev/null
+    let dmv = diff * 1000
+    echo point $&wave $&scale $&dmv
+    if dir = 0
+      if dmv > 0
+        let dir = 1
+      else
+        let dir = -1
+      end
+    else
+      if dir > 0
+        if dmv <= 0
+          let walking = 0
+        end
+      else
+        if dmv > 0
+          let walking = 0
+        end
+      end
+    end
+    if walking = 0
+      if wave = 0
+        let threshold_scale = prevs + (scale - prevs) * prevd / (prevd - dmv)
+      end
+    end
+    let prevd = dmv
+    let prevs = scale
+    let k = k + dir
+    if k < 0
+      let walking = 0
+    end
+    if k > count - 1
+      let walking = 0
+    end
   end
-  let k = k + 1
+  let wave = wave + 1
 end
-let high = low + 1
-let res[4] = scales[low] + (scales[high] - scales[low]) * ds[low] / (ds[low] - ds[high])
-let threshold_scale = res[4]
 alter vscale dc = $&threshold_scale
 alter vpick dc = 0
 
@@ -693,7 +788,7 @@ let res[1] = 20m
 repeat 7
   let osv = (res[0] + res[1]) / 2
   alter vos dc = $&osv
-  tran 5p 50n 0 5p
+  tran 5p 50n 0 {DETECTOR_STEP}
   meas tran outbis find v(out) at=49.5n > /dev/null
   let dhr = v(hold) - v(repl)
   meas tran diff avg dhr from=38n to=40n > /dev/null
@@ -707,38 +802,45 @@ end
 let res[2] = (res[0] + res[1]) / 2
 
 setplot const
-let ds_mv = ds * 1000
-let threshold_scale = res[4]
 let trip_mv = res[2] * 1000
 let hold_repl_mv = res[3] * 1000
 print threshold_scale trip_mv hold_repl_mv
-print ds_mv
 .endc
 .end
 """
 
 
-def hold_repl_falls(output, count=len(DETECTOR_SCALES)):
-    """HOLD - REPL in mV at each detector scale, from ngspice's listing of the vector ds_mv."""
-    rows = re.findall(r"^\s*(\d+)\s+([-+0-9.eE]+)\s*,?\s*$", output, re.MULTILINE)
-    falls = [float(value) for _, value in rows]
-    if len(falls) != count or [int(index) for index, _ in rows] != list(range(count)):
-        raise ModelError(f"detector printed {len(falls)} values of HOLD - REPL, expected {count}")
-    return falls
+POINT = re.compile(r"^point\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
-def threshold_share(falls, scales=DETECTOR_SCALES):
-    """The share of the wave where HOLD - REPL, falling with the share, crosses zero."""
+def walked_points(output, waves):
+    """(share, HOLD - REPL in mV) of each wave's runs, in share order, from the 'point' lines."""
+    points = [[] for _ in range(waves)]
+    for wave, share, fall in POINT.findall(output):
+        try:
+            points[int(wave)].append((float(share), float(fall)))
+        except (IndexError, ValueError) as error:
+            raise ModelError(f"detector printed an unreadable point ({wave} {share} {fall})") from error
+    if not all(points):
+        raise ModelError(f"detector printed {[len(wave) for wave in points]} points for its {waves} waves")
+    return [sorted(wave) for wave in points]
+
+
+def threshold_share(points):
+    """The bracketing pair and the share where HOLD - REPL, falling with the share, crosses zero."""
+    shares = [share for share, _ in points]
+    falls = [fall for _, fall in points]
     if any(later > earlier for earlier, later in zip(falls, falls[1:])):
         raise ModelError(f"detector: HOLD - REPL ({', '.join(f'{fall:.3g}' for fall in falls)} mV) "
-                         f"does not fall steadily between {scales[0]} and {scales[-1]} of the wave")
+                         f"does not fall steadily between {shares[0]} and {shares[-1]} of the wave")
     crossings = [index for index in range(len(falls) - 1) if falls[index] > 0 >= falls[index + 1]]
     if not crossings:
-        raise BracketError(f"detector: HOLD - REPL ({', '.join(f'{fall:.3g}' for fall in falls)} mV) "
-                           f"does not fall through zero between {scales[0]} and {scales[-1]} of the wave")
+        raise ModelError(f"detector: HOLD - REPL ({', '.join(f'{fall:.3g}' for fall in falls)} mV) "
+                         f"does not fall through zero between {shares[0]} and {shares[-1]} of the wave")
     low = crossings[0]
-    step = scales[low + 1] - scales[low]
-    return low, scales[low] + step * falls[low] / (falls[low] - falls[low + 1])
+    pair = points[low], points[low + 1]
+    (low_share, low_fall), (high_share, high_fall) = pair
+    return pair, low_share + (high_share - low_share) * low_fall / (low_fall - high_fall)
 
 
 def detector(header, netlist, workdir, phasors, other=None):
@@ -746,20 +848,16 @@ def detector(header, netlist, workdir, phasors, other=None):
 
     With a second wave, its threshold as a mean - min is returned too (other_threshold_v).
     """
-    for scales in (DETECTOR_SCALES, WIDE_DETECTOR_SCALES):
-        output = ngspice(detector_deck(header, netlist, phasors, other, scales), "detector", workdir)
-        count = len(scales)
-        falls = hold_repl_falls(output, count * (1 if other is None else 2))
-        try:
-            low, _ = threshold_share(falls[:count], scales)
-            other_share = threshold_share(falls[count:], scales)[1] if other is not None else None
-            break
-        except BracketError:
-            if scales == WIDE_DETECTOR_SCALES:
-                raise
+    output = ngspice(detector_deck(header, netlist, phasors, other), "detector", workdir, shared=True)
+    points = walked_points(output, 1 if other is None else 2)
+    pair, share = threshold_share(points[0])
     values = figures(output, ["threshold_scale", "trip_mv", "hold_repl_mv"], "detector")
+    if abs(values["threshold_scale"] - share) > 1e-5 * share:
+        raise ModelError(f"detector: the deck bisected at {values['threshold_scale']:.6g} of the wave, "
+                         f"where its points put the threshold at {share:.6g}")
     swing = wave_swing(phasors)
-    gain = 1e-3 * (falls[low] - falls[low + 1]) / ((scales[low + 1] - scales[low]) * swing)
+    (low_share, low_fall), (high_share, high_fall) = pair
+    gain = 1e-3 * (low_fall - high_fall) / ((high_share - low_share) * swing)
     if abs(values["hold_repl_mv"]) > 2:
         raise ModelError(f"detector: HOLD - REPL is {values['hold_repl_mv']:.3g} mV at the threshold")
     comparator_mv = values["hold_repl_mv"] - values["trip_mv"]
@@ -767,7 +865,7 @@ def detector(header, netlist, workdir, phasors, other=None):
         raise ModelError(f"detector: the comparator's trip ({values['trip_mv']:.3g} mV) is at "
                          f"the end of the bisection")
     result = {
-        "threshold_v": values["threshold_scale"] * swing,
+        "threshold_v": share * swing,
         "det_gain": gain,
         "cmp_offset_mv": comparator_mv,
         # the chain keeps a trial while HOLD - REPL, falling at det_gain a volt of swing,
@@ -775,7 +873,7 @@ def detector(header, netlist, workdir, phasors, other=None):
         "offset_v": -1e-3 * comparator_mv / gain,
     }
     if other is not None:
-        result["other_threshold_v"] = other_share * wave_swing(other)
+        result["other_threshold_v"] = threshold_share(points[1])[1] * wave_swing(other)
     return result
 
 
@@ -876,13 +974,13 @@ def icarus(workdir, parameters, sweep, probe=None):
     sources = [ROOT / "rtl/ribcoil_cal.sv", ROOT / "model/ribcoil_loop.sv",
                ROOT / "model/ribcoil_model.sv", ROOT / "model/ribcoil_model_bench.sv"]
     run(["iverilog", "-g2012", "-o", "model.vvp"] + [str(path) for path in sources],
-        workdir, "iverilog", ICARUS_MINUTES)
+        workdir, "iverilog")
     arguments = ["vvp", "-n", "model.vvp", "+parameters=loop_parameters.txt"]
     if sweep:
         arguments.append("+sweep=sweep.csv")
     if probe is not None:
         arguments.append(f"+probe={probe}")
-    output = run(arguments, workdir, "model", ICARUS_MINUTES)
+    output = run(arguments, workdir, "model")
     for line in (workdir / "model.log").read_text().splitlines():
         if re.search(r"\b(error|fatal|warning)\b", line, re.IGNORECASE):
             raise ModelError(f"model: {line.strip()}")
@@ -894,22 +992,23 @@ def model_figures(output, names):
 
 
 def corner_benches(header, netlist, workdir, vdd, power, part_code=True):
-    ngspice(switch_deck(header, netlist), "switch", workdir)
+    ngspice(switch_deck(header, netlist), "switch", workdir, shared=True)
     switch = switch_figures(workdir, vdd)
     part = None
     if part_code:
         ngspice(switch_deck(header, netlist, PART_ENABLED, PART_PARKED, "part", PART_PERIODS),
-                "part", workdir)
+                "part", workdir, shared=True)
         part = switch_figures(workdir, vdd, PART_ENABLED, PART_PARKED, "part")
     buffer = None
     if power:
-        ngspice(buffer_deck(header, netlist, switch["clock_pin_ff"]), "buffer", workdir)
+        ngspice(buffer_deck(header, netlist, switch["clock_pin_ff"]), "buffer", workdir, shared=True)
         buffer = buffer_figures(workdir, vdd)
     cells = workdir / "transfer_cells.spice"
     cells.write_text(transfer_netlist(netlist))
     top = workdir / "transfer_top.spice"
     top.write_text(transfer_top())
-    transfer = transfer_figures(workdir, ngspice(transfer_deck(header, cells, top), "transfer", workdir))
+    output = ngspice(transfer_deck(header, cells, top), "transfer", workdir, shared=True)
+    transfer = transfer_figures(workdir, output)
     # the detector reads the part-code wave's dips otherwise than those of a scaled full-code
     # wave of the same mean - min, so it sees both
     full_wave = switch["phasors"] * transfer["pad"]
@@ -947,15 +1046,21 @@ def bench_model(header, netlist, workdir, vdd):
     return result
 
 
-def bench_agree(header, netlist, workdir, vdd):
+def model_at_agree_code(header, netlist, workdir, vdd):
+    """The block benches, and the model's figures at full code and at AGREE_CODE."""
     switch, part, buffer, transfer, detect = corner_benches(header, netlist, workdir, vdd, power=True)
     output = icarus(workdir, parameter_lines(vdd, switch, transfer, detect, buffer, part), sweep=False,
                     probe=AGREE_CODE)
-    model = model_figures(output, ["coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct", "probe_coil_dbm",
-                                   "probe_pad_swing_v", "probe_psupply_mw", "probe_eff_pct"])
+    return part, model_figures(output, ["coil_dbm", "pad_swing_v", "psupply_mw", "eff_pct", "probe_coil_dbm",
+                                        "probe_pad_swing_v", "probe_psupply_mw", "probe_eff_pct"])
+
+
+# the full-code and the code-12 comparison are two benches, since each runs a transient of
+# the whole circuit, and as one command they outran a bench's time on a loaded machine
+
+def bench_agree(header, netlist, workdir, vdd):
+    _, model = model_at_agree_code(header, netlist, workdir, vdd)
     transistors = full_code_transistors(header, netlist, workdir, vdd)
-    part_transistors = part_code_transistors(header, netlist, workdir)
-    code = AGREE_CODE
     return {
         "agree_db": abs(model["coil_dbm"] - transistors["coil_dbm"]),
         "coil_dbm_transistors": transistors["coil_dbm"],
@@ -967,6 +1072,14 @@ def bench_agree(header, netlist, workdir, vdd):
         "psupply_model_mw": model["psupply_mw"],
         "eff_transistors_pct": transistors["eff_pct"],
         "eff_model_pct": model["eff_pct"],
+    }
+
+
+def bench_part(header, netlist, workdir, vdd):
+    part, model = model_at_agree_code(header, netlist, workdir, vdd)
+    part_transistors = part_code_transistors(header, netlist, workdir)
+    code = AGREE_CODE
+    return {
         "part_agree_db": abs(model["probe_coil_dbm"] - part_transistors["coil_dbm"]),
         f"coil_dbm_{code}_transistors": part_transistors["coil_dbm"],
         f"coil_dbm_{code}_model": model["probe_coil_dbm"],
@@ -992,7 +1105,7 @@ def bench_spread(header, netlist, workdir, vdd):
     return result
 
 
-BENCHES = {"model": bench_model, "agree": bench_agree, "spread": bench_spread}
+BENCHES = {"model": bench_model, "agree": bench_agree, "part": bench_part, "spread": bench_spread}
 
 
 def main(argv=None):

@@ -323,32 +323,34 @@ def test_loop_threshold_moves_with_the_part_code(tmp_path):
     assert code(threshold - 0.1 * full) == 10
 
 
-def test_detector_deck_sweeps_both_waves():
+def test_detector_deck_walks_both_waves():
     deck = model.detector_deck("header.spice", "cells.spice", np.array([1.0, 0.1j]), np.array([0.9, 0.2j]))
-    assert "compose scales values 0.4 0.6 0.8 1 1.2 0.4 0.6 0.8 1 1.2" in deck
-    assert "compose picks values 0 0 0 0 0 1 1 1 1 1" in deck
+    assert "compose scales values 0.2 0.4 0.6 0.8 1 1.2 1.4 1.6 1.8 2\n" in deck
+    assert "let waves = 2\n" in deck and f"let k = {model.DETECTOR_START}\n" in deck
+    assert model.DETECTOR_SCALES[model.DETECTOR_START] == 1.0
     assert "(1 - v(pick)) * (" in deck and "v(pick) * (" in deck
     assert deck.index("alter vpick dc = 0") < deck.index("repeat 7")
     single = model.detector_deck("header.spice", "cells.spice", np.array([1.0, 0.1j]))
-    assert "v(pick) *" not in single and "compose picks values 0 0 0 0 0\n" in single
+    assert "v(pick) *" not in single and "let waves = 1\n" in single
 
 
 def test_threshold_share_between_bracketing_points():
-    index, share = model.threshold_share([100.0, 50.0, -50.0, -100.0, -150.0])
-    assert index == 1
-    assert share == pytest.approx(0.7)
+    pair, share = model.threshold_share([(0.8, 50.0), (1.0, -50.0)])
+    assert pair == ((0.8, 50.0), (1.0, -50.0))
+    assert share == pytest.approx(0.9)
     with pytest.raises(model.ModelError):
-        model.threshold_share([100.0, 50.0, 60.0, -100.0, -150.0])
+        model.threshold_share([(0.8, 50.0), (1.0, 60.0), (1.2, -100.0)])
     with pytest.raises(model.ModelError):
-        model.threshold_share([100.0, 80.0, 60.0, 40.0, 20.0])
+        model.threshold_share([(1.6, 60.0), (1.8, 40.0), (2.0, 20.0)])
 
 
-def test_hold_repl_falls_reads_both_sweeps():
-    listing = "Index   ds_mv\n" + "".join(f"{index}\t{100 - 20 * index:.6e}\t\n" for index in range(10))
-    falls = model.hold_repl_falls(listing, 10)
-    assert falls[0] == 100 and falls[9] == -80
+def test_walked_points_reads_both_waves_in_share_order():
+    listing = "point 0 1 33.6\npoint 0 1.2 -11.3\npoint 1 1 -30.7\npoint 1 0.8 28.4\n"
+    points = model.walked_points(listing, 2)
+    assert points[0] == [(1.0, 33.6), (1.2, -11.3)]
+    assert points[1] == [(0.8, 28.4), (1.0, -30.7)]
     with pytest.raises(model.ModelError):
-        model.hold_repl_falls(listing, 5)
+        model.walked_points(listing, 3)
 
 
 def test_loop_charge_sharing_follows_the_part_code_bench(tmp_path):
@@ -372,3 +374,37 @@ def test_loop_charge_sharing_follows_the_part_code_bench(tmp_path):
     assert measured["psupply_mw"] == pytest.approx(textbook["psupply_mw"], rel=1e-6)
     at_6 = run([f"part_array_mw 0 {12 * 3 + 10:.9g} 0"], 6)
     assert at_6["probe_psupply_mw"] - 6 * 3 == pytest.approx(0.8 * 12.5 * (0.4 * 0.6) / (0.8 * 0.2), rel=1e-4)
+
+
+def test_deck_key_reads_included_files_without_their_comments(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\nR1 a b 1k\n")
+    deck = f".include {tmp_path / 'cells.spice'}\n.tran 1p 1n\n"
+    key = model.deck_key(deck, "switch", tmp_path)
+    (tmp_path / "cells.spice").write_text("* The cells of bench model_agree\n\nR1 a b 1k\n")
+    assert model.deck_key(deck, "switch", tmp_path) == key
+    assert model.deck_key(deck, "part", tmp_path) != key
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\nR1 a b 2k\n")
+    assert model.deck_key(deck, "switch", tmp_path) != key
+
+
+def test_shared_run_simulates_a_deck_once(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(command, workdir, log_name):
+        calls.append(workdir)
+        (workdir / f"{log_name}.txt").write_text("columns")
+        (workdir / f"{log_name}.log").write_text("No. of Data Rows : 3\n")
+        return "static_mw = 1\n"
+
+    monkeypatch.setattr(model, "run", fake_run)
+    monkeypatch.setattr(model, "CACHE", tmp_path / "cache")
+    outputs = []
+    for bench in ("model", "model_agree"):
+        workdir = tmp_path / bench
+        workdir.mkdir()
+        outputs.append(model.ngspice(".tran 1p 1n\n.end\n", "buffer", workdir, shared=True))
+    assert calls == [tmp_path / "model"]
+    assert outputs == ["static_mw = 1\n"] * 2
+    assert (tmp_path / "model_agree" / "buffer.txt").read_text() == "columns"
+    assert "taken from" in (tmp_path / "model_agree" / "buffer.log").read_text()
+    assert not (tmp_path / "model_agree" / "run.stdout").exists()

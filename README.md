@@ -46,8 +46,8 @@ The figures come from the CI run of the commit "Park link's fourth gate kept" (r
 | Chain offset without mismatch (mV), decisions at ±1 mV | within 1 (project) | +0.31 | -0.19 | -1.06, missed | +0.94 | detcmp |
 | Model against transistors, full-code coil power (dB) | 0.5 or less | 0.014 | 0.016 | 0.023 | 0.013 | model_agree |
 | Model against transistors, full-code pad swing (%) | 5 or less (project) | 3.58 | 1.92 | 3.19 | 1.44 | model_agree |
-| Model against transistors, code-12 coil power (dB) | 0.2 or less (project) | 0.036 | 0.081 | 0.086 | 0.015 | model_agree |
-| Model against transistors, code-12 pad swing (%) | 2.5 or less (project) | 2.92, missed | 1.85 | 2.32 | 3.01, missed | model_agree |
+| Model against transistors, code-12 coil power (dB) | 0.2 or less (project) | 0.036 | 0.081 | 0.086 | 0.015 | model_part |
+| Model against transistors, code-12 pad swing (%) | 2.5 or less (project) | 2.92, missed | 1.85 | 2.32 | 3.01, missed | model_part |
 | Model smallest step between codes (dB) | 0.01 or more | 0.571 | 0.593 | 0.582 | 0.578 | model |
 | Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.59, 11 | 14.68, 13 | 14.74, 13 | 14.77, 10 | model |
 | Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | 14.63 to 14.69 | | | model_spread |
