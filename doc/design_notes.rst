@@ -274,7 +274,13 @@ CI outran its time on a slower machine
    - ``model``, ``model_agree`` and ``model_part`` ran the same five block benches at a corner. They now share one run of each through ``build/model_cache``, keyed by a hash of the deck and of the files it includes, comment lines left out; a lock a key makes the second bench wait for the first's run.
    - ``offset``'s nine bisection runs took 10 ps steps. With 20 ps the trip moved by -0.16 mV (two bisection steps) both without mismatch and in sample 1, so with the nominal trip recorded again (5.742 mV, ``signoff sim`` at ss_cold) sample 1's offset stays -1.48 mV, in half the time.
 
-   Tried on run H's decks and not kept: a 10 ps step on ``pa_full`` at tt moved the coil power by -0.026 dB, the efficiency by -0.23 points and the lowest node by 17 mV towards zero, for 43% fewer time points; 5 ps on the part-code switch bench moved its 9th to 14th harmonics by up to 29%; 40 periods of it instead of 60 moved its supply power by 0.5%.
+   Run I, the first CI run with these changes, was stopped after 47 minutes of rows, because ``cal`` at ff_cold had reached the 40 minutes that its bench then had while writing its raw file (its simulation had ended), and because the rest projected to about 115 minutes in all. Three more changes followed:
+
+   - ``cal`` may take 60 minutes and ``pa_full`` 30 (33 to 40 and 18 minutes in run I, with eight whole-circuit decks at once).
+   - signoff started the benches in the order of their first rows, so ``model_part``'s four 25-minute runs, whose rows stood last, would have run alone at the end. The project rows of ``model_part``, ``step`` and ``offset`` now come first.
+   - The part-code switch bench stops at 40 periods instead of 60: at tt its phasors moved by 0.002 dB at the fundamental, at most 0.8% at the harmonics and 0.5% in the supply power, for a third less time in each of the 30 spread samples. The full-code switch bench stops at 60 instead of 90, which moved its phasors by 0.0003 dB at the fundamental, at most 0.2% at the harmonics and 0.1% in the supply power.
+
+   Tried on run H's decks and not kept: a 10 ps step on ``pa_full`` at tt moved the coil power by -0.026 dB, the efficiency by -0.23 points and the lowest node by 17 mV towards zero, for 43% fewer time points; 5 ps on the part-code switch bench moved its 9th to 14th harmonics by up to 29%.
 
 Logic and flow
 --------------

@@ -28,8 +28,10 @@ COIL_OHM = extract.COIL_OHM
 HARMONICS = tuple(range(1, 16))
 
 # the switch bench starts from the arrays' running average and keeps ten periods after
-# eighty, against the coil loop's slowest mode of 6 to 12 ns
-SWITCH_PERIODS = 90
+# fifty, against the coil loop's slowest mode of 6 to 12 ns. At tt its phasors moved by
+# 0.0003 dB at the fundamental, at most 0.2% at the harmonics and 0.1% in the supply power
+# from 90 periods to 60
+SWITCH_PERIODS = 60
 SWITCH_KEPT = 10
 
 # the clock buses' wiring of the top level and the cells' clock pins are added as capacitors
@@ -53,12 +55,13 @@ WAVE_POINTS = 1440
 DETECTOR_STEP = "20p"
 
 # part-code switch bench: 4 enabled cells and 1 parked one stand for code 12 in a third of
-# the board, where the slow corners calibrate. Its phasors move by 0.0003 dB from 60 to 90
-# periods at tt, so it stops at 60
+# the board, where the slow corners calibrate. At tt its phasors moved by 0.0003 dB from 60
+# to 90 periods, and from 40 to 60 by 0.002 dB at the fundamental, at most 0.8% at the
+# harmonics and 0.5% in the supply power, so it stops at 40 for a third less time
 PART_ENABLED = 4
 PART_PARKED = 1
 PART_CODE = CELLS * PART_ENABLED // (PART_ENABLED + PART_PARKED)
-PART_PERIODS = 60
+PART_PERIODS = 40
 
 # p pad extremes over the whole-circuit runs' kept window, as extract reads it; the code of
 # bench/part_code.sp
