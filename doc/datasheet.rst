@@ -261,7 +261,7 @@ The columns are the calibrated codes where the IP runs (``rtl/ribcoil_cal.sv`` h
 Results
 -------
 
-Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with the kit's high resistor and capacitor corners at the slow corners and the low ones at the fast corner. Limits are the ribcoil specification's, or the project's own where marked. Every figure comes from run E, the CI run (``.ci/run`` on a clean clone) of the commit "Park link's fourth gate kept: design notes with the four gates, the junction's charge and the link's cost". "Extracted" means the whole circuit or the block bench with pa_cell, rf_buf, det and cmp extracted and rf_pad and decap as schematics (signoff's own table marks those rows as schematic for that reason). The model takes its parameters from block benches on the same netlists at each corner.
+Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with the kit's high resistor and capacitor corners at the slow corners and the low ones at the fast corner. Limits are the ribcoil specification's, or the project's own where marked. Every figure comes from run E, the CI run (``.ci/run`` on a clean clone) of the commit "Park link's fourth gate kept: design notes with the four gates, the junction's charge and the link's cost", except the rows of ``model``, ``model_agree``, ``model_part`` and ``model_spread``, which come from run J, the CI run of the commit "CI on the slower machine", after the model's block benches and its detector search changed (design notes, "CI outran its time on a slower machine"). Run J printed every other row of this table as run E did, to the digits shown here. "Extracted" means the whole circuit or the block bench with pa_cell, rf_buf, det and cmp extracted and rf_pad and decap as schematics (signoff's own table marks those rows as schematic for that reason). The model takes its parameters from block benches on the same netlists at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +444,7 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
      - ``model``, model
    * - Model against transistors, full-code coil power (dB)
      - ≤ 0.5
-     - 0.014
+     - 0.015
      - 0.016
      - 0.023
      - 0.013
@@ -452,37 +452,37 @@ Figures are by corner: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V
    * - Model against transistors, full-code pad swing (%)
      - ≤ 5 (project)
      - 3.58
-     - 1.92
+     - 1.94
      - 3.19
-     - 1.44
+     - 1.42
      - ``model_agree``, model and extracted
    * - Model against transistors, code-12 coil power (dB)
      - ≤ 0.2 (project)
-     - 0.036
+     - 0.034
      - 0.081
-     - 0.086
-     - 0.015
+     - 0.085
+     - 0.011
      - ``model_part``, model and extracted
    * - Model against transistors, code-12 pad swing (%)
      - ≤ 2.5 (project)
-     - 2.92, missed
-     - 1.85
-     - 2.32
-     - 3.01, missed
+     - 2.90, missed
+     - 1.84
+     - 2.31
+     - 2.96, missed
      - ``model_part``, model and extracted
    * - Smallest step between codes (dB)
      - ≥ 0.01
-     - 0.571
+     - 0.572
      - 0.593
      - 0.582
-     - 0.578
+     - 0.579
      - ``model``, model
    * - Model calibrated coil power, no mismatch (dBm), code
      - 12.5 to 15.5 (project)
      - 14.59, 11
      - 14.68, 13
      - 14.74, 13
-     - 14.77, 10
+     - 14.76, 10
      - ``model``, model
    * - Model calibrated coil power over 30 mismatch samples (dBm)
      - 12.5 to 15.5
@@ -535,10 +535,10 @@ The loop is kept where the detected pad swing lies below the detector's threshol
      - 15.13
    * - ff_cold
      - 10, 14.68
-     - 10, 14.77
+     - 10, 14.76
      - 14.80
 
-All figures are from run E. The model's calibrated code equals ``cal``'s at every corner. Before the part-code term the model kept code 14 at ss_cold against ``cal``'s 13 (run D), because the transistors' pad wave at part codes stands above n/15 of their full-code wave. At code 12 the model's coil power lies within 0.015 to 0.086 dB of the transistors', and its p pad's mean - min within 1.85 to 3.01%, which misses the project's 2.5% at tt and ff_cold (design notes, "Part-code pad swing read low"). The trip point read as coil power spans 0.33 dB over the four corners, against the 0.5 dB that the calibration budget holds for it, and the calibrated power stands 0.49 to 0.72 dB above the 14 dBm target. Over the 30 mismatch samples at ss_cold the model calibrates to between 14.63 and 14.69 dBm.
+The ``cal`` figures are from run E and the model's from run J. The model's calibrated code equals ``cal``'s at every corner. Before the part-code term the model kept code 14 at ss_cold against ``cal``'s 13 (run D), because the transistors' pad wave at part codes stands above n/15 of their full-code wave. At code 12 the model's coil power lies within 0.011 to 0.085 dB of the transistors', and its p pad's mean - min within 1.84 to 2.96% (run J), which misses the project's 2.5% at tt and ff_cold (design notes, "Part-code pad swing read low"). The trip point read as coil power spans 0.33 dB over the four corners, against the 0.5 dB that the calibration budget holds for it, and the calibrated power stands 0.49 to 0.72 dB above the 14 dBm target. Over the 30 mismatch samples at ss_cold the model calibrates to between 14.63 and 14.69 dBm.
 
 Crossings and VREF limits
 -------------------------

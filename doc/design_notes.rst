@@ -270,17 +270,19 @@ CI outran its time on a slower machine
    On an 8-core EPYC at 2.0 GHz, CI took 141 and 126 minutes (runs G and H under "CPU minutes"), and a CI run of a submission stopped at its 7200 s. With eight decks at once each ran 1.3 to 2.6 times its minutes alone. The model benches and ``offset`` held most of it, and four changes were made:
 
    - The detector deck ran 17 transients (five shares of each wave, then seven bisection steps) with a 5 ps largest step: 4.7 minutes alone for one ss_cold mismatch sample, in each of the 30 spread samples and in ``model``, ``model_agree`` and the ``tap_digits`` fault, where it ran a second time over the wider range. It now walks from the share 1.0 outward until HOLD - REPL changes sign, which is two runs a wave near the design threshold and gives the same bracketing pair as before, and it takes 20 ps steps. Against 5 ps that moved the threshold share by 0.05% and HOLD - REPL by 0.3 mV at most and left the trip unchanged, at ff_cold and in that sample (ngspice on copies of run H's decks; 1.1 minutes for that sample). ``model`` at tt (``signoff sim``) then printed the calibrated code and power of run H, 11 and 14.5932 dBm, with the thresholds within 0.02%.
-   - ``model_agree`` ran the full-code and the code-12 transients of the whole circuit in one command, 35 of its 40 minutes at ss_hot and ff_cold in run H, and the model's own 15-minute limit a simulation stopped its full-code transient at tt and ss_cold. The code-12 comparison is now the bench ``model_part``, and the model sets no wall-clock limit of its own; the bench's minutes bound the command.
-   - ``model``, ``model_agree`` and ``model_part`` ran the same five block benches at a corner. They now share one run of each through ``build/model_cache``, keyed by a hash of the deck and of the files it includes, comment lines left out; a lock a key makes the second bench wait for the first's run.
+   - ``model_agree`` ran the full-code and the code-12 transients of the whole circuit in one command, 35 of its 40 minutes at ss_hot and ff_cold in run H, and the model's own limit of 15 minutes on each simulation stopped its full-code transient at tt and ss_cold. The code-12 comparison is now the bench ``model_part``, and the model sets no wall-clock limit of its own; the bench's minutes bound the command.
+   - ``model``, ``model_agree`` and ``model_part`` ran the same five block benches at a corner. They now share one run of each through ``build/model_cache``, keyed by a hash of the deck and of the files it includes, comment lines left out; a lock for each key makes the second bench wait for the first's run.
    - ``offset``'s nine bisection runs took 10 ps steps. With 20 ps the trip moved by -0.16 mV (two bisection steps) both without mismatch and in sample 1, so with the nominal trip recorded again (5.742 mV, ``signoff sim`` at ss_cold) sample 1's offset stays -1.48 mV, in half the time.
 
-   Run I, the first CI run with these changes, was stopped after 47 minutes of rows, because ``cal`` at ff_cold had reached the 40 minutes that its bench then had while writing its raw file (its simulation had ended), and because the rest projected to about 115 minutes in all. Three more changes followed:
+   Run I, the first CI run with these changes, was stopped after 47 minutes of rows, because ``cal`` at ff_cold had reached the 40 minutes that its bench then had while writing its raw file (its simulation had ended), and because the minutes of its runs so far put the whole CI near 115 minutes. Three more changes followed:
 
    - ``cal`` may take 60 minutes and ``pa_full`` 30 (33 to 40 and 18 minutes in run I, with eight whole-circuit decks at once).
-   - signoff started the benches in the order of their first rows, so ``model_part``'s four 25-minute runs, whose rows stood last, would have run alone at the end. The project rows of ``model_part``, ``step`` and ``offset`` now come first.
-   - The part-code switch bench stops at 40 periods instead of 60: at tt its phasors moved by 0.002 dB at the fundamental, at most 0.8% at the harmonics and 0.5% in the supply power, for a third less time in each of the 30 spread samples. The full-code switch bench stops at 60 instead of 90, which moved its phasors by 0.0003 dB at the fundamental, at most 0.2% at the harmonics and 0.1% in the supply power.
+   - signoff started the benches in the order of their first rows, so ``model_part``'s four runs of about 20 minutes (``signoff sim`` at tt), whose rows stood last, would have run alone at the end. The project rows of ``model_part``, ``step`` and ``offset`` now come first.
+   - The part-code switch bench stops at 40 periods instead of 60: at tt its phasors moved by 0.002 dB at the fundamental, at most 0.8% at the harmonics and 0.5% in the supply power, for a third less time in each of the 30 spread samples; ``model`` at ss_cold (``signoff sim``) then printed 14.6803 dBm at code 13 against run I's 14.6806. The full-code switch bench stops at 60 instead of 90, which moved its phasors by 0.0003 dB at the fundamental, at most 0.2% at the harmonics and 0.1% in the supply power.
 
-   Tried on run H's decks and not kept: a 10 ps step on ``pa_full`` at tt moved the coil power by -0.026 dB, the efficiency by -0.23 points and the lowest node by 17 mV towards zero, for 43% fewer time points; 5 ps on the part-code switch bench moved its 9th to 14th harmonics by up to 29%.
+   Run J, the CI run with all seven changes, took 92 minutes on the same machine (81 of rows and 6.5 of faults, against 101 and 21 in run H) and ended green; it is still over the 60 minutes that CI must keep (record under "CPU minutes").
+
+   Tried on run H's decks and not kept: a 10 ps step on ``pa_full`` at tt moved the coil power by -0.026 dB, the efficiency by -0.23 points and the lowest node by 17 mV towards zero, for 43% fewer time points; 5 ps on the part-code switch bench moved its 9th to 14th harmonics by up to 29%; 20 ps in ``det`` at tt (``signoff sim``) moved the threshold by -0.34% (0.7516 against 0.7542 V).
 
 Logic and flow
 --------------
@@ -503,6 +505,76 @@ CPU minutes
    Run G, the CI run of the commit "Datasheet and README: EN low before the carrier starts or returns" (documents only since run F; ``.ci/run`` on a clean clone, empty HOME, nothing else running), failed after 141 minutes (exit 2) on a machine of 8 cores of AMD EPYC, family 23 model 1 at 2.0 GHz with 8 MB of L3. The block configurations gave SIGNOFF PASS and ``ribcoil.toml``'s four faults were caught, but with eight decks at once no ``pa_full`` finished in its 20 minutes, no ``cal`` in its 40, and ``model_agree``'s full-code transient stopped at its own 15, so their rows gave no value; ``cmp_decision_neg`` failed as it stands in ``signoff/pending``, and every other row passed. The runs that finished took 1.3 to 2.6 times run E's minutes (``cell`` 5.9 to 6.9, ``model`` 10.2 to 11.0, ``step`` 7.8 to 8.9, ``detcmp`` 3.2 to 5.3, ``model_spread`` 47 for its 30 samples). ``pa_full`` at tt alone on the same machine afterwards (``signoff sim -j 1``, the extracted blocks) finished in 10 minutes with run E's figures (17.159 dBm, 37.957%), and a pure-Python loop took 7.8 s alone and 7.3 to 10.2 s eight at once, so the decks (the cell bench's held 0.7 to 0.9 GB each) are held up by the memory system rather than by the cores.
 
    Run H, the CI run of the commit "Design notes: run G" on the same machine (``.ci/run`` on a clean clone beside the shared documents, empty HOME, CI=true, nothing else running), failed after 126 minutes (exit 2): ``ribcoil.toml``'s rows 101 minutes and its faults 21. The block configurations gave SIGNOFF PASS and the four faults were caught. ``pa_full`` (13.9 to 16.2 minutes) and ``cal`` (26.5 to 32.7) finished this time, and 40 of the 45 rows passed; ``cmp_decision_neg`` failed as it stands in ``signoff/pending``, and ``model_agree``'s full-code transient stopped at its own 15 minutes at tt and ss_cold, so its four rows gave no value there. At ss_hot and ff_cold it read 0.023 and 0.013 dB at full code, 0.086 and 0.015 dB at code 12, and a code-12 pad agreement of 2.32% and 3.01%. Its coil power (15.89 to 18.17 dBm), efficiency (37.13 to 38.04%, 37.96% at tt), calibrated power (14.49 to 14.72 dBm) and node extremes (-0.42 and +0.42 V) are the figures that the datasheet prints from run E; its other figures were not compared.
+
+   Run I, the CI run of the commit "Model and offset benches in less CPU time" on the same machine, was stopped by its process ids after 47 minutes of rows, when ``cal`` at ff_cold had used up its 40 minutes (entry "CI outran its time on a slower machine").
+
+   Run J, the CI run of the commit "CI on the slower machine" on the same machine (``.ci/run`` on a clean clone beside the shared documents, empty HOME, CI=true, nothing else running), ended green after 92 minutes (5517 s, exit 0): the block configurations SIGNOFF PASS, ``ribcoil.toml`` SIGNOFF OPEN with 43 of 45 rows passed in 81 minutes, the two failing being those of ``signoff/pending``, and its four faults caught in 6.5 minutes. Its runs add up to about 645 CPU minutes, so the eight cores stayed busy to the end. CI thus still misses its 60 minutes on this machine by about 32. Minutes a run, as the time between each run's deck and its log:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench (run J)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - cal
+        - 33.7
+        - 34.5
+        - 32.0
+        - 39.1
+      * - model_agree (block benches 4, full-code transient 17)
+        - 21.1
+        - 20.6
+        - 21.1
+        - 21.9
+      * - pa_full
+        - 17.3
+        - 16.0
+        - 17.3
+        - 19.6
+      * - model_part (block benches from the cache)
+        - 16
+        - 16
+        - 16
+        - 18
+      * - step
+        - 10.9
+        - 11.0
+        - 11.7
+        - 12.1
+      * - cell
+        - 5.6
+        - 6.0
+        - 6.0
+        - 6.8
+      * - detcmp
+        - 3.6
+        - 3.2
+        - 4.0
+        - 4.6
+      * - det (each of three VREF points)
+        - 0.9 to 1.6
+        - 0.9 to 1.6
+        - 0.9 to 1.7
+        - 0.9 to 1.6
+      * - model (every block bench from the cache)
+        - under 0.1
+        - under 0.1
+        - under 0.1
+        - under 0.1
+      * - offset (30 samples and the nominal run)
+        -
+        - 1.3 to 2.4 each, 51 in all
+        -
+        -
+      * - model_spread (30 samples)
+        -
+        - 3.2 to 5.1 each, 126 in all
+        -
+        -
+
+   ``flow`` took 7.0 minutes, ``logic``, ``network`` and ``sizing`` seconds. Against run H, ``model_spread`` fell from 245 to 126 minutes and ``offset`` from 95 to 51, and ``model_agree`` and ``model_part`` together took 151 minutes where ``model_agree`` alone could not finish in 40 a corner. Its figures equal run E's to the digits of the datasheet's table, except the model's rows, which moved by at most 0.05 points of pad agreement and 0.01 dB (the datasheet's table gives them from run J).
 
    With det, cmp and rf_buf drawn and the floorplan's ladders, the CI run of the commit "README: drawn blocks, floorplan and configurations" (8 cores, this machine) took 41 minutes of wall time to the end of ``ribcoil.toml``'s faults, where it stopped on the ``tap_digits`` fault (its first slip drove the model's detector out of its bracket, a crash and no catch; the fault now draws 32 units for 42). Minutes a run, as the time between each run's deck and its log:
 

@@ -19,7 +19,7 @@ Four of the six blocks are drawn in Magic and extracted: the unit cell (`pa_cell
 
 ![floorplan](doc/img/floorplan.png)
 
-The figures come from the CI run of the commit "Park link's fourth gate kept" (run E of `doc/datasheet.rst`), with the four drawn blocks extracted in every whole-circuit bench (signoff's own table still marks these rows as schematic, because `rf_pad` and `decap` are schematics). The model takes its parameters from block benches on the same netlists at each corner. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
+The figures come from the CI run of the commit "Park link's fourth gate kept" (run E of `doc/datasheet.rst`), and the model's rows from the CI run of the commit "CI on the slower machine" (run J), after the model's benches changed, with the four drawn blocks extracted in every whole-circuit bench (signoff's own table still marks these rows as schematic, because `rf_pad` and `decap` are schematics). The model takes its parameters from block benches on the same netlists at each corner. The limits are the ribcoil specification's, and the project's own rows follow them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -44,12 +44,12 @@ The figures come from the CI run of the commit "Park link's fourth gate kept" (r
 | Network load error at 990 MHz (%) | 5 or less | 3.00 | 3.84 | 3.81 | 3.81 | network, AC |
 | Detector and comparator offset, worst of 30 samples (mV) | 7 or less | | -4.84 (range -4.84 to +3.52) | | | offset |
 | Chain offset without mismatch (mV), decisions at ±1 mV | within 1 (project) | +0.31 | -0.19 | -1.06, missed | +0.94 | detcmp |
-| Model against transistors, full-code coil power (dB) | 0.5 or less | 0.014 | 0.016 | 0.023 | 0.013 | model_agree |
-| Model against transistors, full-code pad swing (%) | 5 or less (project) | 3.58 | 1.92 | 3.19 | 1.44 | model_agree |
-| Model against transistors, code-12 coil power (dB) | 0.2 or less (project) | 0.036 | 0.081 | 0.086 | 0.015 | model_part |
-| Model against transistors, code-12 pad swing (%) | 2.5 or less (project) | 2.92, missed | 1.85 | 2.32 | 3.01, missed | model_part |
-| Model smallest step between codes (dB) | 0.01 or more | 0.571 | 0.593 | 0.582 | 0.578 | model |
-| Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.59, 11 | 14.68, 13 | 14.74, 13 | 14.77, 10 | model |
+| Model against transistors, full-code coil power (dB) | 0.5 or less | 0.015 | 0.016 | 0.023 | 0.013 | model_agree |
+| Model against transistors, full-code pad swing (%) | 5 or less (project) | 3.58 | 1.94 | 3.19 | 1.42 | model_agree |
+| Model against transistors, code-12 coil power (dB) | 0.2 or less (project) | 0.034 | 0.081 | 0.085 | 0.011 | model_part |
+| Model against transistors, code-12 pad swing (%) | 2.5 or less (project) | 2.90, missed | 1.84 | 2.31 | 2.96, missed | model_part |
+| Model smallest step between codes (dB) | 0.01 or more | 0.572 | 0.593 | 0.582 | 0.579 | model |
+| Model calibrated coil power (dBm), code | 12.5 to 15.5 (project) | 14.59, 11 | 14.68, 13 | 14.74, 13 | 14.76, 10 | model |
 | Model calibrated coil power, 30 mismatch samples (dBm) | 12.5 to 15.5 | | 14.63 to 14.69 | | | model_spread |
 | Logic testbench failures, unknown outputs | 0 | 0, 0 | | | | logic, Icarus |
 | Route violations, worst setup and hold slack (ns) | 0, 0 or more | 0, 0.600, 0.107 | | | | flow, sky130hd ss and ff Liberty, 5% derate |
